@@ -1,19 +1,22 @@
-# LUMAS: build, demo and test.
-#   make demo      a -3 dBFS sine converted on transistors at typical (the
-#                  controller co-simulated): prints the codes and the figure,
-#                  writes build/demo/codes.png
-#   make test      the CI check: controller testbench, then `signoff run` on
-#                  each configuration in signoff/ (SIGNOFF OPEN or PASS to pass)
-#   make rtl       builds build/lumas_cosim.vvp, the controller model that
-#                  benches/ctrl_cosim.inc loads into ngspice's d_cosim
-#   make rtl-test  runs tests/ctrl_tb.sv; last line 'N passed, M failed',
-#                  exit status non-zero on any failure
-#   make clean
+# ============================================================================
+# Makefile: LUMAS build, demo and tests
+# ============================================================================
+#   demo        -3 dBFS sine on transistors at tt; codes and build/demo/codes.png
+#   test        the CI check: unit tests, layout, then `signoff run` on each
+#               configuration in signoff/ (SIGNOFF OPEN or PASS to pass)
+#   rtl         build/lumas_cosim.vvp for benches/ctrl_cosim.inc
+#   rtl-test    tests/ctrl_tb.sv
+#   post-test   tests of the post scripts and tools
+#   layout      build/layout/lumas_core.gds (the drawn core; never committed)
+#   layout-png  doc/img/lumas_core_layout.png from that GDS
+#   crossings   the crossed corners, outside CI (doc/crossings.md)
 
 RTL := rtl/lumas_ctrl.sv
+# the kit's tools' Python, which has the klayout module
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl rtl-test demo test clean
+.PHONY: deps demo-deps rtl rtl-test post-test layout layout-png crossings demo test clean
 
 rtl: build/lumas_cosim.vvp
 
@@ -29,11 +32,35 @@ rtl-test: build/ctrl_tb.vvp
 	@vvp -n build/ctrl_tb.vvp | tee build/ctrl_tb.log
 	@tail -n 1 build/ctrl_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
 
-demo: rtl
+# the Python packages that the scripts import (post scripts: numpy; the
+# demo's plot: matplotlib)
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy
+
+demo-deps: deps
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+
+demo: demo-deps rtl
 	signoff sim signoff/lumas.toml sine --corner tt --out build/demo
 	python3 tools/plot_codes.py build/demo/spec/sine/tt build/demo/codes.png
 
-test: rtl rtl-test
+post-test: deps
+	python3 tests/test_post.py
+	python3 tests/test_tools.py
+
+layout: build/layout/lumas_core.gds
+
+build/layout/lumas_core.gds: layout/lumas_core.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/lumas_core.py build/layout/lumas_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py build/layout/lumas_core.gds doc/img/lumas_core_layout.png
+
+crossings: rtl
+	signoff run signoff/crossings/crossings.toml
+
+test: deps rtl rtl-test post-test layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

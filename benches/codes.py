@@ -1,43 +1,66 @@
 #!/usr/bin/env python3
-"""Reads the codes of a whole-converter run and prints the bench's figures.
-
-Called by signoff after the deck (post = "python3 benches/codes.py MODE"), in
-the project's root, with the run's folder in $SIGNOFF_DIR. The deck wrote
-codes.dat there (wrdata, one time column): v(code), v(dvalid), v(topsw),
-v(vinp), v(vinn), v(xseen).
-
-Each code is paired with the input at its own sampling instant: the last
-falling edge of TOPSW before the DVALID that delivers it.
-
-Modes:
-  overrange  codes while saturated, and recover_conv (see benches/overrange.sp)
-  dc     err_lsb = |mean of codes 3..34 - code_in| (code_in from the row's `at`)
-  sine   err_rms_lsb = rms of (8-code moving average - 8-sample average of the
-         input), over 128 conversions after 8
-A run in which XSEEN rose (an unknown controller output) is void: no figure is
-printed, and the script exits non-zero. So does a run with too few codes.
-"""
+# ============================================================================
+# codes.py: figures of the whole-converter runs
+# ============================================================================
+# post = "python3 benches/codes.py MODE", in the project's root, run folder in
+# $SIGNOFF_DIR. Each code is paired with the input at its own sampling
+# instant: the last falling edge of TOPSW before the DVALID that delivers it.
+#   dc         err_lsb = |mean of codes 3..34 - code_in|
+#   sine       err_rms_lsb = rms of (8-code moving average - 8-sample average
+#              of the input), over 128 conversions after 8
+#   wake       cycles from each PD release to the first code 8 (the worse of
+#              two wakes), see benches/wake.sp
+#   overrange  codes while saturated, recover_conv (benches/overrange.sp)
+# A missing or garbled record, a run in which XSEEN rose and a run with too
+# few codes print no figure and exit non-zero.
 import os
 import sys
 
 import numpy as np
 
 LSB_PER_VREF = 16.0  # one LSB = VREF/16 differential (56.25 mV at 0.9 V)
+CODES = ["v(code)", "v(dvalid)", "v(topsw)", "v(vinp)", "v(vinn)", "v(xseen)"]
+WAKE = CODES + ["v(pd)", "v(xadc.intp)", "v(xadc.intn)"]
 
 
 def fail(why):
-    print(f"codes.py: {why}; no figure")
+    print(f"{os.path.basename(sys.argv[0])}: {why}; no figure")
     sys.exit(1)
 
 
-def read(folder, name="codes.dat", columns=7):
+def env(name, default=None):
+    text = os.environ.get(name, default)
+    if text is None:
+        fail(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"{name} is not a number ({text!r})")
+
+
+def read(folder, name, names):
+    """wrdata record (wr_singlescale, wr_vecnames): header, then time and names.
+
+    The deck may write more vectors after names; every row must hold one
+    value for each name in the header."""
     path = os.path.join(folder, name)
     if not os.path.exists(path):
         fail(f"{path} is missing (the simulation did not finish)")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != columns:
-        fail(f"{path} has an unexpected shape {data.shape}")
-    return data.T  # t, code, dvalid, topsw, vinp, vinn, xseen[, pd, intp, intn]
+    with open(path) as f:
+        header = f.readline().split()
+        if header[:len(names) + 1] != ["time"] + names:
+            fail(f"{path}: header {header} does not start with {['time'] + names}")
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            fail(f"{path} is garbled ({e})")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        fail(f"{path} has {data.shape[0]} rows of {data.shape[1]} values, for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path} holds a value that is not a finite number")
+    if np.any(np.diff(data[:, 0]) < 0):
+        fail(f"{path}: time runs backwards")
+    return data.T  # t, then the vectors in the order of names
 
 
 def events(t, v, level, rising):
@@ -73,14 +96,14 @@ def conversions(data, vddd, vref):
 
 def wake(folder, vddd, vref):
     """Both wakes of benches/wake.sp: cycles to the first code equal to 8."""
-    data = read(folder, "wake.dat", 10)
+    data = read(folder, "wake.dat", WAKE)
     t, pd, intp, intn = data[0], data[7], data[8], data[9]
     codes, _, t_dv, _ = conversions(data, vddd, vref)
     t_entry = events(t, pd, vddd / 2, True)
     t_release = events(t, pd, vddd / 2, False)
     if len(t_entry) != 2 or len(t_release) != 2:
         fail(f"expected two power-down windows, found {len(t_entry)} entries and {len(t_release)} releases")
-    worst = 0.0
+    figures, worst = [], 0.0
     for n, (t_on, t_off) in enumerate(zip(t_entry, t_release), 1):
         preload = np.interp(t_on - 1e-9, t, intp - intn)
         # a frame cut by PD entry gives no DVALID: none from 2 cycles after
@@ -94,27 +117,32 @@ def wake(folder, vddd, vref):
             fail(f"no code 8 after release {n} (codes {[int(c) for _, c in after[:6]]})")
         cycles = (hit[0] - t_off) / 25e-9
         worst = max(worst, cycles)
-        print(f"wake{n}_int_preload_mv = {preload * 1e3:.2f}")
-        print(f"wake{n}_dvalid_in_pd = {cut}")
-        print(f"wake{n}_first_code = {after[0][1]:.0f}")
-        print(f"wake{n}_cycles = {cycles:.3f}")
+        figures += [f"wake{n}_int_preload_mv = {preload * 1e3:.2f}",
+                    f"wake{n}_dvalid_in_pd = {cut}",
+                    f"wake{n}_first_code = {after[0][1]:.0f}",
+                    f"wake{n}_cycles = {cycles:.3f}"]
+    # printed only once both wakes gave their figures
+    print("\n".join(figures))
     print(f"first_code_cycles = {worst:.3f}")
 
 
 def main():
+    modes = ("dc", "sine", "wake", "overrange")
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        fail(f"usage: codes.py {'|'.join(modes)}")
     mode = sys.argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    vddd = env("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2"))
+    vref = env("SIGNOFF_VREF", "0.9")
     if mode == "wake":
         wake(folder, vddd, vref)
         return
-    codes, x_in, t_dv, _ = conversions(read(folder), vddd, vref)
+    codes, x_in, t_dv, _ = conversions(read(folder, "codes.dat", CODES), vddd, vref)
     with open(os.path.join(folder, "codes.txt"), "w") as out:
         for n, (c, x, when) in enumerate(zip(codes, x_in, t_dv), 1):
             out.write(f"{n} {when * 1e9:.3f} {int(c)} {x:.4f}\n")
     if mode == "dc":
-        code_in = float(os.environ["SIGNOFF_CODE_IN"])
+        code_in = env("SIGNOFF_CODE_IN")
         if len(codes) < 34:
             fail(f"only {len(codes)} conversions of 34")
         mean = codes[2:34].mean()
@@ -140,8 +168,6 @@ def main():
             far = [n for n in range(4) if abs(codes[start + n] - target) > 1]
             worst = max(worst, far[-1] + 1 if far else 0)
         print(f"recover_conv = {worst}")
-    else:
-        fail(f"unknown mode {mode}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
-* The LUMAS converter as every whole-converter bench sees it: the analog core
-* on transistors (cells/lumas_adc.spice), the controller co-simulated through
-* d_cosim (benches/ctrl_cosim.inc), the supplies, the reference behind its
-* source impedance, the clock with real edges and RST_N asserted from t = 0.
-* A deck that includes this defines the input sources (VINPS, VINNS), PD, and
-* the parameters t_rst (RST_N release) and any of its own.
+* ============================================================================
+* converter.inc: the converter as every whole-converter deck sees it
+* ============================================================================
+* the deck defines VINPS, VINNS, PD and t_rst
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc
 

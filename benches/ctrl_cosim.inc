@@ -1,10 +1,7 @@
-* lumas_ctrl_cosim: the LUMAS controller (rtl/lumas_ctrl.sv) as an ngspice
-* subcircuit, run by Icarus Verilog inside d_cosim. Build the model first:
-*   make rtl        (iverilog -g2012 -o build/lumas_cosim.vvp ...)
-* All pins are analog nodes. Inputs switch at vddd/2; outputs swing 0 to
-* {vddd} with 100 ps edges. The pin order of the two bridges is the bit
-* order of rtl/lumas_cosim.sv (most significant bit first).
-* XSEEN is 1 while any controller output is X or Z.
+* ============================================================================
+* ctrl_cosim.inc: the controller in d_cosim (Icarus), with bridges
+* ============================================================================
+* needs build/lumas_cosim.vvp (make rtl); pin order = rtl/lumas_cosim.sv bits
 .subckt lumas_ctrl_cosim CLK RST_N PD OUTP OUTN TRACK TOPSW SHARE CLEAR CLKC
 + EN DSH DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0
 + DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID XSEEN

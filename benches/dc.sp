@@ -1,7 +1,8 @@
-LUMAS dc: a DC input at code {code_in}, 34 conversions on transistors
-* Row dc_code_8p3 / dc_code_23p7: err_lsb = |mean of codes 3..34 - code_in|
-* (two settling conversions, then 32), computed by benches/codes.py dc from
-* the codes that the co-simulated controller delivers at DVALID.
+* ============================================================================
+* dc.sp: DC input at code_in, 34 conversions
+* ============================================================================
+* row dc_code_8p3 / dc_code_23p7: err_lsb = |mean of codes 3..34 - code_in|
+* (benches/codes.py dc)
 .param code_in=8.3
 .param t_rst=40n
 .include converter.inc

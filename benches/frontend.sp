@@ -1,20 +1,13 @@
-LUMAS front end: sampler, reference drivers and both DAC arrays
-* Rows of the project's own (signoff/lumas.toml, frontend_*) hold the
-* architecture's block budgets: input settling, sampled-charge error, plate
-* settling, break-before-make between the blocks' local delays, and the VCM
-* divider's reference current. First an operating point in power-down (pd = 1: TRACK = 0,
-* TOPSW = 1, EN = 1, all D = 0, DSH = 0) for the static currents and VCM. Then,
-* from an operating point in track, two frames of the controller's timing
-* (slots of 12.5 ns): s0 track (TRACK = TOPSW = 1, EN = 0), s3 sample (TOPSW
-* and TRACK fall, EN rises with the MSB test code DP = 0_10000, DN = 1_01111),
-* s13 DSH = 1 (dummy short), next s0 EN and DSH fall. Frame 2 tracks after a
-* full frame's plate swing; its figures are the ones that count.
-* The power-down operating point keeps all D = 0, as the first cut of the
-* controller did; the controller now holds the mid-scale code in power-down,
-* which changes which switch of a leg is on but not the static currents
-* much. The converter's own power-down current is the powerdown bench's.
-* Input: a DC level per side behind 1 kohm; 0.55 V is where the input TG is
-* weakest at ss_cold, and the P plates step to it from 0 and from VREF.
+* ============================================================================
+* frontend.sp: sampler, reference drivers and both arrays
+* ============================================================================
+* rows frontend_*: the architecture's block budgets. Power-down operating
+* point (static currents, VCM); two frames from track with the controller's
+* slot timing, the MSB test code, DSH at s13 (frame 2 counts); then a sweep
+* of seven inputs over the full scale for the sampler's transfer.
+* input 0.55 / 0.35 V behind 1 kohm: where the input gates are weakest at
+* ss_cold. The power-down point keeps all D = 0 (the static currents hardly
+* depend on the code); the converter's own is the powerdown bench's.
 
 .param vinp=0.55 vinn=0.35 pd=0
 .param t2=200n slot=12.5n tr=100p
@@ -259,5 +252,70 @@ echo "dsh_mid_v = $&dsh_mid_v"
 echo "bbm_sample_ps = $&bbm_sample_ps"
 echo "bbm_enon_ps = $&bbm_enon_ps"
 echo "bbm_track_ps = $&bbm_track_ps"
+* ---- input sweep over the full scale: the sampler's transfer ----
+* Seven differential inputs from -0.9 V to +0.9 V (each side 0 to 0.9 V),
+* each from an operating point in track, sampled once (frame 1); the
+* sampled-charge error as above, then a best-fit line over the seven:
+* lin_err_mv is the largest error left after the fitted gain and offset
+* (the model's input transfer takes gain_err_pct and the offset).
+* the loop's vectors live in the const plot, which every tran plot sees
+setplot const
+let sw_vd = vector(7)
+let sw_err = vector(7)
+let k = 0
+repeat 7
+  setplot const
+  let vdk = -0.9 + 0.3*k
+  let vpk = 0.45 + vdk/2
+  let vnk = 0.45 - vdk/2
+  alterparam vinp = $&vpk
+  alterparam vinn = $&vnk
+  reset
+  tran 20p 48n
+  let vh = v(vdda)[0]/2
+  meas tran w_tinn when v(xs.tr)=$&vh fall=1 td=37n
+  meas tran w_tenon when v(xrd.ene)=$&vh rise=1 td=37n
+  meas tran w_ts when v(xs.tsb)=$&vh rise=1 td=37n
+  let w_th = (w_tinn + w_tenon)/2
+  meas tran w_vcm find v(vcm) at=$&w_ts
+  meas tran w_p5 find v(bp_p5) at=$&w_th
+  meas tran w_p4 find v(bp_p4) at=$&w_th
+  meas tran w_p3 find v(bp_p3) at=$&w_th
+  meas tran w_p2 find v(bp_p2) at=$&w_th
+  meas tran w_p1 find v(bp_p1) at=$&w_th
+  meas tran w_p0 find v(bp_p0) at=$&w_th
+  meas tran w_n5 find v(bp_n5) at=$&w_th
+  meas tran w_n4 find v(bp_n4) at=$&w_th
+  meas tran w_n3 find v(bp_n3) at=$&w_th
+  meas tran w_n2 find v(bp_n2) at=$&w_th
+  meas tran w_n1 find v(bp_n1) at=$&w_th
+  meas tran w_n0 find v(bp_n0) at=$&w_th
+  meas tran w_tp find v(topp) at=$&w_th
+  meas tran w_tn find v(topn) at=$&w_th
+  let w_qp = 34*w_tp - w_p5 - 16*w_p4 - 8*w_p3 - 4*w_p2 - 2*w_p1 - w_p0
+  let w_qn = 34*w_tn - w_n5 - 16*w_n4 - 8*w_n3 - 4*w_n2 - 2*w_n1 - w_n0
+  let w_qpi = 34*w_vcm - 32*vpk
+  let w_qni = 34*w_vcm - 32*vnk
+  let sw_vd[k] = vdk
+  let sw_err[k] = -1000*((w_qp - w_qpi) - (w_qn - w_qni))/32
+  echo "sweep_vd_$&k = $&vdk"
+  let ek = sw_err[k]
+  echo "sweep_err_mv_$&k = $&ek"
+  setplot const
+  let k = k + 1
+end
+* least-squares line err = g_e vd + o_e (mV against V)
+let sx = 7*mean(sw_vd)
+let sy = 7*mean(sw_err)
+let sxx = 7*mean(sw_vd*sw_vd)
+let sxy = 7*mean(sw_vd*sw_err)
+let g_e = (7*sxy - sx*sy)/(7*sxx - sx*sx)
+let o_e = (sy - g_e*sx)/7
+let lin_err_mv = vecmax(abs(sw_err - g_e*sw_vd - o_e))
+let gain_err_pct = g_e/10
+let offset_mv = o_e
+echo "lin_err_mv = $&lin_err_mv"
+echo "gain_err_pct = $&gain_err_pct"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

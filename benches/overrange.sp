@@ -1,10 +1,8 @@
-LUMAS overrange: saturation beyond full scale and recovery once back in range
-* No row of its own (the issue's "bad input" case). The input sits {over}
-* LSB beyond full scale below code 0 for four conversions, then at code 23.7
-* for four, then {over} LSB beyond code 31 for four, then at code 8.3 for
-* four. benches/codes.py overrange prints the codes while saturated and
-* recover_conv: conversions after the input returns in range before the code
-* stays within 1 of the input (0: the first code is already there).
+* ============================================================================
+* overrange.sp: inputs beyond full scale and recovery
+* ============================================================================
+* input 1 LSB below code 0, then code 23.7, 1 LSB above code 31, then 8.3,
+* four conversions each (benches/codes.py overrange)
 .param t_rst=40n over=1
 .include converter.inc
 * frames start near 112.5 ns + 200 ns k; the input changes 50 ns before a

@@ -1,7 +1,7 @@
-LUMAS power: power from VDDA and the reference at 5 MS/s, on transistors
-* Row power_typical: a -3 dBFS sine, 16 conversions (3.2 us) after two;
-* total_uw = VDDA power + reference power (the reference source's current at
-* its own level). The controller's VDDD power is not part of this row.
+* ============================================================================
+* power.sp: VDDA and reference power at 5 MS/s
+* ============================================================================
+* row power_typical: -3 dBFS sine, 16 conversions after two; VDDD not counted
 .param t_rst=40n
 .include converter.inc
 .param apk={0.7071*vref}

@@ -1,8 +1,8 @@
-LUMAS powerdown: analog-supply current with PD = 1 and the clock running
-* Row powerdown_current: mean VDDA current over 1 us, starting 1 us after PD
-* is synchronised (PD is high from t = 0; RST_N is released at 40 ns, and the
-* reset state is the power-down state, so PD is synchronised by then).
-* Taken from a transient (an operating point may leave the latches unsettled).
+* ============================================================================
+* powerdown.sp: VDDA current in power-down, clock running
+* ============================================================================
+* row powerdown_current: mean over 1 us from 1 us after PD is synchronised
+* (PD high from t = 0); from a transient, not an operating point
 .param t_rst=40n
 .include converter.inc
 VINPS vinps 0 {vref/2}

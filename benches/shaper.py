@@ -1,17 +1,55 @@
 #!/usr/bin/env python3
-"""Post script of benches/shaper.sp: a, the pole, delta and the ping-pong timing.
-
-Reads codes.dat in $SIGNOFF_DIR (wrdata, one time column): code, dvalid,
-topsw, vinp, vinn, xseen, share, clkc, clear, topp, topn, intp, intn, and the
-shaper's internal SHARE gate drive sh. See the deck for the method.
-"""
+# ============================================================================
+# shaper.py: a, the poles, delta and the ping-pong timing
+# ============================================================================
+# post of benches/shaper.sp (see the deck for the method); record in
+# $SIGNOFF_DIR: codes.dat (wrdata, one time column), with the two g
+# replicas' clock, outputs, INT ramp and sampled common modes.
+# A missing or garbled record, a run in which XSEEN rose and a run with too
+# few shares print no figure and exit non-zero.
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from codes import conversions, events, fail, read  # noqa: E402
+from codes import CODES, conversions, env, events, fail, read  # noqa: E402
+
+SHAPER = CODES + ["v(share)", "v(clkc)", "v(clear)", "v(xadc.topp)", "v(xadc.topn)",
+                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp.sh)",
+                  "v(rck)", "v(ropa)", "v(ropb)", "v(ramp)", "v(tcm)", "v(icm)"]
+VT_REPLICA = 10e-3   # replica A's TOP differential; B's is -10 mV
+T_RAMP = 1.05e-6     # the INT ramp and the sampled common modes have settled
+T_READ = 10e-9       # a decision is read this long after the replica clock rises
+
+
+def flip(r, d, rising):
+    """INT differential halfway across the one flip of decisions d."""
+    steps = np.nonzero(np.diff(d.astype(int)))[0]
+    if len(steps) != 1:
+        fail(f"a g replica flipped {len(steps)} times over its ramp (one expected)")
+    k = steps[0]
+    if bool(d[k + 1]) != rising:
+        fail("a g replica flipped the wrong way")
+    return (r[k] + r[k + 1]) / 2, k
+
+
+def g_replicas(t, rck, ropa, ropb, ramp, tcm, icm, vdd):
+    """g at the running common modes: vi_a = -(vt + vos)/g, vi_b = (vt - vos)/g."""
+    t_k = events(t, rck, vdd / 2, True)
+    t_k = t_k[(t_k > T_RAMP) & (t_k + T_READ < t[-1])]
+    if len(t_k) < 20:
+        fail(f"only {len(t_k)} replica decisions on the ramp")
+    r = np.interp(t_k, t, ramp)
+    da = np.interp(t_k + T_READ, t, ropa) > vdd / 2
+    db = np.interp(t_k + T_READ, t, ropb) > vdd / 2
+    vi_a, ka = flip(-r, da, True)    # A: INT at -ramp, OUTP once vt + g vi + vos > 0
+    vi_b, _ = flip(r, db, False)     # B: INT at +ramp, OUTN once -vt + g vi + vos < 0
+    if vi_b <= vi_a:
+        fail("the replicas' flips are in the wrong order")
+    g = 2 * VT_REPLICA / (vi_b - vi_a)
+    vos = -g * (vi_a + vi_b) / 2
+    return g, vos, np.interp(t_k[ka], t, tcm), np.interp(t_k[ka], t, icm)
 
 
 def windows(t, v, level):
@@ -32,13 +70,14 @@ def overlap(a, b):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
-    data = read(folder, "codes.dat", 15)
+    vddd = env("SIGNOFF_VDDD", "1.2")
+    vdd = env("SIGNOFF_VDD", "1.2")
+    vref = env("SIGNOFF_VREF", "0.9")
+    data = read(folder, "codes.dat", SHAPER)
     t = data[0]
     share, clkc, clear, topsw = data[7], data[8], data[9], data[3]
     topp, topn, intp, intn, sh = data[10], data[11], data[12], data[13], data[14]
+    g_op, vos_rep, cm_top_op, cm_int_op = g_replicas(t, *data[15:21], vdd)
     codes, x_in, t_dv, _ = conversions(data, vddd, vref)
     t_sh_fall = events(t, share, vddd / 2, False)
     vt, vi, vi2, res, cm_top, cm_int = [], [], [], [], [], []
@@ -63,9 +102,22 @@ def main():
     a, delta = np.polyfit(vt - vi, vi2 - vi, 1)
     fit = a * (vt - vi) + delta
     lsb_top = -np.polyfit(res, vt, 1)[0]  # volts on TOP per input LSB
+    # R7: the share window (internal gate drive) overlaps neither the top
+    # plates' reset (TOPSW), nor a comparison (CLKC), nor CLEAR
+    on_share = windows(t, sh, vdd / 2)
+    busy = windows(t, topsw, vddd / 2) + windows(t, clkc, vddd / 2) + windows(t, clear, vddd / 2)
+    last = on_share[-3:]  # the last two frames' shares and the one before
+    gaps = [min(abs(s0 - b1), abs(b0 - s1)) for s0, s1 in last for b0, b1 in busy]
+    if not gaps:
+        fail(f"{len(on_share)} share windows and {len(busy)} busy windows: no gap to measure")
     print(f"shares_fitted = {len(vt)}")
     print(f"a = {a:.4f}")
     print(f"pole = {1 - 3 * a:.4f}")
+    print(f"g_op = {g_op:.4f}")
+    print(f"pole_loop = {1 - a * (1 + g_op):.4f}")  # 1 - a (1 + g) with g at the operating common modes
+    print(f"g_op_cm_top_v = {cm_top_op:.4f}")
+    print(f"g_op_cm_int_v = {cm_int_op:.4f}")
+    print(f"g_replica_vos_mv = {vos_rep * 1e3:.3f}")
     print(f"fit_rms_mv = {np.sqrt(np.mean((vi2 - vi - fit) ** 2)) * 1e3:.4f}")
     print(f"lsb_top_mv = {lsb_top * 1e3:.3f}")
     print(f"delta_mv = {delta * 1e3:.4f}")
@@ -73,14 +125,8 @@ def main():
     # the common modes that TOP and INT run at (for g in the comparator bench)
     print(f"cm_top_v = {np.mean(cm_top):.4f}")
     print(f"cm_int_v = {np.mean(cm_int):.4f}")
-    # R7: the share window (internal gate drive) overlaps neither the top
-    # plates' reset (TOPSW), nor a comparison (CLKC), nor CLEAR
-    on_share = windows(t, sh, vdd / 2)
-    busy = windows(t, topsw, vddd / 2) + windows(t, clkc, vddd / 2) + windows(t, clear, vddd / 2)
-    last = on_share[-3:]  # the last two frames' shares and the one before
     print(f"share_windows = {len(on_share)}")
     print(f"share_overlap_ns = {overlap(last, busy) * 1e9:.4f}")
-    gaps = [min(abs(s0 - b1), abs(b0 - s1)) for s0, s1 in last for b0, b1 in busy]
     print(f"share_gap_ns = {min(gaps) * 1e9:.3f}")
 
 

@@ -1,8 +1,8 @@
-LUMAS sine: a -3 dBFS sine on transistors, 8 + 128 conversions
-* Rows convert_typical and convert_corners: err_rms_lsb = rms of (8-code
-* moving average - 8-sample average of the input) over one period of 128
-* conversions after 8, each code paired with the input at its own sampling
-* instant (benches/codes.py sine).
+* ============================================================================
+* sine.sp: -3 dBFS sine, 8 + 128 conversions
+* ============================================================================
+* rows convert_typical, convert_corners: err_rms_lsb (benches/codes.py sine),
+* each code paired with the input at its own sampling instant
 .param t_rst=40n
 .include converter.inc
 

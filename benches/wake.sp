@@ -1,15 +1,11 @@
-LUMAS wake: clock cycles from power-down release to the first valid code
-* Row wake_first_code (review finding R1), two wakes in one run.
-* Each time, the converter first runs with an input one LSB beyond full scale
-* (code value 32.0): the code sticks at 31 and the residue of +1 LSB charges
-* the integrator towards v = +1 LSB, the sign that would raise a later code
-* by g v = 2. PD then rises 7.5 ns into a frame (synchronised at its s4, so
-* that frame is cut and must give no DVALID); while powered down the input
-* moves to code 8.3. The first release comes 0.3 ns after a rising clock
-* edge, the second 0.3 ns before one. cycles = (t_DVALID - t_release) / 25 ns,
-* unrounded, for the first code equal to 8, the plain SAR code of 8.3: a
-* cleared integrator gives 8 at the first DVALID, an uncleared one about 10.
-* Figures by benches/codes.py wake (the worse of the two wakes).
+* ============================================================================
+* wake.sp: first valid code after power-down release
+* ============================================================================
+* row wake_first_code (review R1): two wakes in one run. INT preloaded by an
+* input 1 LSB over full scale (the sign that raises a later code by 2); PD
+* rises 7.5 ns into a frame (cut: no DVALID); input at 8.3 while powered down;
+* release 0.3 ns after, then 0.3 ns before, a rising edge. cycles = first
+* code equal to 8 (the plain SAR code), unrounded (benches/codes.py wake)
 .param t_rst=40n
 .param t_pd1=1520n t_rel1=2512.8n t_pre2=3000n t_pd2=4795n t_rel2=5812.2n
 .include converter.inc

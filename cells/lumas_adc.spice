@@ -1,11 +1,10 @@
-* lumas_adc: the LUMAS analog core, the five leaf blocks (the DAC twice) with
-* the estimated wire loads of the nets between them. Decks .include this file;
-* it is not a listed cell. The controller (rtl/lumas_ctrl.sv) drives the
-* logic ports through the co-simulation bridges of benches/ctrl_cosim.inc.
-*
-* Bus index 5 is the dummy unit, 4..0 the groups of 16, 8, 4, 2 and 1 units.
-* Each wire load below is an estimate for the drawn core (about 0.1 fF/um of
-* routed metal plus vias), dropped when the block that owns the net is drawn.
+* ============================================================================
+* lumas_adc.spice: analog core, five blocks and wire loads
+* ============================================================================
+* Included by the converter decks; not a listed cell. Bus index 5 is the
+* dummy unit, 4..0 the groups of 16, 8, 4, 2 and 1 units. Wire loads are
+* estimates (about 0.1 fF/um of routed metal plus vias); a net's load goes
+* when the block that owns it is drawn.
 .subckt lumas_adc VINP VINN VREF TRACK TOPSW SHARE CLEAR CLKC EN DSH
 + DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 OUTP OUTN VDDA VSSA
 
@@ -15,16 +14,14 @@ XDACP TOPP BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_P5 lumas_cdac
 XDACN TOPN BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 BP_N5 lumas_cdac
 XREF BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 + DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH VREF VDDA VSSA lumas_refdrv
-XSHP TOPP TOPN INTP INTN VCM SHARE CLEAR VDDA VSSA lumas_shaper
-XCMP TOPP TOPN INTP INTN CLKC OUTP OUTN VDDA VSSA lumas_comparator
+* comparator and shaper: the drawn core (extracted where signoff has its layout)
+XCORE TOPP TOPN INTP INTN VCM SHARE CLEAR CLKC OUTP OUTN VDDA VSSA lumas_core
 
 * ---- estimated wire loads ------------------------------------------------
-* top plates: array to comparator and shaper, about 80 um each
-CWTP TOPP VSSA 8f
-CWTN TOPN VSSA 8f
-* integrator nodes: shaper to the residue pair, about 80 um each
-CWIP INTP VSSA 8f
-CWIN INTN VSSA 8f
+* top plates: array to the core's TOP ports, about 30 um each (the core's
+* own TOP and INT wiring is drawn and extracted)
+CWTP TOPP VSSA 3f
+CWTN TOPN VSSA 3f
 * bottom plates: driver and sampler to their group, 20 to 60 um
 CWBP5 BP_P5 VSSA 2f
 CWBP4 BP_P4 VSSA 6f

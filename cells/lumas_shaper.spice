@@ -1,57 +1,40 @@
-* lumas_shaper: the fully passive first-order noise shaper, one integrating
-* capacitor C_int a side, shared directly with the array's top plate.
-* Ping-pong: each C_int alternates every frame between sharing with the array
-* (SHARE = 1, slot s14) and holding the state for the comparator's residue
-* pair (SHARE = 0, the rest of the frame). The two never overlap: SHARE comes
-* from its own edge pair in the controller, and this block only delays it.
-* Sharing two equal capacitors gives a = C_top/(C_top + C_int) = 0.5, so
-* v[n+1] = (1 - a) v[n] + a r[n] (the architecture's loop).
-* CLEAR (power-down and the first track after wake) shorts INTP to INTN and
-* ties both to VCM, so the first frame after wake converts from a cleared
-* integrator (the plain SAR code).
-*
-* TOPP TOPN: array top plates; INTP INTN: integrating capacitors (to the
-* comparator's residue pair); VCM from lumas_sampler; SHARE CLEAR from the
-* controller (digital, VDDA levels, 100 ps edges).
+* ============================================================================
+* lumas_shaper.spice: passive shaper, C_int with SHARE and CLEAR
+* ============================================================================
+* a = C_top/(C_top + C_int) = 0.5; v[n+1] = (1 - a) v[n] + a r[n].
+* Ping-pong: C_int shares with the array at s14 (SHARE) and holds for the
+* residue pair the rest of the frame; never both.
 .subckt lumas_shaper TOPP TOPN INTP INTN VCM SHARE CLEAR VDDA VSSA
-
-* ---- input buffers: the block's own inverters (bridges drive only these)
-* 0.5u/1u at minimum L: a few fF of input load, 100 ps edges into the TG gates.
+* ---- input inverters (the bridges drive only these) ----
+* minimum L, a few fF on the bridge
 XI1N shb  SHARE VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XI1P shb  SHARE VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
-* second stage drives the two 3u SHARE NMOS gates (about 10 fF with wiring):
-* twice the first stage, a fan-out of about 3
+* drives the two 3u SHARE NMOS gates (~10 fF): fan-out of about 3
 XI2N sh   shb VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XI2P sh   shb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XI3N clb  CLEAR VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XI3P clb  CLEAR VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
 XI4N cl   clb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XI4P cl   clb VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
-
-* ---- SHARE transmission gates, TOP to INT, both near VCM = 0.65 V.
-* At ss_cold a TG has about 27 kohm um there; 3u + 3u gives about 9 kohm, and
-* the two 350 fF plates in series (175 fF) settle with tau = 1.6 ns: below 1%
-* in 10 ns (budget). Equal junctions on TOP and INT keep a at 0.5.
+* ---- SHARE gates, TOP to INT near VCM = 0.65 V ----
+* 3u + 3u: ~9 kohm at ss_cold into 175 fF, tau 1.6 ns, < 1% in 10 ns
+* equal junctions on TOP and INT keep a at 0.5
 XSPN TOPP sh  INTP VSSA sg13_lv_nmos w=3u l=0.13u
 XSPP TOPP shb INTP VDDA sg13_lv_pmos w=3u l=0.13u
 XSNN TOPN sh  INTN VSSA sg13_lv_nmos w=3u l=0.13u
 XSNP TOPN shb INTN VDDA sg13_lv_pmos w=3u l=0.13u
-
-* ---- CLEAR: INTP-INTN short (2u + 2u, about 14 kohm at 0.65 V, ss_cold),
-* and each side to VCM (1u + 1u: only the common mode, which VCM already
-* holds in power-down). The wake bench shows INT cleared within the first
-* track: a 52 mV preload gives the plain SAR code at the first DVALID.
+* ---- CLEAR ----
+* INTP-INTN short: 2u + 2u, ~14 kohm at ss_cold, cleared within the track
 XCSN INTP cl  INTN VSSA sg13_lv_nmos w=2u l=0.13u
 XCSP INTP clb INTN VDDA sg13_lv_pmos w=2u l=0.13u
+* each side to VCM: 1u + 1u, only the common mode (VCM holds it in PD)
 XCPN INTP cl  VCM  VSSA sg13_lv_nmos w=1u l=0.13u
 XCPP INTP clb VCM  VDDA sg13_lv_pmos w=1u l=0.13u
 XCNN INTN cl  VCM  VSSA sg13_lv_nmos w=1u l=0.13u
 XCNP INTN clb VCM  VDDA sg13_lv_pmos w=1u l=0.13u
 
-* ---- C_int: 32 separate 10 fF cap_cmim units a side, the array's own unit,
-* so that a = C_top/(C_top + C_int) follows the unit ratio over process and
-* each unit draws its own mismatch. Upper plate (PLUS) on INT, lower plate on
-* VSSA (the quiet analog ground).
+* ---- C_int: 32 x 10 fF a side, the array's unit: a tracks the unit ratio ----
+* separate instances draw their own mismatch; PLUS on INT, lower plate on VSSA
 XCIP0  INTP VSSA cap_cmim w=2.53u l=2.53u
 XCIP1  INTP VSSA cap_cmim w=2.53u l=2.53u
 XCIP2  INTP VSSA cap_cmim w=2.53u l=2.53u

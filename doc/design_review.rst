@@ -1,41 +1,171 @@
-Second review of the plan: cases and their disposition
-======================================================
+.. ============================================================================
+.. design_review.rst: review cases, their fixes and the runs covering them
+.. ============================================================================
 
-Cases found by reading the plan and the specification, without simulation,
-taken along with the first whole-converter issue. Each is stated briefly in
-the project's words, with what was done about it.
+LUMAS design review
+===================
 
-1. Code-dependent reference error is missing from the SNDR model
------------------------------------------------------------------
+One row a case, from three reviews by reading: the plan's review (R1 to R7,
+its serious findings), the plan's second review (its cases 1 and 2, here S1
+and S2) and the plan review, drawn core and model (D1 to D5). Severity: R1 to
+R7 as graded by their review; the other two graded none, so they are graded
+here: serious where a row could pass or fail on a wrong figure, moderate where
+the check fails loudly.
 
-The charge drawn from VREF during a conversion depends on the code, so the
-reference's droop at each decision bends the DAC's transfer. The loop does not
-shape DAC errors, so a third harmonic of 2.8 mV peak (the whole systematic
-input budget of 0.05 LSB) would by itself limit SNDR to about 47 dB, while a
-model holding only fixed weights, offset, pedestal, integrator step and noise
-would still report 54 dB, and the transistor DC rows (0.25 LSB) and sine rows
-(0.15 LSB rms) would not see it.
+Latest results: "CI run c157429" is ``signoff run signoff/lumas.toml``
+through ``.ci/run`` in a clean clone at commit c157429 (transistors,
+schematic netlists with estimated wire loads, every corner).
 
-Disposition: held for the plan. The model is not built yet. Rule for it,
-written into its description (docs/model.md): the model's DAC levels come from
-a transistor run of lumas_refdrv with the reference's source impedance that
-reads the differential top-plate level at SHARE for every code, and their
-nonlinearity is budgeted at 0.01 LSB rms. Listed in signoff/pending.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 23 20 22
 
-2. The comparator is reset on the edge that captures its decision
-------------------------------------------------------------------
-
-CLKC falls at the start of each update slot, on the same falling CLK edge on
-which the controller captures OUTP and OUTN. In the routed controller CLKC can
-leave before the clock tree reaches the capture flops; if the comparator's
-reset reaches OUTP/OUTN first, a decided 1 reads as undecided, hence 0. The
-co-simulated RTL has no clock-tree delay, so no transistor row sees it, and the
-path from CLKC through the comparator back to OUTP/OUTN lies outside the
-controller, so the flow's hold slack does not cover it unless constrained.
-
-Disposition: held for the plan. The controller's flow is not built yet. Rule
-for it, written into the flow's description (docs/flow.md): OUTP and OUTN get a
-minimum input delay measured from CLKC's falling edge at the controller's
-output, equal to the comparator's fastest reset time (its reset delay at
-ff_hot, from the comparator bench), so that flow_hold_slack covers the path.
-Listed in signoff/pending.
+   * - case
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - latest result
+   * - R1
+     - wake at ss_cold with VCM discharged: about 17 cycles against 16
+     - serious
+     - VCM kept up from VREF in power-down; TOP and INT held at VCM
+       (TOPSW = CLEAR = 1); first frame right after the synchroniser with
+       CLEAR through its track
+     - ``wake`` bench, row wake_first_code: INT preloaded through the loop
+       (input 1 LSB beyond full scale) before PD entry, release 0.3 ns after
+       and before a rising edge, unrounded count, first code equal to 8 (the
+       plain SAR code of 8.3); tests/test_post.py (wake figures, worse of
+       two wakes)
+     - CI run c157429, every corner: preload -50.7 to -52.6 mV on INT (about
+       -1 LSB at the top plate, the sign that raises the code by 2), first
+       code 8 after both releases, 9.995 and 9.02 cycles; no DVALID from a
+       cut frame
+   * - R2
+     - the half-LSB centring step lifts INT's common mode 13 mV over TOP's:
+       g up to 3.2 at ss_cold, pole past -1, the loop oscillates
+     - serious
+     - common-mode-neutral centring (DSH shorts the two dummy plates,
+       lumas_refdrv); g measured at the common modes the converter runs at
+     - ``comparator`` bench prints g at those common modes (no row); ``shaper``
+       bench prints g_op and pole_loop = 1 - a (1 + g_op) (no row); ``sine``
+       at every corner
+     - CI run c157429: TOP and INT at 0.657 / 0.663 V (tt), 0.641 / 0.636 V
+       (ss_cold), 0.655 / 0.660 V (ff_hot) at the decisions (shaper bench);
+       g = 1.961 to 1.966 with the comparator's inputs at the tt common modes
+       (the deck takes one pair of common modes); sine err_rms_lsb 0.052 to
+       0.057 at every corner (limit 0.15). g_op and pole_loop: not run yet
+   * - R3
+     - one tone hides the loop's tones: 49.4 dB at 0.53 kHz while 9.995 kHz
+       gives 58.6 dB (ideal loop)
+     - serious
+     - row kept at its fixed 9.995 kHz tone; the model bench also prints the
+       worst of eight tones from 1 to 38 kHz and the 0.53 kHz figure
+     - the model issue (doc/model.md)
+     - not built yet (signoff/pending: review_R3)
+   * - R4
+     - DC rows depend on unbudgeted terms: -0.15 LSB input error gives
+       0.30 LSB at 8.3 (limit 0.25)
+     - serious
+     - budgets at every corner: systematic input error <= 0.05 LSB,
+       integrator step <= 0.02 LSB a frame, comparator offset <= 0.1 LSB
+     - ``shaper`` bench prints delta_lsb; ``dc`` rows at every corner; row
+       frontend_sampled_error; the input pedestal from the model issue's
+       block runs
+     - CI run c157429: delta_lsb = 0.0002 to 0.0007 (budget 0.02); dc err
+       0.0125 LSB at 8.3 and 23.7 at every corner (limit 0.25); sampled-charge
+       error 0.34 to 0.84 mV (budget 2.8 mV). Input pedestal: not built yet
+   * - R5
+     - model 0.30 LSB from the transistors at 8.3 (pedestal, noise, INT start)
+     - serious
+     - the model carries pedestal, integrator step and g at the operating
+       common modes; agreement noise-free from a cleared INT on both sides
+     - the model issue, row model_agreement
+     - not built yet (signoff/pending: review_R5)
+   * - R6
+     - X from the controller becomes a mid-rail level: crowbar current, and
+       a plausible code from an unknown
+     - serious
+     - RST_N asserted from t = 0 in every bench; power-down window 1 us
+       after PD is synchronised; XSEEN voids a run
+     - every converter bench; the post scripts void a run above vddd/4, the
+       decks above 0.3 V; tests/test_post.py (XSEEN at vddd/2 and at vddd
+       void a record, no figure); ``make rtl-test`` fails on any unknown
+       output after reset
+     - CI run c157429: every converter run gave its figures, so XSEEN stayed
+       low in each; ``make rtl-test``: 11869 passed, 0 failed
+   * - R7
+     - no ping-pong: one C_int a side, no alternation named
+     - serious
+     - C_int alternates each frame between sharing (s14) and holding for the
+       residue pair, through break-before-make switches
+     - ``shaper`` bench: the share window (the shaper's own gate drive) against
+       TOPSW, CLKC and CLEAR over the last two frames; tests/test_post.py
+       (overlap and gap on known windows)
+     - CI run c157429, every corner: overlap 0 ns, smallest gap 12.3 to
+       12.4 ns
+   * - S1
+     - code-dependent reference droop bends the DAC (not shaped by the
+       loop): a 2.8 mV third harmonic limits SNDR to about 47 dB while a
+       model of fixed weights reports 54 dB
+     - serious
+     - the model's DAC levels come from a lumas_refdrv run with the
+       reference's source impedance, the top-plate level at SHARE for every
+       code; nonlinearity budget 0.01 LSB rms
+     - the model issue (doc/model.md)
+     - not built yet (signoff/pending: second_review_1)
+   * - S2
+     - CLKC falls on the edge that captures OUTP/OUTN: a routed CLKC ahead
+       of the clock tree resets the comparator first, a 1 reads as 0; no
+       transistor row or unconstrained hold check sees it
+     - serious
+     - OUTP/OUTN get a minimum input delay from CLKC's fall equal to the
+       comparator's fastest reset time (rule in doc/flow.md; its corner
+       amended by D4)
+     - the model issue; the flow's row flow_hold_slack
+     - not built yet (signoff/pending: second_review_2); reset time 0.44 ns
+       at ff_hot, 0.57 ns at tt, 0.83 ns at ss_cold (``comparator`` bench)
+   * - D1
+     - the model's agreement adds two 7.3 us DC runs a corner: about
+       14,500 CPU-s against 14,400 in 30 min on 8 cores, before the rest
+     - moderate
+     - a CPU ledger kept with CI; agreement over a whole number of the
+       loop's code pattern; a and delta from a short charge-sharing bench;
+       crossing rows on short block benches; the sine rows first in the lock
+     - this issue (CPU ledger)
+     - CI run c157429 took 21 minutes on 8 cores, before the model
+   * - D2
+     - 200 yield samples with sigmas pasted from other runs: a resized pair
+       would not move the yield
+     - serious
+     - each yield sample simulates its own mismatch draw (offset, g,
+       capacitor ratios) in one short deck of about 10 CPU-s, then runs the
+       model
+     - the model issue (doc/model.md)
+     - not built yet
+   * - D3
+     - the balance search for g holds only within 5 mV of offset: at 8 mV it
+       reads g = 1.74 and a pole of -0.35, half of 30 samples fail on the
+       artefact
+     - serious
+     - measure the sample's offset first, centre the brackets on it, void a
+       search that ends at an edge
+     - this issue (offset-centred g search)
+     - not run yet
+   * - D4
+     - the fast library is at 1.32 V, -40 C, the reset time was measured at
+       ff_hot (125 C), and one session mixes both corners: 0.2 to 0.4 ns of
+       optimism against 0.44 ns
+     - serious
+     - the reset time at ff, 1.32 V, -40 C (a crossing); that path's hold
+       judged with the fast library alone (doc/flow.md)
+     - the flow, row flow_hold_slack
+     - not built yet
+   * - D5
+     - a 2^14-point yield record is not coherent at 9.995 kHz (32.75
+       cycles): 44 to 58 dB by starting sample against 52 dB
+     - serious
+     - the SNDR row's coherent 2^16 record, with window and excluded bins
+       stated
+     - the model issue (doc/model.md)
+     - not built yet

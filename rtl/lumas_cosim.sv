@@ -1,24 +1,14 @@
-// lumas_cosim: lumas_ctrl packed into one input and one output vector for
-// ngspice's d_cosim with Icarus Verilog (simulation = "ivlng").
-//
-// d_cosim connects the instance's nodes to the vector bits most significant
-// bit first: the first node of the instance's input list drives din[4], the
-// first node of its output list is dout[25] (checked in ngspice 45 with a
-// test module). benches/ctrl_cosim.inc lists the nodes in this order:
-//
-//   din  [4] CLK  [3] RST_N  [2] PD  [1] OUTP  [0] OUTN
-//   dout [25] TRACK  [24] TOPSW  [23] SHARE  [22] CLEAR  [21] CLKC  [20] EN
-//        [19] DSH    [18:13] DP[5:0]  [12:7] DN[5:0]  [6:2] DOUT[4:0]
-//        [1] DVALID  [0] XSEEN
-//
-// XSEEN is 1 while any controller output is X or Z (simulation only): the
-// reduction XOR of a vector with an X or Z bit is X.
+// ============================================================================
+// lumas_cosim.sv: controller wrapper for ngspice d_cosim
+// ============================================================================
+// d_cosim maps an instance's first node to the vector's top bit
+// (benches/ctrl_cosim.inc lists the nodes in this order).
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module lumas_cosim (
-  input  wire [4:0]  din,
+  input  wire [4:0]  din,           // CLK RST_N PD OUTP OUTN
   output wire [25:0] dout
 );
 
@@ -46,7 +36,10 @@ module lumas_cosim (
     .DVALID(dvalid)
   );
 
+  // dout[25:19] TRACK TOPSW SHARE CLEAR CLKC EN DSH, [18:13] DP, [12:7] DN,
+  // [6:2] DOUT, [1] DVALID, [0] XSEEN
   assign ctrl_out = {track, topsw, share, clear, clkc, en, dsh, dp, dn, code, dvalid};
+  // XSEEN: 1 while any output is X or Z (the XOR of an X bit is X)
   assign dout     = {ctrl_out, ((^ctrl_out) === 1'bx)};
 
 endmodule

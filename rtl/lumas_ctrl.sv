@@ -1,41 +1,7 @@
-// lumas_ctrl: sequencer and SAR register of the LUMAS 5-bit noise-shaping
-// SAR ADC. One conversion (frame) is 8 cycles of CLK (40 MHz) = 16 slots of
-// 12.5 ns; even slots start on rising edges, odd slots on falling edges.
-//
-//   slot     s0 s1 s2 | s3 | s4 s5 | s6 s7 | s8 s9 | s10 s11 | s12 s13 | s14 s15
-//   TRACK     1  1  1 |  0 |
-//   TOPSW     1  1  1 |  0 |                         (1 in power-down)
-//   CLEAR     f  f  f |  0 |   f = first frame after wake (1 in power-down)
-//   EN        0  0  0 |  1 ...........................................  1   1
-//   CLKC              |    |  1  0 |  1  0 |  1  0 |  1   0  |  1   0  |
-//   DP/DN             | MSB test code, then one bit decided per falling edge
-//                     |    | b4    | b3    | b2    | b1      | b0 +DSH | DSH
-//   SHARE                                                                 1   0
-//   DVALID, DOUT                                                          1   1
-//
-// Bit under test: DP data = trial code (group 16, 8, 4, 2, 1 = bits 4..0),
-// DN data = its complement, dummy DP[5] = 0 (VSSA), DN[5] = 1 (VREF). The
-// decision of a compare slot is captured on the falling edge that ends it:
-// bit = OUTN & ~OUTP, so an undecided comparator (both low) reads 0. The
-// comparator must hold its outputs until that falling CLK edge has passed;
-// CLKC falls only after it (CLK -> flop -> XOR), which gives the hold margin.
-//
-// Power-down (PD through a two-flop synchroniser, or RST_N low): TOPSW =
-// CLEAR = EN = 1, DP/DN at the mid-scale code (see PD_DP), every other
-// output 0 but DOUT, which keeps the last code (top plates on VCM, the
-// comparator's clock stopped low). The PD state follows pd_sync with one register of latency: the rising edge
-// after pd_sync rises ends the frame (one that has not reached s14 gives no
-// DVALID); DP/DN follow on the next falling edge. The rising edge after
-// pd_sync falls starts s0 of the first frame, so the first DVALID comes at
-// most 10 cycles after PD falls.
-//
-// Reset: RST_N clears every flop asynchronously to the power-down state. In
-// that state every flop's D equals its reset value except pd_meta's, so a
-// release of RST_N close to a clock edge can only upset pd_meta, which is the
-// synchroniser's first stage; no reset synchroniser is needed.
-//
-// Synthesisable: two clock edges of one clock, asynchronous reset, no
-// latches, no delays, no initial blocks.
+// ============================================================================
+// lumas_ctrl.sv: frame sequencer, SAR register, power-down
+// ============================================================================
+// Frame table and timing: datasheet, section 4.
 
 `default_nettype none
 

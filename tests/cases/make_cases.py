@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_cases.py: synthetic records for tests/test_post.py
+# ============================================================================
+# Writes, beside itself, one folder a record in the decks' wrdata format
+# (header of names, then time and the vectors) and cases.json: each case's
+# script, mode, environment and the figures that the construction gives.
+# Every signal is piecewise linear, with 0.1 ns edges centred on the instant
+# named; the scripts interpolate, so sparse points give exact answers.
+#   python3 tests/cases/make_cases.py
+import csv
+import json
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+VDDD, VREF = 1.2, 0.9
+LSB = VREF / 16            # differential volts per LSB
+FRAME, T0 = 200e-9, 100e-9  # frame period, first frame's s0
+EDGE = 0.1e-9
+CODES = ["v(code)", "v(dvalid)", "v(topsw)", "v(vinp)", "v(vinn)", "v(xseen)"]
+WAKE = CODES + ["v(pd)", "v(xadc.intp)", "v(xadc.intn)"]
+SHAPER = CODES + ["v(share)", "v(clkc)", "v(clear)", "v(xadc.topp)", "v(xadc.topn)",
+                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp.sh)",
+                  "v(rck)", "v(ropa)", "v(ropb)", "v(ramp)", "v(tcm)", "v(icm)"]
+
+
+class Signal:
+    """Piecewise-constant level with 0.1 ns ramps centred on each change."""
+
+    def __init__(self, level):
+        self.first, self.changes = level, []
+
+    def at(self, when, level):
+        self.changes.append((when, level))
+        return self
+
+    def pulse(self, start, end, high=VDDD, low=0.0):
+        return self.at(start, high).at(end, low)
+
+    def points(self):
+        ts, vs, level = [0.0], [self.first], self.first
+        for when, new in sorted(self.changes, key=lambda c: c[0]):
+            ts += [when - EDGE / 2, when + EDGE / 2]
+            vs += [level, new]
+            level = new
+        return np.array(ts), np.array(vs)
+
+
+def write(folder, name, names, signals, t_end):
+    """The record: time on the union of every signal's breakpoints."""
+    grid = {0.0, t_end}
+    for s in signals:
+        grid.update(s.points()[0])
+    t = np.array(sorted(g for g in grid if g <= t_end))
+    cols = [t] + [np.interp(t, *s.points()) for s in signals]
+    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    with open(os.path.join(HERE, folder, name), "w") as f:
+        f.write(" ".join(["time"] + names) + "\n")
+        for row in zip(*cols):
+            f.write(" ".join(f"{v:.10g}" for v in row) + "\n")
+
+
+def decoy_code(c):
+    return (c + 13) % 32  # on the code bus outside DVALID: never the code
+
+
+def converter(frames, t_end):
+    """code, dvalid, topsw, vinp, vinn, xseen for frames (s0, code, input)."""
+    code, dvalid, topsw = Signal(decoy_code(0)), Signal(0.0), Signal(0.0)
+    vin, xseen = Signal(0.0), Signal(0.0)
+    for s0, c, x in frames:
+        topsw.pulse(s0, s0 + 37.5e-9)            # s0..s2: track, falls at the sampling instant
+        dvalid.pulse(s0 + 175e-9, s0 + 200e-9)   # s14, s15
+        code.at(s0 + 175e-9, c).at(s0 + 200e-9, decoy_code(c))
+        vin.at(s0, (x - 15.5) * LSB)             # the input to be sampled
+        vin.at(s0 + 175e-9, (15.5 - x) * LSB)    # mirrored once sampled (a decoy at DVALID)
+    vinp, vinn = Signal(VREF / 2), Signal(VREF / 2)
+    for when, vd in vin.changes:
+        vinp.at(when, VREF / 2 + vd / 2)
+        vinn.at(when, VREF / 2 - vd / 2)
+    return [code, dvalid, topsw, vinp, vinn, xseen]
+
+
+def plain(frames_codes, inputs=None):
+    xs = inputs if inputs is not None else [c + 0.25 for c in frames_codes]
+    return [(T0 + k * FRAME, c, x) for k, (c, x) in enumerate(zip(frames_codes, xs))]
+
+
+def case_dc():
+    # codes 3..34: 22 eights and 10 nines, mean 8.3125; conversions 1, 2, 35
+    # and 36 are 31, 0, 31, 31 so that a wrong window moves the mean
+    body = [9 if k % 16 in (1, 4, 7, 10, 13) else 8 for k in range(32)]
+    codes = [31, 0] + body + [31, 31]
+    frames = plain(codes)
+    write("dc", "codes.dat", CODES, converter(frames, T0 + 36 * FRAME), T0 + 36 * FRAME)
+    mean = sum(body) / 32
+    return [
+        {"name": "dc_below", "folder": "dc", "script": "codes.py", "args": ["dc"],
+         "env": {"SIGNOFF_CODE_IN": "8.3"},
+         "figures": {"mean_code": [mean, 1e-4], "err_lsb": [abs(mean - 8.3), 1e-4]}},
+        {"name": "dc_above", "folder": "dc", "script": "codes.py", "args": ["dc"],
+         "env": {"SIGNOFF_CODE_IN": "8.5"},
+         "figures": {"mean_code": [mean, 1e-4], "err_lsb": [abs(mean - 8.5), 1e-4]}},
+    ]
+
+
+def case_sine():
+    # codes of one sine period over conversions 9..136; each input is its code
+    # - 0.2 + 0.5 (-1)^k, so every 8-sample average differs by exactly 0.2.
+    # Conversions 1..8 and 137..138 are 0 / 31, outside the window.
+    n = np.arange(138)
+    codes = np.floor(15.5 + 13.7 * np.sin(2 * np.pi * (n - 8) / 128) + 0.5).astype(int)
+    codes[:8] = [0, 31] * 4
+    codes[136:] = [0, 31]
+    inputs = codes - 0.2 + 0.5 * (-1.0) ** n
+    frames = plain(list(codes), list(inputs))
+    write("sine", "codes.dat", CODES, converter(frames, T0 + 138 * FRAME), T0 + 138 * FRAME)
+    window = codes[8:136]
+    table = [[int(k) + 1, (T0 + k * FRAME + 175e-9) * 1e9, int(codes[k]), float(inputs[k])] for k in n]
+    return [{"name": "sine", "folder": "sine", "script": "codes.py", "args": ["sine"],
+             "figures": {"err_rms_lsb": [0.2, 1e-4], "code_min": [int(window.min()), 0],
+                         "code_max": [int(window.max()), 0]},
+             "codes_txt": table}]
+
+
+def case_overrange():
+    # conversion 1 and 9 are decoys for a wrong window; recoveries: a = (2, 1),
+    # b = (1, 3), b's second leaving the band again at its third conversion
+    a = [15, 0, 1, 0, 0, 21, 24, 23, 20, 31, 29, 31, 31, 8, 8, 8, 8]
+    b = [15, 0, 0, 0, 0, 23, 24, 24, 20, 31, 31, 31, 31, 8, 6, 8, 8]
+    out = []
+    for name, codes, below, above, rec in (("overrange_a", a, 1, 29, 2), ("overrange_b", b, 0, 31, 3)):
+        frames = plain(codes)
+        write(name, "codes.dat", CODES, converter(frames, T0 + 17 * FRAME), T0 + 17 * FRAME)
+        out.append({"name": name, "folder": name, "script": "codes.py", "args": ["overrange"],
+                    "figures": {"code_below_range": [below, 0], "code_above_range": [above, 0],
+                                "recover_conv": [rec, 0]}})
+    return out
+
+
+def case_wake(name, first, second, no8=False):
+    """Two PD windows; each wake's codes after release given as (delay, code)."""
+    t_on = [T0 + 6 * FRAME + 7.5e-9, 0.0]
+    t_off = [t_on[0] + 1000e-9 + 5.3e-9, 0.0]
+    frames = [(T0 + k * FRAME, 31, 32.0) for k in range(6)]
+    # a DVALID 30 ns after entry (before the synchroniser acts): not counted
+    frames.append((t_on[0] + 30e-9 - 175e-9, 31, 32.0))
+    for delay, c in first:
+        frames.append((t_off[0] + delay - 175e-9, c, 8.3))
+    s0 = frames[-1][0] + FRAME
+    frames += [(s0 + k * FRAME, 31, 32.0) for k in range(3)]
+    t_on[1] = s0 + 3 * FRAME + 7.5e-9
+    t_off[1] = t_on[1] + 1000e-9 - 5.5e-9
+    # a DVALID 300 ns into the second power-down (a cut frame that was not)
+    frames.append((t_on[1] + 300e-9 - 175e-9, 12, 8.3))
+    for delay, c in second:
+        frames.append((t_off[1] + delay - 175e-9, 9 if (no8 and c == 8) else c, 8.3))
+    t_end = frames[-1][0] + FRAME
+    sig = converter(frames, t_end)
+    pd = Signal(0.0).pulse(t_on[0], t_off[0]).pulse(t_on[1], t_off[1])
+    # INT before each entry: -51.3 mV, then +23.4 mV; cleared to 0 at entry
+    v_int = Signal(0.0).at(T0 + 200e-9, -51.3e-3).at(t_on[0], 0.0)
+    v_int.at(s0, 23.4e-3).at(t_on[1], 0.0)
+    intp, intn = Signal(0.65), Signal(0.65)
+    for when, v in v_int.changes:
+        intp.at(when, 0.65 + v / 2)
+        intn.at(when, 0.65 - v / 2)
+    write(name, "wake.dat", WAKE, sig + [pd, intp, intn], t_end)
+    case = {"name": name, "folder": name, "script": "codes.py", "args": ["wake"]}
+    if no8:
+        case["fails"] = "no code 8 after the second release: no figure, not even the first wake's"
+        return case
+    cyc = []
+    for wake in (first, second):
+        delay = [d for d, c in wake if c == 8][0]
+        cyc.append(delay / 25e-9)
+    case["figures"] = {
+        "wake1_int_preload_mv": [-51.3, 0.01], "wake1_dvalid_in_pd": [0, 0],
+        "wake1_first_code": [first[0][1], 0], "wake1_cycles": [cyc[0], 0.001],
+        "wake2_int_preload_mv": [23.4, 0.01], "wake2_dvalid_in_pd": [1, 0],
+        "wake2_first_code": [second[0][1], 0], "wake2_cycles": [cyc[1], 0.001],
+        "first_code_cycles": [max(cyc), 0.001]}
+    return case
+
+
+def replicas(clk_rises, g, vos, two_flips=False):
+    """rck, ropa, ropb, ramp, tcm, icm of the g replicas (benches/shaper.sp).
+    The ramp steps between decisions so that each replica's balance lies
+    halfway between two decisions after 1.05 us: A flips 0 -> 1 between the
+    20th and 21st, B 1 -> 0 between the 30th and 31st."""
+    vt = 10e-3
+    ra, rb = (vt + vos) / g, (vt - vos) / g          # balance ramps of A and B
+    step = (ra - rb) / 10
+    r0 = ra + 19.5 * step
+    rck, ropa, ropb, ramp = Signal(0.0), Signal(0.0), Signal(0.0), Signal(r0)
+    j = 0
+    for tk in clk_rises:
+        rck.pulse(tk, tk + 12.4e-9)
+        r = r0 - step * j if tk > 1.05e-6 else r0
+        ramp.at(tk - 12e-9, r)                        # settled well before the decision
+        da = vt - g * r + vos > 0
+        if two_flips and j > 40:
+            da = False
+        db = -vt + g * r + vos > 0
+        if da:
+            ropa.pulse(tk + 1e-9, tk + 12e-9)
+        if db:
+            ropb.pulse(tk + 1e-9, tk + 12e-9)
+        if tk > 1.05e-6:
+            j += 1
+    return [rck, ropa, ropb, ramp, Signal(0.655), Signal(0.658)]
+
+
+def case_shaper(name, overlap, two_flips=False):
+    """16 frames; INT follows VI' = VI + a (VT - VI) + delta + r exactly."""
+    a, delta, lsb_top, rms_r = 0.48, 0.6e-3, 26e-3, 0.3e-3
+    g_op, vos_rep = 1.9, 0.5e-3
+    n = np.arange(16)
+    codes = 10 + (n * 3) % 7
+    res = -0.45 + 0.9 * ((n * 5) % 14) / 13                # residue x - y, LSB
+    x = codes + res
+    vt = -lsb_top * res + 2e-3                             # differential TOP before SHARE
+    vi = 10e-3 * np.sin(1.7 * n)                           # differential INT before SHARE
+    u = vt - vi
+    fit = slice(2, 16)                                      # frames the script fits
+    p = (-1.0) ** n
+    basis = np.vstack([np.ones(14), u[fit]]).T
+    r_fit = p[fit] - basis @ np.linalg.lstsq(basis, p[fit], rcond=None)[0]
+    r = np.zeros(16)
+    r[fit] = r_fit * rms_r / np.sqrt(np.mean(r_fit ** 2))  # orthogonal to 1 and u
+    vi2 = vi + a * u + delta + r
+    vt[:2], vi2[:2] = 0.3, -0.2                            # the first two frames: wild
+    cm_top = 0.657 + 0.004 * p                             # mean over 2..15: 0.657
+    cm_int = 0.663 - 0.003 * p
+    frames = [(T0 + k * FRAME, int(codes[k]), float(x[k])) for k in n]
+    t_end = T0 + 16 * FRAME
+    sig = converter(frames, t_end)
+    share, clkc, clear, sh = Signal(0.0), Signal(0.0), Signal(0.0), Signal(0.0)
+    topp, topn, intp, intn = Signal(0.6), Signal(0.6), Signal(0.6), Signal(0.6)
+
+    def diff(sp, sn, when, cm, v):
+        sp.at(when, cm + v / 2)
+        sn.at(when, cm - v / 2)
+
+    rises = []
+    for k, s0 in enumerate(T0 + n * FRAME):
+        share.pulse(s0 + 175e-9, s0 + 187.5e-9)
+        for j in range(5):
+            clkc.pulse(s0 + (50 + 25 * j) * 1e-9, s0 + (62.5 + 25 * j) * 1e-9)
+            rises.append(s0 + (50 + 25 * j) * 1e-9)
+        on, off = s0 + 176e-9, s0 + 186e-9                  # the gate drive inside SHARE
+        if overlap and k == 14:
+            on = s0 + 162e-9                                # 0.5 ns into the last CLKC
+        sh.pulse(on, off)
+        diff(topp, topn, s0, 0.6, 0.0)                      # track: plates at VCM
+        diff(topp, topn, s0 + 37.5e-9, cm_top[k], vt[k])
+        diff(topp, topn, s0 + 175e-9, 0.62, 0.5 * (vt[k] + vi[k]))
+        diff(intp, intn, s0, cm_int[k], vi[k])
+        diff(intp, intn, s0 + 175e-9, 0.64, 0.5 * (vt[k] + vi[k]))  # sharing: not yet VI'
+        diff(intp, intn, s0 + 187.5e-9, 0.64, vi2[k])
+    clear.pulse(T0, T0 + 37.5e-9)                          # the first frame's cleared INT
+    if overlap:
+        s3, s15 = T0 + 3 * FRAME, T0 + 15 * FRAME
+        clear.pulse(s3 + 180e-9, s3 + 182e-9)               # inside an early share: not judged
+        clear.pulse(s15 + 185.2e-9, s15 + 195e-9)           # 0.8 ns into the last share
+    write(name, "codes.dat", SHAPER, sig + [share, clkc, clear, topp, topn, intp, intn, sh]
+          + replicas(rises, g_op, vos_rep, two_flips), t_end)
+    if two_flips:
+        return {"name": name, "folder": name, "script": "shaper.py", "args": [],
+                "fails": "replica A flips back: no g, no figure"}
+    return {"name": name, "folder": name, "script": "shaper.py", "args": [], "figures": {
+        "shares_fitted": [14, 0], "a": [a, 1e-4], "pole": [1 - 3 * a, 1e-4],
+        "g_op": [g_op, 1e-4], "pole_loop": [1 - a * (1 + g_op), 1e-4],
+        "g_op_cm_top_v": [0.655, 1e-4], "g_op_cm_int_v": [0.658, 1e-4],
+        "g_replica_vos_mv": [vos_rep * 1e3, 1e-3],
+        "fit_rms_mv": [rms_r * 1e3, 1e-4], "lsb_top_mv": [lsb_top * 1e3, 1e-3],
+        "delta_mv": [delta * 1e3, 1e-4], "delta_lsb": [delta / lsb_top, 1e-4],
+        "cm_top_v": [0.657, 1e-4], "cm_int_v": [0.663, 1e-4], "share_windows": [16, 0],
+        "share_overlap_ns": [1.3 if overlap else 0.0, 1e-4],
+        "share_gap_ns": [0.5 if overlap else 13.5, 1e-3]}}
+
+
+def case_results_table():
+    """tools/results_table.py: worst by each row's own bound, sample statistics."""
+    d = os.path.join(HERE, "results_table")
+    os.makedirs(os.path.join(d, "signoff"), exist_ok=True)
+    os.makedirs(os.path.join(d, "run", "spec"), exist_ok=True)
+    open(os.path.join(d, "signoff", "lumas.limits.toml"), "w").write(
+        "# written by tests/cases/make_cases.py\n"
+        '[[spec]]\nname = "upper"\nfigure = "b.x"\nmax = 0.25\nunit = "LSB"\n\n'
+        '[[spec]]\nname = "lower"\nfigure = "b.y"\nmin = 54\nunit = "dB"\n\n'
+        '[[spec]]\nname = "band"\nfigure = "b.p"\nmin = -0.59\nmax = -0.41\n\n'
+        '[[spec]]\nname = "spread"\nfigure = "b.v"\nsamples = 8\nstatistic = "sigma"\nmax = 8\nunit = "mV"\nstretch = true\n\n'
+        '[[spec]]\nname = "spread_signoff"\nfigure = "b.w"\nsamples = 30\nstatistic = "sigma"\nmax = 8\nunit = "mV"\n\n'
+        '[[spec]]\nname = "centre"\nfigure = "b.m"\nsamples = 4\nstatistic = "mean"\nmin = 0.95\n\n'
+        '[[spec]]\nname = "later"\nfigure = "m.s"\nmin = 54\nunit = "dB"\n\n'
+        '[[spec]]\nname = "unrun"\nfigure = "m.t"\nmax = 1\n')
+    open(os.path.join(d, "signoff", "lumas.toml"), "w").write(
+        "# written by tests/cases/make_cases.py\n"
+        'include = "signoff/lumas.limits.toml"\n\n[[spec]]\nname = "own"\nfigure = "o.c"\nmax = 2\nunit = "conversions"\n')
+    open(os.path.join(d, "signoff", "pending"), "w").write(
+        "# written by tests/cases/make_cases.py\nlumas:spec:later     the model is not built yet\n")
+    rows = [("upper", "tt", "0.0125"), ("upper", "ss_cold", "0.2"), ("upper", "ff_hot", "nan"),
+            ("lower", "tt", "58.1"), ("lower", "ss_cold", "55.3"), ("lower", "ff_hot", "60"),
+            ("band", "tt", "-0.48"), ("band", "ss_cold", "-0.575"), ("band", "ff_hot", "-0.43"),
+            ("spread_signoff", "tt vdd=1.08, sigma of 30 samples", "10.39"),
+            ("centre", "tt sample 1", "0.9"), ("centre", "tt sample 2", "1.0"),
+            ("centre", "tt sample 3", "1.1"), ("centre", "tt sample 4", "1.2"),
+            ("later", "tt", ""), ("own", "tt", "1"), ("own", "ff_hot", "2")]
+    rows += [("spread", f"tt vdd=1.08 sample {k + 1}", v) for k, v in enumerate("24445579")]
+    with open(os.path.join(d, "run", "spec", "values.csv"), "w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["row", "where", "value", "unit", "netlist"])
+        out.writerows([row, where, value, "", "schematic"] for row, where, value in rows)
+    # sigma of 2 4 4 4 5 5 7 9 about their mean 5, over n - 1: sqrt(32 / 7)
+    run = "test run"
+    return [{"name": "results_table", "folder": "results_table", "script": "results_table.py", "run": run,
+             "rows": {
+                 "upper": ["upper", "at most 0.25 LSB", "0.2 LSB", "ss_cold (worst of ss_cold, tt)", "schematic", run],
+                 "lower": ["lower", "at least 54 dB", "55.3 dB", "ss_cold (worst of ff_hot, ss_cold, tt)",
+                           "schematic", run],
+                 "band": ["band", "at least -0.59, at most -0.41", "-0.575", "ss_cold (worst of ff_hot, ss_cold, tt)",
+                          "schematic", run],
+                 "spread (stretch)": ["spread (stretch)", "at most 8 mV", f"{(32 / 7) ** 0.5:.4g} mV",
+                                      "sigma of 8 samples, tt vdd=1.08", "schematic", run],
+                 "spread_signoff": ["spread_signoff", "at most 8 mV", "10.39 mV",
+                                    "tt vdd=1.08, sigma of 30 samples", "schematic", run],
+                 "centre": ["centre", "at least 0.95", "1.05", "mean of 4 samples, tt", "schematic", run],
+                 "later": ["later", "at least 54 dB", "no figure", "", "", "the model is not built yet"],
+                 "unrun": ["unrun", "at most 1", "no figure", "", "",
+                           "not measured in this run (see signoff/pending)"],
+                 "own": ["own", "at most 2 conversions", "2 conversions", "ff_hot (worst of ff_hot, tt)",
+                         "schematic", run]}}]
+
+
+def main():
+    cases = case_dc() + case_sine() + case_overrange()
+    # wake_a: the first wake is the worse (code 10, then 8 at 450 ns: 18
+    # cycles; then 8 at 237.5 ns: 9.5); wake_b the other way round
+    cases.append(case_wake("wake_a", [(250e-9, 10), (450e-9, 8)], [(237.5e-9, 8)]))
+    cases.append(case_wake("wake_b", [(237.5e-9, 8)], [(250e-9, 9), (450e-9, 8)]))
+    cases.append(case_wake("wake_no8", [(237.5e-9, 8)], [(250e-9, 9), (450e-9, 8)], no8=True))
+    cases.append(case_shaper("shaper", False))
+    cases.append(case_shaper("shaper_overlap", True))
+    cases.append(case_shaper("shaper_two_flips", False, two_flips=True))
+    cases += case_results_table()
+    with open(os.path.join(HERE, "cases.json"), "w") as f:
+        json.dump({"generated_by": "tests/cases/make_cases.py", "cases": cases}, f, indent=1)
+        f.write("\n")
+
+
+if __name__ == "__main__":
+    main()

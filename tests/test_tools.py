@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ============================================================================
+# test_tools.py: tests of tools/ledger.py on made-up run folders
+# ============================================================================
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEDGER = os.path.join(ROOT, "tools", "ledger.py")
+
+
+def make_run(spec, bench, point, deck, start, end, extra="codes.dat"):
+    folder = os.path.join(spec, bench, point)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(deck)
+    os.utime(os.path.join(folder, "run.sp"), (start, start))
+    if extra:
+        path = os.path.join(folder, extra)
+        open(path, "w").close()
+        os.utime(path, (end, end))
+
+
+def ledger(out):
+    r = subprocess.run([sys.executable, LEDGER, out, "test run"], capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
+
+
+def row(text, bench):
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells and cells[0] == bench:
+            return cells
+    raise AssertionError(f"no row {bench} in:\n{text}")
+
+
+class Ledger(unittest.TestCase):
+    def test_seconds_and_simulated_time(self):
+        with tempfile.TemporaryDirectory() as out:
+            spec = os.path.join(out, "spec")
+            t0 = 1_000_000
+            make_run(spec, "dc", "tt", "t\n.tran 1n 7.3u\n", t0, t0 + 300)
+            make_run(spec, "dc", "ss_cold", "t\n.TRAN 1n 7.3u\n", t0, t0 + 500)
+            make_run(spec, "comparator", "tt", "t\n.control\ntran 2p 56n\n.endc\n", t0, t0 + 20)
+            code, text = ledger(out)
+            self.assertEqual(code, 0, text)
+            dc = row(text, "dc")
+            self.assertEqual(dc[1], "2")
+            self.assertEqual(dc[2], "7.3")
+            self.assertEqual(dc[3], "800")
+            self.assertTrue(dc[4].startswith("500 (ss_cold)"), dc[4])
+            cmp_ = row(text, "comparator")
+            self.assertEqual(cmp_[2], "-")  # no .tran line: several short runs
+            self.assertEqual(cmp_[3], "20")
+            self.assertEqual(row(text, "all")[3], "820")
+
+    def test_scale_letters(self):
+        with tempfile.TemporaryDirectory() as out:
+            spec = os.path.join(out, "spec")
+            make_run(spec, "a", "tt", "t\n.tran 20p 380n\n", 10, 70)
+            code, text = ledger(out)
+            self.assertEqual(code, 0, text)
+            self.assertEqual(row(text, "a")[2], "0.38")
+
+    def test_missing_folder_fails(self):
+        with tempfile.TemporaryDirectory() as out:
+            code, text = ledger(out)
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("| all |", text)
+
+    def test_garbled_tran_fails(self):
+        with tempfile.TemporaryDirectory() as out:
+            make_run(os.path.join(out, "spec"), "dc", "tt", "t\n.tran 1n seven\n", 10, 20)
+            code, text = ledger(out)
+            self.assertNotEqual(code, 0)
+
+    def test_run_without_deck_fails(self):
+        with tempfile.TemporaryDirectory() as out:
+            os.makedirs(os.path.join(out, "spec", "dc", "tt"))
+            code, text = ledger(out)
+            self.assertNotEqual(code, 0)
+
+
+if __name__ == "__main__":
+    result = unittest.TextTestRunner(verbosity=1).run(unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__]))
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    sys.exit(1 if failed or result.testsRun == 0 else 0)

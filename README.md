@@ -56,8 +56,8 @@ extracted layout.
 | convert_typical | at most 0.15 LSB | 0.0524 LSB | tt (worst of tt) | schematic | CI run, commit c157429 |
 | convert_corners | at most 0.15 LSB | 0.0569 LSB | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run, commit c157429 |
 | logic_bench | at most 0  | no figure | | | the logic bench (controller around the analog model, in Icarus) needs the model, not built yet; tests/ctrl_tb.sv stands in for the controller alone |
-| flow_setup_slack | at least 0 ns | no figure | | | the controller's OpenROAD flow on ihp-sg13g2 is not built yet (docs/flow.md holds its rules) |
-| flow_hold_slack | at least 0 ns | no figure | | | the controller's OpenROAD flow is not built yet (docs/flow.md: OUTP/OUTN minimum input delay from CLKC's fall, second review case 2) |
+| flow_setup_slack | at least 0 ns | no figure | | | the controller's OpenROAD flow on ihp-sg13g2 is not built yet (doc/flow.md holds its rules) |
+| flow_hold_slack | at least 0 ns | no figure | | | the controller's OpenROAD flow is not built yet (doc/flow.md: OUTP/OUTN minimum input delay from CLKC's fall, second review case 2) |
 | flow_route_violations | at most 0  | no figure | | | the controller's OpenROAD flow is not built yet |
 | comparator_offset_sigma (stretch) | at most 8 mV | 10.39 mV | tt vdd=1.08, sigma of 30 samples | schematic | CI run, commit c157429 |
 | model_yield_52db (stretch) | at least 0.95  | no figure | | | not measured in this run (see signoff/pending) |
@@ -83,7 +83,7 @@ plain SAR code at both release phases and every corner, no DVALID from a
 frame cut by PD. The CI run took 21 minutes on 8 cores. The frontend_* rows are the project's own: the architecture's budgets for the sampler and the reference drivers. A -3 dBFS sine on
 transistors at tt, from the same run (sine bench, schematic netlists):
 
-![codes against input, -3 dBFS sine, tt](docs/img/sine_tt.png)
+![codes against input, -3 dBFS sine, tt](doc/img/sine_tt.png)
 
 
 ## Set-up
@@ -121,6 +121,6 @@ IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy and matplotlib.
 | `signoff/lumas.toml` | the sign-off configuration; `signoff/lumas.limits.toml` is the locked copy of the specification's rows |
 | `signoff/pending` | every row, part and planted fault not met or not built yet, with its reason |
 | `tests/ctrl_tb.sv` | self-checking Icarus testbench of the controller |
-| `docs/` | review table, datasheet, the model's and the flow's rules |
+| `doc/` | review table, datasheet, the model's and the flow's rules |
 | `doc/design_review.rst` | cases of the plan's second review and their disposition |
 | `notes/failures.md` | design failures met, with cause and fix |

@@ -95,3 +95,33 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   sampled-charge error and break-before-make were measured only in a design
   bench outside the project. Fix: that bench is now benches/frontend.sp, with
   rows of the project's own at every corner.
+
+## Corners, mismatch and the drawn core
+
+- **CI ran past signoff's 30-minute limit on a slower machine.** The sine run
+  at ss_cold (27.5 us of converter) took 20 minutes where it landed and over
+  30 on another machine of the same kind. Fix: every long bench has a
+  `minutes` limit at least twice what it took here (doc/ledger.md), and the
+  converter's cost was cut without changing a code: reltol 1e-3 with
+  xtrtol 20 took the sine deck at ss_cold from 1994 to 1148 CPU-s and the dc
+  deck at 23.7 from 545 to 346 CPU-s, with the same 137 and 36 codes (both
+  pairs run side by side on a machine loaded by other runs).
+- **KLU did not speed up the converter.** The dc deck at tt, 7.3 us: 564 CPU-s
+  with the default solver, 553 CPU-s with `klu` (same 34 codes, same load on the
+  machine). Not adopted.
+- **A second transient in a co-simulated deck hung ngspice.** A `tran` after
+  the first one, in a deck with the d_cosim controller, never returned (a
+  1 us deck with the controller alone, stopped after 10 minutes). Cause: the
+  co-simulation is not restarted for a new analysis. Fix: measurements that
+  need the converter's own operating point (g at the running common modes)
+  run inside the one transient, on replicas.
+- **Replicas read g at kicked-back common modes.** The first replica bench
+  sampled TOP and INT while CLKC was high and held the value at its fall:
+  0.630 / 0.613 V at tt, against 0.655 / 0.658 V when each decision starts,
+  and it read g = 1.875 there. Cause: the comparator's kickback pulls its
+  input nodes down through the evaluation, most on INT (twice the gate
+  area). Fix: sample in the 2 ns before each CLK rise, while EN is high; g_op
+  = 1.966 at tt, as the comparator bench's balance.
+- **Loop vectors vanished in the frontend sweep.** Vectors made after a
+  `tran` belong to that run's plot, and the next `tran` hides them ("no such
+  variable"). Fix: the sweep's vectors live in the const plot.

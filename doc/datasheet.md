@@ -1,3 +1,6 @@
+<!-- ==========================================================================
+     datasheet.md: LUMAS datasheet, preliminary
+     ========================================================================== -->
 # LUMAS datasheet (preliminary)
 
 5-bit differential SAR ADC with first-order fully passive noise shaping,
@@ -6,7 +9,7 @@ transistor-level simulation of the schematic netlists with estimated wire
 loads (no drawn layout yet), or is marked as not measured yet. Each names its
 run.
 
-## Operating conditions
+## 1. Operating conditions
 
 | parameter | value |
 |---|---|
@@ -19,7 +22,7 @@ run.
 | LSB | VREF/16 = 56.25 mV differential |
 | code | k = 0..31; code k is centred on (k - 15.5) LSB |
 
-## Pins
+## 2. Pins
 
 | pin | direction | function |
 |---|---|---|
@@ -31,7 +34,7 @@ run.
 | PD | in | power-down request, asynchronous (two-flop synchroniser) |
 | DOUT[4:0], DVALID | out | code and its strobe, one CLK cycle high per conversion |
 
-## Frame
+## 3. Frame
 
 Sixteen half-cycles of 12.5 ns; s0 starts on a rising CLK edge.
 
@@ -51,7 +54,7 @@ comparator's residue pair while CLKC is high) never overlap: the shaper bench
 measures the share window against TOPSW, CLKC and CLEAR over the last two
 frames of its run (R7).
 
-## Power-down and wake
+## 4. Power-down and wake
 
 PD high: after the synchroniser the frame in progress is cut (no DVALID), the
 comparator's clock stops low, the top plates and integrators are held at VCM
@@ -61,7 +64,7 @@ stays up, fed from VREF. After PD falls, the first frame starts at the rising
 edge after the synchroniser with the integrator cleared through its track:
 the first code is the plain SAR code of the input.
 
-## Performance
+## 5. Performance
 
 From the CI run of commit c157429 (`signoff run signoff/lumas.toml` through
 `.ci/run` in a clean clone): transistors, schematic netlists with estimated
@@ -96,7 +99,7 @@ Comparator offset sigma at 1.08 V (30 mismatch samples, tt models):
 The plot shows each code against the input at its own sampling instant
 (CI run c157429, sine bench, tt, schematic netlists).
 
-## Not measured yet
+## 6. Not measured yet
 
 - SNDR against frequency and amplitude, the worst of eight tones and the
   0.53 kHz figure: they come from the real-number model, a later issue.

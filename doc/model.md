@@ -1,3 +1,6 @@
+<!-- ==========================================================================
+     model.md: rules for the real-number model
+     ========================================================================== -->
 # The real-number model (not built yet)
 
 `model/lumas_analog.sv` will be a real-number SystemVerilog model of the five
@@ -27,3 +30,10 @@ Rules for it, from the design reviews:
   model uses those 32 levels, so that code-dependent reference droop (which
   the loop does not shape) reaches the SNDR figure. Their nonlinearity is
   budgeted at 0.01 LSB rms.
+- The plan review, drawn core and model, D2: each of the 200 yield samples
+  simulates its own mismatch draw (offset, g, capacitor ratios) in one short
+  deck of about 10 CPU-s, then runs the model; no sigma is pasted from
+  another run.
+- The same review, D5: spectra use the SNDR row's coherent 2^16-point
+  record at 9.995 kHz, yield included, with the window and the excluded bins
+  stated (a 2^14-point record holds 32.75 cycles).

@@ -1,3 +1,6 @@
+<!-- ==========================================================================
+     flow.md: rules for the controller's OpenROAD flow
+     ========================================================================== -->
 # The controller's OpenROAD flow (not built yet)
 
 `rtl/lumas_ctrl.sv` goes through the kit's stock OpenROAD flow for
@@ -12,11 +15,18 @@ Rules for it, from the design reviews:
   then returns OUTP/OUTN low before they are captured. The SDC therefore
   gives OUTP and OUTN a minimum input delay referred to CLKC's falling edge at
   the controller's output, equal to the comparator's fastest reset time (its
-  output fall after CLKC falls, at ff_hot, from the comparator bench), so that
-  flow_hold_slack covers the path CLKC -> comparator -> OUTP/OUTN -> capture.
+  output fall after CLKC falls, from the comparator bench, at the corner that
+  D4 below sets), so that flow_hold_slack covers the path CLKC -> comparator
+  -> OUTP/OUTN -> capture.
   The comparator bench prints that delay as t_reset_ns: 0.44 ns at ff_hot,
   0.57 ns at tt, 0.83 ns at ss_cold (`signoff sim signoff/lumas.toml
   comparator`, schematic, first whole-converter issue).
+- The plan review, drawn core and model, D4: the fast library is at 1.32 V,
+  -40 C, not at ff_hot's 125 C, and one session with both corners mixes them
+  in a generated clock's latency (0.2 to 0.4 ns of optimism against 0.44 ns).
+  So the reset time is measured at ff, 1.32 V, -40 C (a crossing), and the
+  path CLKC -> comparator -> OUTP/OUTN -> capture has its hold judged with
+  the fast library alone.
 - The seven outputs made as the XOR of a rising-edge and a falling-edge flop
   (TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH) stay single xor2/xnor2 cells, or
   they may glitch.

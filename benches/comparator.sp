@@ -1,230 +1,257 @@
-LUMAS comparator: 1 mV decision time, residue weight g, energy a decision
-* Four comparators on one clock, each fed like the converter feeds it:
-*   XA: +1 mV differential on TOP, INT at zero differential
-*   XB: -1 mV differential on TOP, INT at zero differential
-*   XD: +1 mV differential on INT, TOP at zero differential
-*   XG: the residue weight g, found by balancing TOP against INT
-* Every input node: 350 fF estimated load to ground (the DAC array and its
-* parasitics) fed through 10 kohm from its bench source. CLKC: 40 MHz-rate
-* pulse, 100 ps edges, 12.5 ns high, behind 500 ohm (estimated output of the
-* digital bridge). Outputs: 5 fF each (estimated controller input).
-* The second evaluation (CLKC rising near 30 ns) is measured; the first one
-* leaves each comparator in the state it has in a running converter.
-* Common modes: those at which TOP and INT sit at the decisions of a running
-* converter (shaper bench at tt: cm_top_v = 0.657 V, cm_int_v = 0.663 V), so
-* that g is the residue pair's weight where it works (review finding R2).
+* ============================================================================
+* comparator.sp: 1 mV decision, weight g, reset over common modes
+* ============================================================================
+* lumas_core with the shaper idle (SHARE = CLEAR = 0, VCM at its level), ten
+* copies on one clock. Common-mode pairs (TOP, INT), V:
+*   k 0,1: 0.62 0.62   k 2,3: 0.62 0.68   k 4,5: 0.68 0.62
+*   k 6,7: 0.68 0.68   k 8,9: 0.657 0.663 (the tt converter's, centre)
+* The span holds the converter's (0.641/0.636 V at ss_cold, 0.655/0.660 V at
+* ff_hot). Even k: +1 mV on TOP; odd k: -1 mV; INT at zero differential.
+* CLKC rises at 1 ns and 26 ns; the second evaluation is measured (the first
+* leaves each copy as a converter does). Then g by balance in the same copies,
+* one evaluation a trial read 7 ns after CLKC rises: even k TOP +10 mV, odd k
+* -10 mV, INT differential bisected in each; g = 20 mV / (vi(odd) - vi(even)).
+* Time steps at most 20 ps: 1 mV decision 0.761 ns against 0.768 ns at 5 ps
+* (tt); a balance of gmatch.sp read g = 1.988 at 20 ps, 1.986 at 10 ps and
+* 2.052 at 50 ps.
 .param vcm_top=0.657 vcm_int=0.663 vdiff=1m
 
-* supplies: one source a comparator, so each one's energy can be read
-VSA vdda_a 0 {vdd}
-VSB vdda_b 0 {vdd}
-VSD vdda_d 0 {vdd}
+* fixture: TOP from its source behind 10 kohm into 330 fF (array 320 fF, the
+* sampler's open switches 5 fF, 3 fF of wiring to the core); INT behind
+* 10 kohm (C_int and INT's wiring are inside lumas_core); outputs 20 fF
+* (controller input and 15 fF of wiring)
+.subckt cmpfix stp stn sip sin clk op on vdda vcm
+RTP stp tp 10k
+RTN stn tn 10k
+CTP tp 0 330f
+CTN tn 0 330f
+RIP sip ip 10k
+RIN sin in 10k
+XC tp tn ip in vcm 0 0 clk op on vdda 0 lumas_core
+COP op 0 20f
+CON on 0 20f
+.ends cmpfix
 
-* clock: the bridge's edge, and its output resistance to each block's port
-VCK ckgen 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
-RCKA ckgen clka 500
-RCKB ckgen clkb 500
-RCKD ckgen clkd 500
+* supplies: copy 8 (centre, +1 mV) alone on VS8, for its energy
+VS vdda 0 {vdd}
+VS8 vdda8 0 {vdd}
+VVCM vcm 0 {vref*13/18}
+* clock: 100 ps edges, 500 ohm bridge output and 15 fF of wiring a copy
+VCK ckgen 0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
+RCK0 ckgen clk0 500
+RCK1 ckgen clk1 500
+RCK2 ckgen clk2 500
+RCK3 ckgen clk3 500
+RCK4 ckgen clk4 500
+RCK5 ckgen clk5 500
+RCK6 ckgen clk6 500
+RCK7 ckgen clk7 500
+RCK8 ckgen clk8 500
+RCK9 ckgen clk9 500
+CCK0 clk0 0 15f
+CCK1 clk1 0 15f
+CCK2 clk2 0 15f
+CCK3 clk3 0 15f
+CCK4 clk4 0 15f
+CCK5 clk5 0 15f
+CCK6 clk6 0 15f
+CCK7 clk7 0 15f
+CCK8 clk8 0 15f
+CCK9 clk9 0 15f
 
-* ---- XA: +1 mV on TOP -------------------------------------------------------
-VTPA stpa 0 {vcm_top + vdiff/2}
-VTNA stna 0 {vcm_top - vdiff/2}
-VIPA sipa 0 {vcm_int}
-VINA sina 0 {vcm_int}
-RTPA stpa tpa 10k
-RTNA stna tna 10k
-RIPA sipa ipa 10k
-RINA sina ina 10k
-CTPA tpa 0 350f
-CTNA tna 0 350f
-CIPA ipa 0 350f
-CINA ina 0 350f
-XA tpa tna ipa ina clka opa ona vdda_a 0 lumas_comparator
-COPA opa 0 5f
-CONA ona 0 5f
+* input sources
+VTP0 stp0 0 {0.62 + vdiff/2}
+VTN0 stn0 0 {0.62 - vdiff/2}
+VIP0 sip0 0 0.62
+VIN0 sin0 0 0.62
+VTP1 stp1 0 {0.62 - vdiff/2}
+VTN1 stn1 0 {0.62 + vdiff/2}
+VIP1 sip1 0 0.62
+VIN1 sin1 0 0.62
+VTP2 stp2 0 {0.62 + vdiff/2}
+VTN2 stn2 0 {0.62 - vdiff/2}
+VIP2 sip2 0 0.68
+VIN2 sin2 0 0.68
+VTP3 stp3 0 {0.62 - vdiff/2}
+VTN3 stn3 0 {0.62 + vdiff/2}
+VIP3 sip3 0 0.68
+VIN3 sin3 0 0.68
+VTP4 stp4 0 {0.68 + vdiff/2}
+VTN4 stn4 0 {0.68 - vdiff/2}
+VIP4 sip4 0 0.62
+VIN4 sin4 0 0.62
+VTP5 stp5 0 {0.68 - vdiff/2}
+VTN5 stn5 0 {0.68 + vdiff/2}
+VIP5 sip5 0 0.62
+VIN5 sin5 0 0.62
+VTP6 stp6 0 {0.68 + vdiff/2}
+VTN6 stn6 0 {0.68 - vdiff/2}
+VIP6 sip6 0 0.68
+VIN6 sin6 0 0.68
+VTP7 stp7 0 {0.68 - vdiff/2}
+VTN7 stn7 0 {0.68 + vdiff/2}
+VIP7 sip7 0 0.68
+VIN7 sin7 0 0.68
+VTP8 stp8 0 {vcm_top + vdiff/2}
+VTN8 stn8 0 {vcm_top - vdiff/2}
+VIP8 sip8 0 {vcm_int}
+VIN8 sin8 0 {vcm_int}
+VTP9 stp9 0 {vcm_top - vdiff/2}
+VTN9 stn9 0 {vcm_top + vdiff/2}
+VIP9 sip9 0 {vcm_int}
+VIN9 sin9 0 {vcm_int}
 
-* ---- XB: -1 mV on TOP -------------------------------------------------------
-VTPB stpb 0 {vcm_top - vdiff/2}
-VTNB stnb 0 {vcm_top + vdiff/2}
-VIPB sipb 0 {vcm_int}
-VINB sinb 0 {vcm_int}
-RTPB stpb tpb 10k
-RTNB stnb tnb 10k
-RIPB sipb ipb 10k
-RINB sinb inb 10k
-CTPB tpb 0 350f
-CTNB tnb 0 350f
-CIPB ipb 0 350f
-CINB inb 0 350f
-XB tpb tnb ipb inb clkb opb onb vdda_b 0 lumas_comparator
-COPB opb 0 5f
-CONB onb 0 5f
+X0 stp0 stn0 sip0 sin0 clk0 op0 on0 vdda vcm cmpfix
+X1 stp1 stn1 sip1 sin1 clk1 op1 on1 vdda vcm cmpfix
+X2 stp2 stn2 sip2 sin2 clk2 op2 on2 vdda vcm cmpfix
+X3 stp3 stn3 sip3 sin3 clk3 op3 on3 vdda vcm cmpfix
+X4 stp4 stn4 sip4 sin4 clk4 op4 on4 vdda vcm cmpfix
+X5 stp5 stn5 sip5 sin5 clk5 op5 on5 vdda vcm cmpfix
+X6 stp6 stn6 sip6 sin6 clk6 op6 on6 vdda vcm cmpfix
+X7 stp7 stn7 sip7 sin7 clk7 op7 on7 vdda vcm cmpfix
+X8 stp8 stn8 sip8 sin8 clk8 op8 on8 vdda8 vcm cmpfix
+X9 stp9 stn9 sip9 sin9 clk9 op9 on9 vdda vcm cmpfix
 
-* ---- XD: +1 mV on INT -------------------------------------------------------
-VTPD stpd 0 {vcm_top}
-VTND stnd 0 {vcm_top}
-VIPD sipd 0 {vcm_int + vdiff/2}
-VIND sind 0 {vcm_int - vdiff/2}
-RTPD stpd tpd 10k
-RTND stnd tnd 10k
-RIPD sipd ipd 10k
-RIND sind ind 10k
-CTPD tpd 0 350f
-CTND tnd 0 350f
-CIPD ipd 0 350f
-CIND ind 0 350f
-XD tpd tnd ipd ind clkd opd ond vdda_d 0 lumas_comparator
-COPD opd 0 5f
-COND ond 0 5f
-
-* ---- XG: g by balance: TOP at +-vtg, INT differential set by the search ---
-.param vtg=10m
-VTPG stpg 0 {vcm_top + vtg/2}
-VTNG stng 0 {vcm_top - vtg/2}
-VIPG sipg 0 {vcm_int}
-VING sing 0 {vcm_int}
-RTPG stpg tpg 10k
-RTNG stng tng 10k
-RIPG sipg ipg 10k
-RING sing ing 10k
-CTPG tpg 0 350f
-CTNG tng 0 350f
-CIPG ipg 0 350f
-CING ing 0 350f
-RCKG ckgen clkg 500
-VSG vdda_g 0 {vdd}
-XG tpg tng ipg ing clkg opg ong vdda_g 0 lumas_comparator
-COPG opg 0 5f
-CONG ong 0 5f
-
-* measurement helpers (no load on the circuit): the winning output, or a
-* deadline that crosses VDDA/2 at the end of the evaluation window, whichever
-* is first, so that a comparator that never decides reads 12.45 ns, not void
-VDL dl 0 pwl(0 0 42.4n 0 42.5n {vdd})
-BWA wa 0 V = max(v(opa), v(dl))
-BWB wb 0 V = max(v(onb), v(dl))
+* measurement helper (no load): a deadline that crosses VDDA/2 at the end of
+* the second evaluation, so that a copy that never decides reads 12.45 ns,
+* not void
+VDL dl 0 pwl(0 0 38.4n 0 38.5n {vdd})
+BW0 w0 0 V = max(v(op0), v(dl))
+BW1 w1 0 V = max(v(on1), v(dl))
+BW2 w2 0 V = max(v(op2), v(dl))
+BW3 w3 0 V = max(v(on3), v(dl))
+BW4 w4 0 V = max(v(op4), v(dl))
+BW5 w5 0 V = max(v(on5), v(dl))
+BW6 w6 0 V = max(v(op6), v(dl))
+BW7 w7 0 V = max(v(on7), v(dl))
+BW8 w8 0 V = max(v(op8), v(dl))
+BW9 w9 0 V = max(v(on9), v(dl))
 
 .control
-tran 2p 56n
-let vh = v(vdda_a)[0]/2
-* the measured edge: CLKC's second rise at the port, 50 %
-meas tran tclk when v(clka)=$&vh rise=2
-meas tran twa when v(wa)=$&vh rise=1 td=29n
-meas tran twb when v(wb)=$&vh rise=1 td=29n
-let t_a_ns = (twa - tclk)*1e9
-let t_b_ns = (twb - tclk)*1e9
-let t_resolve_ns = t_a_ns
-if t_b_ns > t_a_ns
-  let t_resolve_ns = t_b_ns
-end
-print t_a_ns t_b_ns
-print t_resolve_ns
-* right output won: read each output just before CLKC falls (42.3 ns), and
-* the loser's highest value over the evaluation
-meas tran opa_end find v(opa) at=42.3n
-meas tran ona_max max v(ona) from=29n to=42.3n
-meas tran onb_end find v(onb) at=42.3n
-meas tran opb_max max v(opb) from=29n to=42.3n
-meas tran opd_end find v(opd) at=42.3n
-meas tran ond_max max v(ond) from=29n to=42.3n
+* vectors that live across the trials' plots (made in the const plot)
+let td = 0*vector(10)
+let tr = 0*vector(10)
+let cmt = 0*vector(10)
+let cmi = 0*vector(10)
+let lo = 0*vector(10)
+let hi = 0*vector(10)
+let lo0 = 0*vector(10)
+let hi0 = 0*vector(10)
+let mid = 0*vector(10)
+tran 20p 46n
+let vh = v(vdda)[0]/2
+set vhs = "$&vh"
+meas tran tclk when v(clk8)=$&vh rise=2
+meas tran tclkf when v(clk8)=$&vh fall=2
+* decision time, right winner, reset time, copy by copy
 let wrong_decisions = 0
-if opa_end < vh
-  let wrong_decisions = wrong_decisions + 1
+foreach k 0 1 2 3 4 5 6 7 8 9
+  set win = "op$k"
+  set lose = "on$k"
+  let odd = $k - 2*floor($k/2)
+  if odd > 0
+    set win = "on$k"
+    set lose = "op$k"
+  end
+  meas tran tw when v(w$k)=$&vh rise=1 td=25n
+  let td[$k] = (tw - tclk)*1e9
+  meas tran wend find v($win) at=38.3n
+  meas tran lmax max v($lose) from=25n to=38.3n
+  if wend < vh
+    let wrong_decisions = wrong_decisions + 1
+  end
+  if lmax > vh
+    let wrong_decisions = wrong_decisions + 1
+  end
+  meas tran tf when v($win)=$&vh fall=1 td=38n
+  let tr[$k] = (tf - tclkf)*1e9
 end
-if ona_max > vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if onb_end < vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if opb_max > vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if opd_end < vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if ond_max > vh
-  let wrong_decisions = wrong_decisions + 1
-end
+let t_resolve_ns = vecmax(td)
+let t_reset_ns = vecmin(tr)
+let t_reset_max_ns = vecmax(tr)
+print t_resolve_ns
 print wrong_decisions
-* output reset after CLKC falls (no row): the controller captures OUTP/OUTN on
-* the falling CLK edge on which CLKC falls, so this delay is the hold budget of
-* the path CLKC -> comparator -> OUTP/OUTN -> capture (docs/flow.md)
-meas tran tclkf when v(clka)=$&vh fall=2
-meas tran topa_f when v(opa)=$&vh fall=1 td=42n
-let t_reset_ns = (topa_f - tclkf)*1e9
-print t_reset_ns
-* energy a decision from VDDA over one clock period (XA), and XA's input
-* kickback: the largest step of TOPP's voltage from its settled value
-let t1 = tclk
-let t2 = tclk + 25n
-meas tran qa integ i(vsa) from=$&t1 to=$&t2
-let e_decision_fj = -qa*v(vdda_a)[0]*1e15
+* t_reset_ns, the fastest output reset after CLKC falls, is the flow's hold
+* budget for OUTP/OUTN captured on that falling edge (docs/flow.md)
+print t_reset_ns t_reset_max_ns
+* energy a decision from VDDA over the first clock period (evaluation and
+* reset from the settled state), copy 8 (centre, +1 mV); its kickback: the
+* largest excursion of TOPP over the second period from its value before it
+meas tran tclk1 when v(clk8)=$&vh rise=1
+let t2 = tclk1 + 25n
+meas tran q8 integ i(vs8) from=$&tclk1 to=$&t2
+let e_decision_fj = -q8*v(vdda8)[0]*1e15
 print e_decision_fj
-meas tran tp0 find v(tpa) at=29n
-meas tran tpmin min v(tpa) from=29n to=$&t2
-meas tran tpmax max v(tpa) from=29n to=$&t2
+meas tran tp0 find v(x8.tp) at=25n
+meas tran tpmin min v(x8.tp) from=25n to=40n
+meas tran tpmax max v(x8.tp) from=25n to=40n
 let kick_top_mv = 1e3*(tpmax - tp0)
 if (tp0 - tpmin) > (tpmax - tp0)
   let kick_top_mv = -1e3*(tp0 - tpmin)
 end
 print kick_top_mv
-* g by balance (XG, its first decision, read 7 ns after CLKC rises): the INT
-* differential vi that balances a TOP differential vt, found for vt = +10 mV
-* and -10 mV so that any offset cancels: g = 20 mV / (vi(-10 mV) - vi(+10 mV)).
-* vt + g vi > 0 makes OUTP win; each search covers g from 1 to 4.
-let vcmi = v(sipg)[0]
-let vcmt = (v(stpg)[0] + v(stng)[0])/2
-set vcmi = "$&vcmi"
-set vcmt = "$&vcmt"
-set vhs = "$&vh"
-* vt = +10 mV: vi in [-10 mV, -2.5 mV]
-let vtp = $vcmt + 5e-3
-let vtn = $vcmt - 5e-3
-alter vtpg dc = $&vtp
-alter vtng dc = $&vtn
-set lo = -10e-3
-set hi = -2.5e-3
-repeat 9
-  let mid = ($lo + $hi)/2
-  let vp = $vcmi + mid/2
-  let vn = $vcmi - mid/2
-  set mid = "$&mid"
-  alter vipg dc = $&vp
-  alter ving dc = $&vn
-  tran 5p 12n
-  meas tran gend find v(opg) at=12n
-  if gend > $vhs
-    set hi = "$mid"
-  else
-    set lo = "$mid"
+* ---- g by balance ----
+* even k: TOP +10 mV, INT in [-10, -2.5] mV; odd k: TOP -10 mV, INT in
+* [2.5, 10] mV (g from 1 to 4); OUTP high means INT is above the balance
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let cmt[$k] = (v(stp$k)[0] + v(stn$k)[0])/2
+  let cmi[$k] = (v(sip$k)[0] + v(sin$k)[0])/2
+  let vt = 5e-3
+  let lo[$k] = -10e-3
+  let hi[$k] = -2.5e-3
+  let odd = $k - 2*floor($k/2)
+  if odd > 0
+    let vt = -5e-3
+    let lo[$k] = 2.5e-3
+    let hi[$k] = 10e-3
+  end
+  let lo0[$k] = lo[$k]
+  let hi0[$k] = hi[$k]
+  let vp = cmt[$k] + vt
+  let vn = cmt[$k] - vt
+  alter vtp$k dc = $&vp
+  alter vtn$k dc = $&vn
+end
+repeat 10
+  let mid = (lo + hi)/2
+  foreach k 0 1 2 3 4 5 6 7 8 9
+    let vp = cmi[$k] + mid[$k]/2
+    let vn = cmi[$k] - mid[$k]/2
+    alter vip$k dc = $&vp
+    alter vin$k dc = $&vn
+  end
+  tran 20p 8n
+  foreach k 0 1 2 3 4 5 6 7 8 9
+    meas tran oend find v(op$k) at=8n
+    if oend > $vhs
+      let hi[$k] = mid[$k]
+    else
+      let lo[$k] = mid[$k]
+    end
   end
 end
-set vi1 = "$lo"
-set vi1h = "$hi"
-* vt = -10 mV: vi in [2.5 mV, 10 mV]
-let vtp = $vcmt - 5e-3
-let vtn = $vcmt + 5e-3
-alter vtpg dc = $&vtp
-alter vtng dc = $&vtn
-set lo = 2.5e-3
-set hi = 10e-3
-repeat 9
-  let mid = ($lo + $hi)/2
-  let vp = $vcmi + mid/2
-  let vn = $vcmi - mid/2
-  set mid = "$&mid"
-  alter vipg dc = $&vp
-  alter ving dc = $&vn
-  tran 5p 12n
-  meas tran gend find v(opg) at=12n
-  if gend > $vhs
-    set hi = "$mid"
-  else
-    set lo = "$mid"
-  end
+let vi = (lo + hi)/2
+* a search that ends within a step of its bracket's edge has no balance
+let step = (hi0 - lo0)/1024
+let atedge = vecmax((abs(vi - lo0) lt 2*step) + (abs(vi - hi0) lt 2*step))
+let gk = 0*vector(5)
+let gk[0] = 20e-3/(vi[1] - vi[0])
+let gk[1] = 20e-3/(vi[3] - vi[2])
+let gk[2] = 20e-3/(vi[5] - vi[4])
+let gk[3] = 20e-3/(vi[7] - vi[6])
+let gk[4] = 20e-3/(vi[9] - vi[8])
+if atedge > 0
+  echo "g: a balance search ended at its bracket's edge; no g figure, run void"
+else
+  let g_ll = gk[0]
+  let g_lh = gk[1]
+  let g_hl = gk[2]
+  let g_hh = gk[3]
+  let g = gk[4]
+  let g_min = vecmin(gk)
+  let g_max = vecmax(gk)
+  print g_ll g_lh g_hl g_hh
+  print g g_min g_max
 end
-let g = 20e-3/(($lo + $hi)/2 - ($vi1 + $vi1h)/2)
-print g
 .endc
 .end

@@ -2,6 +2,14 @@
 * converter.inc: the converter as every whole-converter deck sees it
 * ============================================================================
 * the deck defines VINPS, VINNS, PD and t_rst
+* tolerances of the converter runs: at reltol 3e-4 and xtrtol 7 (the block
+* benches'), 2 us of the sine deck at ss_cold took 150 CPU-s; reltol 1e-3
+* 111 s, xtrtol 20 102 s; both together cut the sine deck at ss_cold from
+* 1994 to 1148 CPU-s and the dc deck at 23.7 from 545 to 346 CPU-s, every
+* code the same (137 and 36 conversions; machine loaded by other runs). They
+* leave about 0.5 mV of numerical scatter at a 1 mV decision: fine for codes,
+* not for a balance search (benches/shaper.sp restores the block tolerances).
+.options reltol=1e-3 xtrtol=20
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc
 

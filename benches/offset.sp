@@ -1,40 +1,47 @@
-LUMAS comparator: input-referred offset of one mismatch sample
-* One comparator with the sample's mismatch. TOP carries a differential vd
-* about vcm_top, INT sits at vcm_int with zero differential; every input
-* node has a 350 fF estimated load fed through 10 kohm. Each trial is one
-* evaluation from the settled reset state: CLKC (100 ps edges, behind
-* 500 ohm, the bridge's estimated output) rises at 1 ns, and the outputs
-* are read 6 ns later. A bisection over vd (alter of the bench source,
-* which keeps the sample's mismatch) finds the vd at which the decision
-* flips: vos_mv, signed, so that OUTP wins for vd > vos.
-* Resolution 0.06 mV over +-60 mV (11 trials).
-* Common modes as in the comparator bench: those of the running converter at
-* tt (shaper bench: TOP 0.657 V, INT 0.663 V).
+* ============================================================================
+* offset.sp: comparator offset of one mismatch sample
+* ============================================================================
+* lumas_core with the shaper idle (SHARE = CLEAR = 0, VCM at its level): the
+* drawn netlist replaces the schematic here once it exists.
+* Trial: CLKC rises at 1 ns from reset, outputs read 6 ns later; steps of
+* at most 10 ps (a sample read -17.49 mV at 5 and 10 ps, -17.61 at 20 ps,
+* -18.43 at 50 ps).
+* Search: bisection of the TOP differential vd (alter of the bench source
+* keeps the sample's mismatch), INT at zero differential; vos_mv is the vd at
+* which OUTP starts to win. 11 trials over +-60 mV: 0.06 mV.
+* Common modes: the running converter's at tt (TOP 0.657 V, INT 0.663 V).
 .param vcm_top=0.657 vcm_int=0.663
 
 VS vdda 0 {vdd}
+* clock: 100 ps edges behind 500 ohm (bridge output) and 15 fF of wiring
 VCK ckgen 0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
 RCK ckgen clk 500
+CWCK clk 0 15f
+* idle shaper controls; VCM from a stiff bench level (decoupled in the IP)
+VSH share 0 0
+VCL clear 0 0
+VVCM vcm 0 {vref*13/18}
 
-* TOP: vcm_top +- vd/2, vd set by the search
+* TOP: behind 10 kohm into 330 fF (array 320 fF, the sampler's open
+* switches 5 fF, 3 fF of wiring to the core)
 VTP stp 0 {vcm_top}
 VTN stn 0 {vcm_top}
-VIP sip 0 {vcm_int}
-VIN sin 0 {vcm_int}
 RTP stp tp 10k
 RTN stn tn 10k
+CTP tp 0 330f
+CTN tn 0 330f
+* INT: C_int and its wiring are inside lumas_core
+VIP sip 0 {vcm_int}
+VIN sin 0 {vcm_int}
 RIP sip ip 10k
 RIN sin in 10k
-CTP tp 0 350f
-CTN tn 0 350f
-CIP ip 0 350f
-CIN in 0 350f
-XC tp tn ip in clk op on vdda 0 lumas_comparator
-COP op 0 5f
-CON on 0 5f
+XC tp tn ip in vcm share clear clk op on vdda 0 lumas_core
+* controller input and 15 fF of wiring
+COP op 0 20f
+CON on 0 20f
 
 .control
-* shell variables carry the search across the plots of the trials
+* shell variables carry the search across the trials' plots
 op
 let vcm = (v(stp) + v(stn))/2
 let vh = v(vdda)/2
@@ -49,7 +56,7 @@ repeat 11
   set mid = "$&mid"
   alter vtp dc = $&vp
   alter vtn dc = $&vn
-  tran 5p 7n
+  tran 10p 7n
   meas tran pend find v(op) at=7n
   if pend > $vh
     set hi = "$mid"
@@ -58,11 +65,11 @@ repeat 11
   end
 end
 let vos_mv = 1e3*($lo + $hi)/2
-print vos_mv
-* a sample beyond the search range prints +-59.97 mV, which can only raise the
-* sigma of the row; say so where it happens
-if abs(vos_mv) > 59.9
-  echo "note: the bisection reached its +-60 mV limit; the offset is at least that"
+* a search that ends at a limit has no offset to give: no figure, the run is void
+if abs(vos_mv) < 59.9
+  print vos_mv
+else
+  echo "offset beyond +-60 mV: the bisection ended at its limit; no figure"
 end
 .endc
 .end

@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import CODES, conversions, env, events, fail, read  # noqa: E402
 
 SHAPER = CODES + ["v(share)", "v(clkc)", "v(clear)", "v(xadc.topp)", "v(xadc.topn)",
-                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp.sh)",
+                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp_sh)",
                   "v(rck)", "v(ropa)", "v(ropb)", "v(ramp)", "v(tcm)", "v(icm)"]
 VT_REPLICA = 10e-3   # replica A's TOP differential; B's is -10 mV
 T_RAMP = 1.05e-6     # the INT ramp and the sampled common modes have settled
@@ -24,14 +24,17 @@ T_READ = 10e-9       # a decision is read this long after the replica clock rise
 
 
 def flip(r, d, rising):
-    """INT differential halfway across the one flip of decisions d."""
-    steps = np.nonzero(np.diff(d.astype(int)))[0]
-    if len(steps) != 1:
-        fail(f"a g replica flipped {len(steps)} times over its ramp (one expected)")
-    k = steps[0]
-    if bool(d[k + 1]) != rising:
-        fail("a g replica flipped the wrong way")
-    return (r[k] + r[k + 1]) / 2, k
+    """INT differential at a replica's balance: decisions d go 0 -> 1 over
+    the ramp r (1 -> 0 where not rising). The balance index is the count of
+    decisions before it, which a few alternating decisions near the balance
+    (numerical scatter) do not bias; both ends of the ramp must be clean."""
+    d = d.astype(int) if rising else 1 - d.astype(int)
+    end = max(2, len(d) // 5)
+    if d[:end].any() or not d[-end:].all():
+        fail("a g replica's decisions are not settled at both ends of its ramp")
+    k = len(d) - int(d.sum())                # decisions before the balance
+    flips = int(np.count_nonzero(np.diff(d)))
+    return (r[k - 1] + r[k]) / 2, k - 1, flips
 
 
 def g_replicas(t, rck, ropa, ropb, ramp, tcm, icm, vdd):
@@ -43,13 +46,13 @@ def g_replicas(t, rck, ropa, ropb, ramp, tcm, icm, vdd):
     r = np.interp(t_k, t, ramp)
     da = np.interp(t_k + T_READ, t, ropa) > vdd / 2
     db = np.interp(t_k + T_READ, t, ropb) > vdd / 2
-    vi_a, ka = flip(-r, da, True)    # A: INT at -ramp, OUTP once vt + g vi + vos > 0
-    vi_b, _ = flip(r, db, False)     # B: INT at +ramp, OUTN once -vt + g vi + vos < 0
+    vi_a, ka, fa = flip(-r, da, True)    # A: INT at -ramp, OUTP once vt + g vi + vos > 0
+    vi_b, _, fb = flip(r, db, False)     # B: INT at +ramp, OUTN once -vt + g vi + vos < 0
     if vi_b <= vi_a:
         fail("the replicas' flips are in the wrong order")
     g = 2 * VT_REPLICA / (vi_b - vi_a)
     vos = -g * (vi_a + vi_b) / 2
-    return g, vos, np.interp(t_k[ka], t, tcm), np.interp(t_k[ka], t, icm)
+    return g, vos, np.interp(t_k[ka], t, tcm), np.interp(t_k[ka], t, icm), max(fa, fb)
 
 
 def windows(t, v, level):
@@ -77,7 +80,7 @@ def main():
     t = data[0]
     share, clkc, clear, topsw = data[7], data[8], data[9], data[3]
     topp, topn, intp, intn, sh = data[10], data[11], data[12], data[13], data[14]
-    g_op, vos_rep, cm_top_op, cm_int_op = g_replicas(t, *data[15:21], vdd)
+    g_op, vos_rep, cm_top_op, cm_int_op, flips = g_replicas(t, *data[15:21], vdd)
     codes, x_in, t_dv, _ = conversions(data, vddd, vref)
     t_sh_fall = events(t, share, vddd / 2, False)
     vt, vi, vi2, res, cm_top, cm_int = [], [], [], [], [], []
@@ -118,6 +121,7 @@ def main():
     print(f"g_op_cm_top_v = {cm_top_op:.4f}")
     print(f"g_op_cm_int_v = {cm_int_op:.4f}")
     print(f"g_replica_vos_mv = {vos_rep * 1e3:.3f}")
+    print(f"g_replica_flips = {flips}")
     print(f"fit_rms_mv = {np.sqrt(np.mean((vi2 - vi - fit) ** 2)) * 1e3:.4f}")
     print(f"lsb_top_mv = {lsb_top * 1e3:.3f}")
     print(f"delta_mv = {delta * 1e3:.4f}")

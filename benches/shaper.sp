@@ -7,6 +7,9 @@
 * script fits VI' - VI = a (VT - VI) + delta over 20 frames of a slow ramp.
 .param t_rst=40n
 .include converter.inc
+* the block benches' tolerances: the replicas resolve 0.05 mV (at the
+* converter's, the replica's decisions scattered over +-2 mV at ff_hot)
+.options reltol=3e-4 xtrtol=7
 * ramp from code 10.2 to 15.9 over 22 frames
 .param v0={(10.2 - 15.5)*vref/16} v1={(15.9 - 15.5)*vref/16}
 VINPS vinps 0 pwl(0 {vref/2 + v0/2} 150n {vref/2 + v0/2} 4.55u {vref/2 + v1/2})
@@ -16,7 +19,8 @@ VPD pd 0 0
 * ---- g where the converter runs: two replica comparators (measurement) ----
 * The converter's TOP and INT common modes, sampled in the 2 ns before each
 * CLK rise while EN is high (the state each decision starts from) and
-* averaged over about 0.2 us, bias two replicas of lumas_comparator clocked
+* averaged over about 0.2 us, bias two replicas of lumas_core (shaper idle,
+* so the drawn comparator is the one measured), clocked
 * by the converter's own CLKC. Replica A: TOP at +10 mV, INT differential
 * ramped from -7 to -3.5 mV; replica B: TOP at -10 mV, INT from +7 to
 * +3.5 mV. The post script reads the INT differential at which each one's
@@ -52,7 +56,8 @@ BBTP btps 0 V = v(tcm) - 5m
 BBTN btns 0 V = v(tcm) + 5m
 BBIP bips 0 V = v(icm) + v(ramp)/2
 BBIN bins 0 V = v(icm) - v(ramp)/2
-* each input behind 10 kohm into 340 fF (an array, or C_int, and wiring)
+* each input behind 10 kohm; TOP into 340 fF (an array and wiring), INT into
+* the replica's own C_int
 RATP atps atp 10k
 RATN atns atn 10k
 RAIP aips aip 10k
@@ -63,18 +68,15 @@ RBIP bips bip 10k
 RBIN bins bin 10k
 CATP atp 0 340f
 CATN atn 0 340f
-CAIP aip 0 340f
-CAIN ain 0 340f
 CBTP btp 0 340f
 CBTN btn 0 340f
-CBIP bip 0 340f
-CBIN bin 0 340f
 * the converter's CLKC, buffered, behind 500 ohm; own supply
 ERCK rckg 0 clkc 0 1
 RRCK rckg rck 500
 VRVDD rvdd 0 {vdd}
-XRA atp atn aip ain rck ropa rona rvdd 0 lumas_comparator
-XRB btp btn bip bin rck ropb ronb rvdd 0 lumas_comparator
+VRVCM rvcm 0 {vref*13/18}
+XRA atp atn aip ain rvcm 0 0 rck ropa rona rvdd 0 lumas_core
+XRB btp btn bip bin rvcm 0 0 rck ropb ronb rvdd 0 lumas_core
 CROPA ropa 0 5f
 CRONA rona 0 5f
 CROPB ropb 0 5f
@@ -85,5 +87,5 @@ CRONB ronb 0 5f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata codes.dat v(code) v(dvalid) v(topsw) v(vinp) v(vinn) v(xseen) v(share) v(clkc) v(clear) v(xadc.topp) v(xadc.topn) v(xadc.intp) v(xadc.intn) v(xadc.xcore.xshp.sh) v(rck) v(ropa) v(ropb) v(ramp) v(tcm) v(icm)
+wrdata codes.dat v(code) v(dvalid) v(topsw) v(vinp) v(vinn) v(xseen) v(share) v(clkc) v(clear) v(xadc.topp) v(xadc.topn) v(xadc.intp) v(xadc.intn) v(xadc.xcore.xshp_sh) v(rck) v(ropa) v(ropb) v(ramp) v(tcm) v(icm)
 .endc

@@ -18,10 +18,11 @@ XREF BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 XCORE TOPP TOPN INTP INTN VCM SHARE CLEAR CLKC OUTP OUTN VDDA VSSA lumas_core
 
 * ---- estimated wire loads ------------------------------------------------
-* top plates: array to the core's TOP ports, about 30 um each (the core's
-* own TOP and INT wiring is drawn and extracted)
-CWTP TOPP VSSA 3f
-CWTN TOPN VSSA 3f
+* top plates (the core's own TOP and INT wiring is drawn and extracted):
+* the array's plate wiring, 21.6 fF as extracted on the drawn C_int array of
+* the same 32 units, plus about 30 um to the core's TOP port
+CWTP TOPP VSSA 25f
+CWTN TOPN VSSA 25f
 * bottom plates: driver and sampler to their group, 20 to 60 um
 CWBP5 BP_P5 VSSA 2f
 CWBP4 BP_P4 VSSA 6f

@@ -1,12 +1,11 @@
-* lumas_cdac: one side of the binary-weighted capacitive DAC.
-* 16 + 8 + 4 + 2 + 1 data units and one dummy unit: 32 separate cap_cmim
-* instances of 10 fF, so that each unit draws its own mismatch (copies made
-* with m would share one draw). The MIM's upper plate (PLUS) is on TOP, which
-* keeps the Metal5 lower plate and its substrate parasitic on the driven
-* bottom plates, off the comparator's input.
-* Unit: C = 1.5 fF/um2 x area + 0.04 fF/um x perimeter; a 2.53 um square gives
-* 9.60 + 0.40 = 10.0 fF. 10 fF units: kT/C of the 320 fF array is 185 uV rms
-* differential at 125 C (23 uV in band), well under the 5-bit LSB of 56 mV.
+* ============================================================================
+* lumas_cdac.spice: one side of the binary-weighted DAC
+* ============================================================================
+* 16 + 8 + 4 + 2 + 1 units and a dummy, 32 separate 10 fF cap_cmim (each
+* draws its own mismatch). PLUS on TOP: the lower plate's substrate parasitic
+* stays on the driven bottom plates.
+* unit 2.53u square: 1.5 fF/um2 x area + 0.04 fF/um x perimeter = 10.0 fF;
+* kT/C of 320 fF: 185 uV rms differential at 125 C, far under the LSB
 .subckt lumas_cdac TOP B4 B3 B2 B1 B0 BD
 * MSB group B4: 16 units
 XC4_0  TOP B4 cap_cmim w=2.53u l=2.53u

@@ -20,14 +20,15 @@ XM1P fp TOPP sm VSSA sg13_lv_nmos w=4u l=0.5u ng=4
 XM1N fn TOPN sm VSSA sg13_lv_nmos w=4u l=0.5u ng=4
 * main tail: weak, FP/FN fall over ~1 ns so the latch sees preamp gain
 XMT1 sm ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
-* residue pair x2: two copies of the main device, same current density: g = 2
-XM2PA fp INTP sr VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-XM2PB fp INTP sr VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-XM2NA fn INTN sr VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-XM2NB fn INTN sr VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-* residue tail: two copies of the main tail
-XMT2A sr ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMT2B sr ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+* residue pair x2: two copies of the main pair, each with its own tail and
+* source node, so every parasitic scales by two: g = 2 (one shared source
+* node carried 2.4x the main's capacitance when drawn: g = 1.76 extracted)
+XM2PA fp INTP sra VSSA sg13_lv_nmos w=4u l=0.5u ng=4
+XM2NA fn INTN sra VSSA sg13_lv_nmos w=4u l=0.5u ng=4
+XMT2A sra ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+XM2PB fp INTP srb VSSA sg13_lv_nmos w=4u l=0.5u ng=4
+XM2NB fn INTN srb VSSA sg13_lv_nmos w=4u l=0.5u ng=4
+XMT2B srb ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
 * ---- stage 2: latch ----
 * latch tail: as wide as the latch PMOS that carries the current once tipped
 XMTL sl ckb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=2

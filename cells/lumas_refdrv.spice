@@ -1,38 +1,16 @@
-* lumas_refdrv: the bottom-plate reference drivers of the two DAC arrays.
-*
-* One driver per group per side. EN = 1: the plate goes to VREF through a PMOS
-* switch when D = 1, to VSSA through an NMOS switch when D = 0. EN = 0: both
-* switches off (high-Z) while lumas_sampler tracks. EN's rising edge (same clock
-* edge as the sampler's TRACK falling) is delayed locally by a loaded inverter
-* chain, longer than the sampler's own TRACK delay, so the input TGs are open
-* before a driver closes; EN's falling edge passes with no added delay, so the
-* drivers are off before the sampler's delayed input TGs close.
-* The dummy drivers (index 5) are also disabled while DSH = 1; then, after a
-* local delay and only once both dummy drivers are off, a TG shorts BP_P5 to
-* BP_N5 so that both dummy plates settle at VREF/2. On DSH's fall the TG opens
-* before the dummy drivers may come back (the enable waits for the delayed DSH).
-* Power-down: the controller sets EN = 1 with the mid-scale code (P data 10000,
-* dummy P at VSSA; N data 01111, dummy N at VREF): each array's plates average
-* VREF/2, the input common mode, so the first track after wake moves no
-* charge into VCM.
-*
-* Switch sizes per 10 fF unit: NMOS 0.15 um, PMOS 0.3 um at L = 0.13 um; at
-* ss_cold 876 ohm um (NMOS, gate at 1.08 V) and 3.7 kohm um (PMOS from VREF,
-* gate at 0 V, bulk on VREF), measured: 12 kohm x 10 fF = 0.12 ns a unit, all
-* groups alike, far inside the 8 ns settling budget even with the enable delay.
-* The PMOS switches sit in an n-well on VREF (their source), which gives 10%
-* more drive than a bulk on VDDA and never forward-biases: the plates stay in
-* 0..VREF. Their gates swing to VDDA > VREF, so they are firmly off.
+* ============================================================================
+* lumas_refdrv.spice: bottom-plate reference drivers, dummy short
+* ============================================================================
+* EN = 1: a plate at VREF for D = 1, VSSA for D = 0; EN = 0: high-Z.
+* EN rises late (after the sampler's input gates open), falls at once.
+* DSH: dummy drivers off, then a TG shorts the dummy plates (VREF/2).
+* Power-down: the controller holds the mid-scale code (plates average VREF/2).
+* Switches per 10 fF unit: NMOS 0.15u, PMOS 0.3u (12 kohm x 10 fF = 0.12 ns a
+* unit at ss_cold, every group alike); PMOS n-well on VREF, its source.
 
-* One driver leg: input inverter on D, buffer, NAND/NOR gate drive, switches.
-* ENE = enable (after the local delay), ENEB its complement.
-* gp = NAND(ENE, D): PMOS on when enabled and D = 1.
-* gn = NOR(ENEB, D): NMOS on when enabled and D = 0.
-* No non-overlap between the two switches of a leg: on one MSB leg (80 fF
-* plate) the NMOS turns off 3 to 21 ps before the PMOS turns on when D rises,
-* and turns on 54 to 91 ps before the PMOS is off when D falls (tt, ss_cold,
-* ff_hot), but VREF then delivers < 3 fC net against the 85 fC of a plate
-* charge (measured): the overlap costs nothing worth two more gates a leg.
+* ---- one leg: D buffer, NAND/NOR gate drive, switches ----
+* no non-overlap between a leg's switches: the overlap draws < 3 fC net from
+* VREF against 85 fC a plate (tt, ss_cold, ff_hot), not worth two gates
 .subckt lumas_refdrv_leg BP D ENE ENEB VREF VDDA VSSA wp=0.3u wn=0.15u
 * block input inverter on VDDA, minimum load for the controller's bridge
 XMD0N db D  VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u

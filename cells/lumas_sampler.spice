@@ -1,26 +1,12 @@
-* lumas_sampler: bottom-plate input sampler of the two DAC arrays, the top-plate
-* switches to VCM, and the VCM generator.
-*
-* Track (TRACK = TOPSW = 1): each bottom-plate group follows its input through
-* a transmission gate (TG) and both top plates sit at VCM. Sampling: TOPSW and
-* TRACK fall on the same clock edge; the top-plate TGs open first (that instant
-* sets the sampled charge), the input TGs a few hundred ps later through a
-* loaded inverter chain, so their charge injection lands on bottom plates whose
-* top plate already floats. The same chain delays the input TGs' turn-on at the
-* start of track, when lumas_refdrv's drivers (EN falling on that edge) must be
-* high-Z first. Power-down: TRACK = 0, TOPSW = 1 holds both top plates at VCM;
-* VCM stays up (it only needs VREF).
-* Power-down plates: with every bottom plate at VSSA in power-down, the
-* plates' common mode would jump 0 -> 0.45 V in the first track and push about
-* 0.3 pC into VCM (+150 mV at the first sample, measured at tt and ss_cold), so
-* the controller holds the mid-scale code (plate common mode VREF/2) in
-* power-down instead, which keeps VCM within 0.3 mV (notes/failures.md).
-*
-* Input TG unit share 0.6 um NMOS + 0.6 um PMOS at L = 0.13 um per 10 fF unit:
-* the TG is weakest near 0.55 V at ss_cold (about 184 kohm um, measured), so a
-* unit sees 307 kohm x 10 fF = 3.1 ns, 12 time constants in the 37.5 ns track.
-* All groups have the same RC, so the array tracks without inner charge
-* redistribution. PMOS bulks on VDDA, NMOS bulks on VSSA.
+* ============================================================================
+* lumas_sampler.spice: bottom-plate input sampler, top-plate switches, VCM
+* ============================================================================
+* TOPSW falls first (the sampling instant); the input gates follow a few
+* hundred ps later through a loaded inverter chain, which also delays their
+* turn-on at track start until the drivers are high-Z.
+* Input gates: 0.6u + 0.6u a 10 fF unit, L = 0.13u: 184 kohm um at 0.55 V,
+* ss_cold (measured), 3.1 ns a unit, 12 time constants in the 37.5 ns track;
+* every group has the same RC. PMOS bulks on VDDA, NMOS on VSSA.
 .subckt lumas_sampler VINP VINN BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0
 + BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 TOPP TOPN VCM TRACK TOPSW VREF VDDA VSSA
 

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Prints the codes of a whole-converter run and plots them against the input.
-
-Usage: plot_codes.py RUN_FOLDER PNG [RUN_NAME]
-RUN_FOLDER is a sine run's folder (it holds codes.txt, written by
-benches/codes.py: conversion, time of DVALID in ns, code, input as a code
-value at the sampling instant). The PNG shows each code against the input it
-sampled, on transistors (schematic netlists), and names the run.
-"""
+# ============================================================================
+# plot_codes.py: codes of a sine run against the input
+# ============================================================================
+# Usage: plot_codes.py RUN_FOLDER PNG [RUN_NAME]
+# RUN_FOLDER: a sine run's folder (codes.txt from benches/codes.py). The PNG
+# names the run and says the codes come from the transistors.
 import os
 import sys
 

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the README's table of results from a sign-off run.
-
-Usage: results_table.py RUN_OUT "RUN NAME" > table.md
-RUN_OUT is a `signoff run` output folder (build/signoff/lumas); its
-spec/values.csv holds one line for each row and point. For each row of
-signoff/lumas.limits.toml and of the project's own in signoff/lumas.toml the table gives the limit, the worst value over the
-points that ran (by the row's own bound), where it was, and what the figure
-comes from (schematic, extracted layout or model), naming the run. Rows with
-no value say why, from signoff/pending.
-"""
+# ============================================================================
+# results_table.py: the README's table of results from a sign-off run
+# ============================================================================
+# Usage: results_table.py RUN_OUT "RUN NAME" > table.md
+# RUN_OUT: a `signoff run` output folder (spec/values.csv). Worst value of each
+# row by its own bound, where, from what netlist; rows with no value say why
+# (signoff/pending).
 import csv
 import os
 import sys

@@ -22,7 +22,7 @@ EDGE = 0.1e-9
 CODES = ["v(code)", "v(dvalid)", "v(topsw)", "v(vinp)", "v(vinn)", "v(xseen)"]
 WAKE = CODES + ["v(pd)", "v(xadc.intp)", "v(xadc.intn)"]
 SHAPER = CODES + ["v(share)", "v(clkc)", "v(clear)", "v(xadc.topp)", "v(xadc.topn)",
-                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp.sh)",
+                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp_sh)",
                   "v(rck)", "v(ropa)", "v(ropb)", "v(ramp)", "v(tcm)", "v(icm)"]
 
 
@@ -269,12 +269,12 @@ def case_shaper(name, overlap, two_flips=False):
           + replicas(rises, g_op, vos_rep, two_flips), t_end)
     if two_flips:
         return {"name": name, "folder": name, "script": "shaper.py", "args": [],
-                "fails": "replica A flips back: no g, no figure"}
+                "fails": "replica A flips back for the last quarter of its ramp: no g, no figure"}
     return {"name": name, "folder": name, "script": "shaper.py", "args": [], "figures": {
         "shares_fitted": [14, 0], "a": [a, 1e-4], "pole": [1 - 3 * a, 1e-4],
         "g_op": [g_op, 1e-4], "pole_loop": [1 - a * (1 + g_op), 1e-4],
         "g_op_cm_top_v": [0.655, 1e-4], "g_op_cm_int_v": [0.658, 1e-4],
-        "g_replica_vos_mv": [vos_rep * 1e3, 1e-3],
+        "g_replica_vos_mv": [vos_rep * 1e3, 1e-3], "g_replica_flips": [1, 0],
         "fit_rms_mv": [rms_r * 1e3, 1e-4], "lsb_top_mv": [lsb_top * 1e3, 1e-3],
         "delta_mv": [delta * 1e3, 1e-4], "delta_lsb": [delta / lsb_top, 1e-4],
         "cm_top_v": [0.657, 1e-4], "cm_int_v": [0.663, 1e-4], "share_windows": [16, 0],

@@ -1,0 +1,125 @@
+* ============================================================================
+* core.sp: the drawn core alone, 1 mV decision and sharing factor
+* ============================================================================
+* Three copies of lumas_core (the extracted cell in signoff/core.toml) on one
+* clock, each fed as the converter feeds it:
+*   XA: +1 mV on TOP, INT at zero differential, shaper idle
+*   XB: -1 mV on TOP, INT at zero differential, shaper idle
+*   XS: no clock; TOP preloaded 100 mV differential on the array's load,
+*       INT preloaded at zero, one SHARE pulse: a = dVI / (VT - VI)
+* TOP: the array's 32 cap_cmim units (one instance, m = 32: no mismatch
+* here) and 20 fF (top-plate switches and wiring outside the core,
+* estimated), fed from the bench's source through 10 kohm (XA, XB) or
+* preloaded (XS). INT: C_int is inside the core; the source reaches it
+* through 10 kohm (XA, XB) or not at all (XS). CLKC (XA, XB) and SHARE (XS):
+* 100 ps edges behind 500 ohm (bridge output) and 15 fF of wiring; the idle
+* SHARE and CLEAR inputs at 0 V. Outputs: 20 fF (controller input and wiring).
+* Common modes: TOP 0.657 V, INT 0.663 V (the tt converter's, shaper bench).
+.param vcm_top=0.657 vcm_int=0.663 vdiff=1m vshare=100m
+
+VS vdda 0 {vdd}
+VVCM vcm 0 {vref*13/18}
+VLO lo 0 0
+
+* clock of XA and XB: evaluations from 1 ns and 26 ns; the second is measured
+VCK ckgen 0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
+RCKA ckgen clka 500
+RCKB ckgen clkb 500
+CCKA clka 0 15f
+CCKB clkb 0 15f
+
+* ---- XA: +1 mV on TOP ----------------------------------------------------------
+VTPA stpa 0 {vcm_top + vdiff/2}
+VTNA stna 0 {vcm_top - vdiff/2}
+VIA sia 0 {vcm_int}
+RTPA stpa tpa 10k
+RTNA stna tna 10k
+XCTPA tpa 0 cap_cmim w=2.53u l=2.53u m=32
+CWTPA tpa 0 20f
+XCTNA tna 0 cap_cmim w=2.53u l=2.53u m=32
+CWTNA tna 0 20f
+RIPA sia ipa 10k
+RINA sia ina 10k
+XA tpa tna ipa ina vcm lo lo clka opa ona vdda 0 lumas_core
+COPA opa 0 20f
+CONA ona 0 20f
+
+* ---- XB: -1 mV on TOP ----------------------------------------------------------
+VTPB stpb 0 {vcm_top - vdiff/2}
+VTNB stnb 0 {vcm_top + vdiff/2}
+VIB sib 0 {vcm_int}
+RTPB stpb tpb 10k
+RTNB stnb tnb 10k
+XCTPB tpb 0 cap_cmim w=2.53u l=2.53u m=32
+CWTPB tpb 0 20f
+XCTNB tnb 0 cap_cmim w=2.53u l=2.53u m=32
+CWTNB tnb 0 20f
+RIPB sib ipb 10k
+RINB sib inb 10k
+XB tpb tnb ipb inb vcm lo lo clkb opb onb vdda 0 lumas_core
+COPB opb 0 20f
+CONB onb 0 20f
+
+* ---- XS: one share, comparator in reset ------------------------------------------
+VSH shgen 0 pulse(0 {vdd} 5n 100p 100p 10n 100n)
+RSH shgen shs 500
+CSH shs 0 15f
+XCTPS tps 0 cap_cmim w=2.53u l=2.53u m=32
+CWTPS tps 0 20f
+XCTNS tns 0 cap_cmim w=2.53u l=2.53u m=32
+CWTNS tns 0 20f
+XS tps tns ips ins vcm shs lo lo ops ons vdda 0 lumas_core
+COPS ops 0 20f
+CONS ons 0 20f
+.ic v(tps)={vcm_top + vshare/2} v(tns)={vcm_top - vshare/2} v(ips)={vcm_int} v(ins)={vcm_int}
+
+* deadline that crosses VDDA/2 as CLKC falls, so that a copy that never
+* decides reads 12.45 ns rather than no figure
+VDL dl 0 pwl(0 0 38.4n 0 38.5n {vdd})
+BWA wa 0 V = max(v(opa), v(dl))
+BWB wb 0 V = max(v(onb), v(dl))
+
+.control
+tran 5p 40n 0 20p
+let vh = v(vdda)[0]/2
+meas tran tclk when v(clka)=$&vh rise=2
+meas tran twa when v(wa)=$&vh rise=1 td=25n
+meas tran twb when v(wb)=$&vh rise=1 td=25n
+let t_a_ns = (twa - tclk)*1e9
+let t_b_ns = (twb - tclk)*1e9
+let t_resolve_ns = t_a_ns
+if t_b_ns > t_a_ns
+  let t_resolve_ns = t_b_ns
+end
+print t_a_ns t_b_ns
+print t_resolve_ns
+* the right output wins and the other stays low over the evaluation
+meas tran opa_end find v(opa) at=38.3n
+meas tran ona_max max v(ona) from=25n to=38.3n
+meas tran onb_end find v(onb) at=38.3n
+meas tran opb_max max v(opb) from=25n to=38.3n
+let wrong_decisions = 0
+if opa_end < vh
+  let wrong_decisions = wrong_decisions + 1
+end
+if ona_max > vh
+  let wrong_decisions = wrong_decisions + 1
+end
+if onb_end < vh
+  let wrong_decisions = wrong_decisions + 1
+end
+if opb_max > vh
+  let wrong_decisions = wrong_decisions + 1
+end
+print wrong_decisions
+* sharing factor of the core on the array's top plate: before SHARE (4.5 ns)
+* and 15 ns after it closes (31 ns)
+let vts = v(tps) - v(tns)
+let vis = v(ips) - v(ins)
+meas tran vt0 find vts at=4.5n
+meas tran vi0 find vis at=4.5n
+meas tran vi1 find vis at=31n
+let a_core = (vi1 - vi0)/(vt0 - vi0)
+print a_core
+.endc
+.end

@@ -125,3 +125,62 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
 - **Loop vectors vanished in the frontend sweep.** Vectors made after a
   `tran` belong to that run's plot, and the next `tran` hides them ("no such
   variable"). Fix: the sweep's vectors live in the const plot.
+- **Post scripts accepted garbled records.** Tests on synthetic records
+  (tests/test_post.py) found that a `nan` in a record gave figures (the
+  shaper's overlap read 30 ns where it was 0), that a short row, text in a
+  number or a cut file ended in a traceback, that a record with two vectors
+  swapped in its header gave figures, and that the wake mode printed the
+  first wake's figures before failing on the second. Fix: every record's
+  header, row lengths and values are checked before any figure is printed.
+- **Wrong -1 mV decision in the first drawn core.** The extracted core was 2
+  to 4 mV offset toward OUTP. Cause: LP/LN ran on full-height spines of
+  unequal load (33 and 36 fF) and FP's spine ran beside the residue tail's.
+  Fix: a mirrored latch block beside the pairs, P/N tracks of equal length,
+  FP/FN spines between two VSSA spines.
+- **0.3 to 0.5 mV of offset left in the drawn core.** Cause: INTP had 4.8 fF
+  more to VSSA (P columns at both edges of the C_int array), INTN coupled
+  0.16 fF to the main tail, and a clock track in one half coupled 0.03 fF more
+  to FN than to FP. Fix: a dummy column in the middle of the C_int array, the
+  CLEAR short beside inverters whose nets hold still during a decision, and
+  Metal2 over every tap rail.
+- **The drawn core's INT wiring lowered a to 0.471 at ff_hot** (pole -0.414,
+  limit -0.41): 46 fF of wiring a side on INT against 3 fF estimated on TOP.
+  Cause: the estimate on TOP left out the array's own plate wiring, which the
+  drawn C_int array of the same 32 units shows at 21.6 fF a side. Fix: TOP's
+  estimate in cells/lumas_adc.spice is 25 fF until the arrays are drawn
+  (21.6 fF of plates, about 30 um of route); C_int is not trimmed, since the
+  drawn arrays would then leave a high.
+- **A 50 ps trial step biased the mismatch searches.** One sample read
+  -18.43 mV of offset against -17.49 mV at 10 ps, and g = 2.052 against
+  1.986; 30 samples read sigma_g = 0.069 against 0.055. Fix: offset trials at
+  10 ps, g trials at 20 ps.
+- **`<` inside a `let` is a redirection** in ngspice's control language: the
+  search's edge check wrote a file instead of comparing. Fix: `lt`.
+- **The converter's tolerances scattered the g replicas.** At reltol 1e-3 and
+  xtrtol 20 the replicas' decisions at ff_hot fell either way over the whole
+  +-2 mV ramp (49 flips); a replica alone showed a 15-decision band of
+  alternation, gone at reltol 3e-4 and xtrtol 7. Fix: the converter decks take
+  the loose tolerances from benches/converter.inc (codes unchanged), the
+  shaper deck and the block benches keep the tight ones; the post script
+  counts the decisions on each side of the balance, so a few alternations
+  near it do not bias g.
+- **The comparator bench's window ended before the extracted core reset.**
+  The output reset after CLKC's second fall (38.6 ns) took longer than the
+  1.4 ns left to the end of the 40 ns run at ss_cold on the extracted core.
+  Fix: the run ends at 46 ns.
+- **The drawn core lost the residue weight: g = 1.70 to 1.79 extracted**
+  against 1.95 to 1.97 on the schematic (comparator bench, three corners),
+  loop pole near -0.33. Cause: the residue pair's one shared source node
+  carried 15.8 fF of wiring against 6.7 fF on the main pair's (2.4 times, not
+  2), with unequal couplings to FP/FN; with weak tails the pairs' early
+  current split follows the source nodes' capacitance (a schematic with
+  6.7/15.8 fF added read g 0.086 low, with 7.9/15.8 fF unchanged). Fix: the
+  residue pair is two copies of the main pair, each with its own tail and
+  source node, drawn exactly like the main unit (sm, sra, srb within 0.5%):
+  g = 1.978 / 1.991 / 1.966 extracted at tt / ss_cold / ff_hot.
+- **The tails' clock spine decided +1 mV wrongly.** Joined to the N side's
+  outer CK track, which ran 10 um beside TOPN and INTN, CK coupled 1.17 fF to
+  INTN against 0.15 fF to INTP. Fix: the spine joins the latch's two mirrored
+  clock tracks.
+- **Four INT gate channels 0.44 um apart** put 16.8 fF between INTP and INTN
+  and lowered the core's a to 0.4729. Fix: INT gate tracks 1.0 um apart.

@@ -6,10 +6,15 @@
 * benches'), 2 us of the sine deck at ss_cold took 150 CPU-s; reltol 1e-3
 * 111 s, xtrtol 20 102 s; both together cut the sine deck at ss_cold from
 * 1994 to 1148 CPU-s and the dc deck at 23.7 from 545 to 346 CPU-s, every
-* code the same (137 and 36 conversions; machine loaded by other runs). They
-* leave about 0.5 mV of numerical scatter at a 1 mV decision: fine for codes,
-* not for a balance search (benches/shaper.sp restores the block tolerances).
-.options reltol=1e-3 xtrtol=20
+* code the same (137 and 36 conversions, schematic core; machine loaded by
+* other runs). They leave about 0.5 mV of numerical scatter at a 1 mV
+* decision: fine for codes, not for a balance search (benches/shaper.sp
+* restores the block tolerances). rshunt: 1 Tohm from every node to ground
+* (under 1 nA in all), for the extracted core's source nodes that float while
+* the comparator resets: without it the dc deck at 23.7, ss_cold, stopped at
+* 3.99 us with 'timestep too small'; with it, the same 36 codes as at reltol
+* 3e-4 and xtrtol 7, in 408 s against 544 s.
+.options reltol=1e-3 xtrtol=20 rshunt=1e12
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc
 

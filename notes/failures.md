@@ -184,3 +184,11 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   clock tracks.
 - **Four INT gate channels 0.44 um apart** put 16.8 fF between INTP and INTN
   and lowered the core's a to 0.4729. Fix: INT gate tracks 1.0 um apart.
+- **'Timestep too small' on the extracted core at ss_cold.** The first CI run
+  with the drawn core lost two converter runs at ss_cold (dc at 23.7 stopped
+  at 3.99 us, the sine at 23.86 us), both 1.08 ns after a CLKC rise, in a
+  decision near its threshold; reltol 1e-3 failed there with xtrtol 7 as with
+  20, reltol 3e-4 passed. Cause: the comparator's source nodes float while
+  it resets (only off devices reach them), and the extracted core has three
+  of them. Fix: rshunt = 1 Tohm in the converter decks (under 1 nA in all):
+  the same 36 codes as at reltol 3e-4, 25% faster than that.

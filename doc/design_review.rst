@@ -12,9 +12,11 @@ R7 as graded by their review; the other two graded none, so they are graded
 here: serious where a row could pass or fail on a wrong figure, moderate where
 the check fails loudly.
 
-Latest results: "CI run c157429" is ``signoff run signoff/lumas.toml``
-through ``.ci/run`` in a clean clone at commit c157429 (transistors,
-schematic netlists with estimated wire loads, every corner).
+Latest results: "CI run b9faf45" is ``.ci/run`` in a clean clone at commit
+b9faf45 (``signoff run`` on signoff/core.toml and signoff/lumas.toml:
+transistors, the drawn core extracted in every converter, comparator and
+shaper bench, the other blocks schematic, every corner). "CI run c157429"
+is the first converter's, all schematic.
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +52,15 @@ schematic netlists with estimated wire loads, every corner).
      - ``comparator`` bench prints g at those common modes (no row); ``shaper``
        bench prints g_op and pole_loop = 1 - a (1 + g_op) (no row); ``sine``
        at every corner
-     - CI run c157429: TOP and INT at 0.657 / 0.663 V (tt), 0.641 / 0.636 V
-       (ss_cold), 0.655 / 0.660 V (ff_hot) at the decisions (shaper bench);
-       g = 1.961 to 1.966 with the comparator's inputs at the tt common modes
-       (the deck takes one pair of common modes); sine err_rms_lsb 0.052 to
-       0.057 at every corner (limit 0.15). g_op and pole_loop: not run yet
+     - CI run b9faf45, extracted core: g by balance 1.978 / 1.991 / 1.966
+       (tt / ss_cold / ff_hot) at 0.657 / 0.663 V, row comparator_g (1.9 to
+       2.1); g_op from the shaper bench's replicas at the common modes each
+       decision starts from (TOP / INT 0.654 / 0.657 V at tt, 0.643 / 0.640 V
+       at ss_cold, 0.653 / 0.656 V at ff_hot): 1.983 / 1.961 / 1.954, loop
+       pole 1 - a(1 + g) -0.446 / -0.426 / -0.429; sine err_rms_lsb 0.0528 / 0.0544 / 0.0553
+       (limit 0.15). The first drawn core read g = 1.70 to 1.79 (residue
+       source node 2.4 times the main's capacitance), mended by drawing the
+       residue pair as two copies of the main pair (notes/failures.md)
    * - R3
      - one tone hides the loop's tones: 49.4 dB at 0.53 kHz while 9.995 kHz
        gives 58.6 dB (ideal loop)
@@ -72,9 +78,12 @@ schematic netlists with estimated wire loads, every corner).
      - ``shaper`` bench prints delta_lsb; ``dc`` rows at every corner; row
        frontend_sampled_error; the input pedestal from the model issue's
        block runs
-     - CI run c157429: delta_lsb = 0.0002 to 0.0007 (budget 0.02); dc err
-       0.0125 LSB at 8.3 and 23.7 at every corner (limit 0.25); sampled-charge
-       error 0.34 to 0.84 mV (budget 2.8 mV). Input pedestal: not built yet
+     - CI run b9faf45: delta_lsb = 0.0001 to 0.0008 (budget 0.02, extracted
+       core); dc err 0.0125 to 0.0437 LSB at 8.3 and 23.7 (limit 0.25); sampled-charge
+       error 0.34 to 0.84 mV at 0.2 V differential, and over the full scale
+       0.13 to 0.29 mV after a best-fit gain and offset, gain error 0.13 to
+       0.39 % (row frontend_linearity, budget 2.8 mV). Input pedestal as a
+       model parameter: the model issue
    * - R5
      - model 0.30 LSB from the transistors at 8.3 (pedestal, noise, INT start)
      - serious
@@ -102,8 +111,8 @@ schematic netlists with estimated wire loads, every corner).
      - ``shaper`` bench: the share window (the shaper's own gate drive) against
        TOPSW, CLKC and CLEAR over the last two frames; tests/test_post.py
        (overlap and gap on known windows)
-     - CI run c157429, every corner: overlap 0 ns, smallest gap 12.3 to
-       12.4 ns
+     - CI run b9faf45, every corner, extracted core: overlap 0 ns, smallest
+       gap 11.90 to 12.24 ns
    * - S1
      - code-dependent reference droop bends the DAC (not shaped by the
        loop): a 2.8 mV third harmonic limits SNDR to about 47 dB while a
@@ -132,8 +141,12 @@ schematic netlists with estimated wire loads, every corner).
      - a CPU ledger kept with CI; agreement over a whole number of the
        loop's code pattern; a and delta from a short charge-sharing bench;
        crossing rows on short block benches; the sine rows first in the lock
-     - this issue (CPU ledger)
-     - CI run c157429 took 21 minutes on 8 cores, before the model
+     - this issue: doc/ledger.md (made by tools/ledger.py from the CI run);
+       converter tolerances cut 42% of the sine deck's CPU with every code
+       the same; the sine bench's `minutes` from the CI run
+     - CI run b9faf45: 32.4 minutes on 8 cores, 245 CPU-minutes; the
+       longest run (the sine deck at ss_cold) 29.6 minutes
+       against its limit of 75
    * - D2
      - 200 yield samples with sigmas pasted from other runs: a resized pair
        would not move the yield
@@ -150,8 +163,12 @@ schematic netlists with estimated wire loads, every corner).
      - serious
      - measure the sample's offset first, centre the brackets on it, void a
        search that ends at an edge
-     - this issue (offset-centred g search)
-     - not run yet
+     - benches/gmatch.sp (rows gmatch_g, gmatch_g_sigma, 30 samples at
+       ss_cold): offset first, brackets centred on it, a search ending at an
+       edge voids the run
+     - CI run b9faf45, extracted core: g of every sample 1.833 to 2.156 (1.82 to
+       2.18); sigma 0.072 against 0.06, missed (signoff/pending; 0.055 on
+       the schematic core)
    * - D4
      - the fast library is at 1.32 V, -40 C, the reset time was measured at
        ff_hot (125 C), and one session mixes both corners: 0.2 to 0.4 ns of
@@ -159,8 +176,10 @@ schematic netlists with estimated wire loads, every corner).
      - serious
      - the reset time at ff, 1.32 V, -40 C (a crossing); that path's hold
        judged with the fast library alone (doc/flow.md)
-     - the flow, row flow_hold_slack
-     - not built yet
+     - the crossing ff, 1.32 V, -40 C (doc/crossings.md); the flow, row
+       flow_hold_slack
+     - reset 0.39 ns there (schematic, the fastest of every corner and
+       crossing); the flow is not built yet
    * - D5
      - a 2^14-point yield record is not coherent at 9.995 kHz (32.75
        cycles): 44 to 58 dB by starting sample against 52 dB

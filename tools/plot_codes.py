@@ -4,7 +4,7 @@
 # ============================================================================
 # Usage: plot_codes.py RUN_FOLDER PNG [RUN_NAME]
 # RUN_FOLDER: a sine run's folder (codes.txt from benches/codes.py). The PNG
-# names the run and says the codes come from the transistors.
+# names the run, which says which netlists it simulated.
 import os
 import sys
 
@@ -31,7 +31,7 @@ def main():
     ax.set_ylabel("code")
     ax.set_ylim(-1, 32)
     ax.legend(loc="upper right", fontsize=7)
-    ax.set_title(f"LUMAS, -3 dBFS sine at 39 kHz, transistors (schematic netlists), {run}", fontsize=7)
+    ax.set_title(f"LUMAS, -3 dBFS sine at 39 kHz, transistors, {run}", fontsize=7)
     fig.tight_layout()
     fig.savefig(png)
     print(f"wrote {png}")

@@ -44,6 +44,14 @@ def main():
             print(f"| {name}{stretch} | {bound} {unit} | {value:.4g} {unit} | {recs[0]['where']} "
                   f"| {recs[0]['netlist']} | {run} |")
             continue
+        if "samples" in row and "statistic" not in row:
+            # every sample must hold: the worst sample by the row's own bound
+            def margin_s(x):
+                return min([x - row[k] if k == "min" else row[k] - x for k in ("min", "max") if k in row])
+            worst = min(recs, key=lambda r: margin_s(float(r["value"])))
+            print(f"| {name}{stretch} | {bound} {unit} | {float(worst['value']):.4g} {unit} | worst of "
+                  f"{len(nums)} samples ({worst['where']}) | {worst['netlist']} | {run} |")
+            continue
         if "samples" in row:
             mean = sum(nums) / len(nums)
             if row.get("statistic") == "sigma":

@@ -295,6 +295,7 @@ def case_results_table():
         '[[spec]]\nname = "spread"\nfigure = "b.v"\nsamples = 8\nstatistic = "sigma"\nmax = 8\nunit = "mV"\nstretch = true\n\n'
         '[[spec]]\nname = "spread_signoff"\nfigure = "b.w"\nsamples = 30\nstatistic = "sigma"\nmax = 8\nunit = "mV"\n\n'
         '[[spec]]\nname = "centre"\nfigure = "b.m"\nsamples = 4\nstatistic = "mean"\nmin = 0.95\n\n'
+        '[[spec]]\nname = "every"\nfigure = "b.e"\nsamples = 4\nmin = 1.82\nmax = 2.18\n\n'
         '[[spec]]\nname = "later"\nfigure = "m.s"\nmin = 54\nunit = "dB"\n\n'
         '[[spec]]\nname = "unrun"\nfigure = "m.t"\nmax = 1\n')
     open(os.path.join(d, "signoff", "lumas.toml"), "w").write(
@@ -308,7 +309,9 @@ def case_results_table():
             ("spread_signoff", "tt vdd=1.08, sigma of 30 samples", "10.39"),
             ("centre", "tt sample 1", "0.9"), ("centre", "tt sample 2", "1.0"),
             ("centre", "tt sample 3", "1.1"), ("centre", "tt sample 4", "1.2"),
-            ("later", "tt", ""), ("own", "tt", "1"), ("own", "ff_hot", "2")]
+            ("later", "tt", ""), ("own", "tt", "1"), ("own", "ff_hot", "2"),
+            ("every", "ss_cold sample 1", "2.1"), ("every", "ss_cold sample 2", "1.85"),
+            ("every", "ss_cold sample 3", "2.0"), ("every", "ss_cold sample 4", "2.16")]
     rows += [("spread", f"tt vdd=1.08 sample {k + 1}", v) for k, v in enumerate("24445579")]
     with open(os.path.join(d, "run", "spec", "values.csv"), "w", newline="") as f:
         out = csv.writer(f)
@@ -328,6 +331,8 @@ def case_results_table():
                  "spread_signoff": ["spread_signoff", "at most 8 mV", "10.39 mV",
                                     "tt vdd=1.08, sigma of 30 samples", "schematic", run],
                  "centre": ["centre", "at least 0.95", "1.05", "mean of 4 samples, tt", "schematic", run],
+                 "every": ["every", "at least 1.82, at most 2.18", "2.16",
+                           "worst of 4 samples (ss_cold sample 4)", "schematic", run],
                  "later": ["later", "at least 54 dB", "no figure", "", "", "the model is not built yet"],
                  "unrun": ["unrun", "at most 1", "no figure", "", "",
                            "not measured in this run (see signoff/pending)"],

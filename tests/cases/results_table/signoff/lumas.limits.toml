@@ -42,6 +42,13 @@ statistic = "mean"
 min = 0.95
 
 [[spec]]
+name = "every"
+figure = "b.e"
+samples = 4
+min = 1.82
+max = 2.18
+
+[[spec]]
 name = "later"
 figure = "m.s"
 min = 54

@@ -29,7 +29,7 @@ Rules for it, from the design reviews:
   the fast library alone.
   Measured (doc/crossings.md, crossing ff_cold_high, schematic): 0.39 ns, the
   fastest reset of every corner and crossing. The drawn core resets slower
-  (0.74 ns at ff_hot extracted against 0.47 ns on the schematic, comparator
+  (0.69 ns at ff_hot extracted against 0.47 ns on the schematic, comparator
   bench), so 0.39 ns is the bound to take until the extracted core is run at
   that crossing.
 - The seven outputs made as the XOR of a rising-edge and a falling-edge flop

@@ -172,7 +172,7 @@ let t_reset_max_ns = vecmax(tr)
 print t_resolve_ns
 print wrong_decisions
 * t_reset_ns, the fastest output reset after CLKC falls, is the flow's hold
-* budget for OUTP/OUTN captured on that falling edge (docs/flow.md)
+* budget for OUTP/OUTN captured on that falling edge (doc/flow.md)
 print t_reset_ns t_reset_max_ns
 * energy a decision from VDDA over the first clock period (evaluation and
 * reset from the settled state), copy 8 (centre, +1 mV); its kickback: the

@@ -6,23 +6,45 @@
 #               configuration in signoff/ (SIGNOFF OPEN or PASS to pass)
 #   rtl         build/lumas_cosim.vvp for benches/ctrl_cosim.inc
 #   rtl-test    tests/ctrl_tb.sv
+#   model       the real-number model around the controller: build/model/
+#               lumas_model (Verilator, long records) and lumas_model.vvp
+#               (Icarus), for benches/model.py
 #   post-test   tests of the post scripts and tools
 #   layout      build/layout/lumas_core.gds (the drawn core; never committed)
 #   layout-png  doc/img/lumas_core_layout.png from that GDS
 #   crossings   the crossed corners, outside CI (doc/crossings.md)
+#   plots       the datasheet's model curves from the last `make test` run
+#               (build/signoff/lumas; RUN names it, CORNER picks the corner)
+#   model-vs-sine  the model fed that run's transistor sine inputs, outside CI
+#   flow        the controller through ORFS on ihp-sg13g2 (doc/flow.md)
+#   logic-test  the logic bench and reset test (tests/logic.sh)
 
 RTL := rtl/lumas_ctrl.sv
 # the kit's tools' Python, which has the klayout module
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps demo-deps rtl rtl-test post-test layout layout-png crossings demo test clean
+.PHONY: deps demo-deps rtl model rtl-test logic-test post-test layout layout-png crossings plots model-vs-sine flow demo test clean
 
 rtl: build/lumas_cosim.vvp
 
 build/lumas_cosim.vvp: $(RTL) rtl/lumas_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o build/lumas_cosim.vvp rtl/lumas_ctrl.sv rtl/lumas_cosim.sv
+
+MODEL := rtl/lumas_ctrl.sv model/lumas_analog.sv model/lumas_model_tb.sv
+
+model: build/model/lumas_model build/model/lumas_model.vvp
+
+build/model/lumas_model.vvp: $(MODEL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL)
+
+# no -march=native: the binary runs where CI builds it
+build/model/lumas_model: $(MODEL)
+	@mkdir -p build/model
+	verilator --binary --timing -j 1 -O2 --timescale 1ns/1ps --top-module lumas_model_tb \
+	  -Mdir build/model/obj -o ../lumas_model $(MODEL) > build/model/verilator.log
 
 build/ctrl_tb.vvp: $(RTL) tests/ctrl_tb.sv
 	@mkdir -p build
@@ -47,6 +69,7 @@ demo: demo-deps rtl
 post-test: deps
 	python3 tests/test_post.py
 	python3 tests/test_tools.py
+	python3 tests/test_model.py
 
 layout: build/layout/lumas_core.gds
 
@@ -60,7 +83,23 @@ layout-png: layout
 crossings: rtl
 	signoff run signoff/crossings/crossings.toml
 
-test: deps rtl rtl-test post-test layout
+RUN ?= the last make test run
+CORNER ?= ss_cold
+plots: demo-deps model
+	python3 tools/plot_model.py build/signoff/lumas $(CORNER) "$(RUN)"
+
+model-vs-sine: demo-deps model
+	python3 tools/model_vs_sine.py build/signoff/lumas $(CORNER) "$(RUN)"
+
+flow:
+	bash flow/run.sh
+
+logic-test:
+	@mkdir -p build
+	bash tests/logic.sh | tee build/logic.log
+	@tail -n 1 build/logic.log | grep -qx 'failures = 0'
+
+test: deps rtl model rtl-test post-test layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

@@ -1,13 +1,7 @@
-// ctrl_tb: self-checking Icarus testbench of lumas_ctrl alone.
-//   make rtl-test   (last line: 'N passed, M failed'; exit status 1 on failure)
-// Checks: the 16-slot frame table, the SAR search against a behavioural
-// comparator for every code 0..31 and for a comparator with both outputs
-// low or both high (each reads 0), power-down
-// entry in each slot (a cut frame gives no DVALID), the power-down state,
-// wake with CLEAR held through the first track, the time from a PD or RST_N
-// release to the first DVALID (<= 10 cycles), no X on any output once reset
-// has been asserted, and that outputs change only on CLK edges and at most
-// once per edge.
+// ============================================================================
+// ctrl_tb.sv: controller alone, frame table and SAR search
+// ============================================================================
+// make rtl-test; last line 'N passed, M failed'.
 
 `timescale 1ns / 1ps
 `default_nettype none

@@ -12,6 +12,17 @@ import sys
 import tomllib
 
 
+# what a figure comes from, where signoff's netlist label does not say it:
+# the model's rows are the model's, with parameters from transistor runs
+SOURCE = {"model": "model (block runs: core extracted, rest schematic)",
+          "yield": "model (mismatch runs: core extracted, arrays schematic)",
+          "logic": "RTL (Icarus)", "flow": "routed netlist (OpenROAD)"}
+
+
+def source(row, rec):
+    return SOURCE.get(row["figure"].split(".")[0], rec["netlist"])
+
+
 def main():
     out, run = sys.argv[1], sys.argv[2]
     limits = tomllib.load(open("signoff/lumas.limits.toml", "rb"))
@@ -42,7 +53,7 @@ def main():
         if "samples" in row and len(nums) == 1:
             value = nums[0]  # signoff wrote the statistic itself
             print(f"| {name}{stretch} | {bound} {unit} | {value:.4g} {unit} | {recs[0]['where']} "
-                  f"| {recs[0]['netlist']} | {run} |")
+                  f"| {source(row, recs[0])} | {run} |")
             continue
         if "samples" in row and "statistic" not in row:
             # every sample must hold: the worst sample by the row's own bound
@@ -50,7 +61,7 @@ def main():
                 return min([x - row[k] if k == "min" else row[k] - x for k in ("min", "max") if k in row])
             worst = min(recs, key=lambda r: margin_s(float(r["value"])))
             print(f"| {name}{stretch} | {bound} {unit} | {float(worst['value']):.4g} {unit} | worst of "
-                  f"{len(nums)} samples ({worst['where']}) | {worst['netlist']} | {run} |")
+                  f"{len(nums)} samples ({worst['where']}) | {source(row, worst)} | {run} |")
             continue
         if "samples" in row:
             mean = sum(nums) / len(nums)
@@ -59,7 +70,7 @@ def main():
             else:
                 value = mean
             print(f"| {name}{stretch} | {bound} {unit} | {value:.4g} {unit} | {row.get('statistic', 'each')} of "
-                  f"{len(nums)} samples, {recs[0]['where'].split(' sample')[0]} | {recs[0]['netlist']} | {run} |")
+                  f"{len(nums)} samples, {recs[0]['where'].split(' sample')[0]} | {source(row, recs[0])} | {run} |")
             continue
 
         def margin(x):
@@ -67,7 +78,7 @@ def main():
         worst = min(recs, key=lambda r: margin(float(r["value"])))
         corners = sorted({r["where"].split()[0] for r in recs})
         print(f"| {name}{stretch} | {bound} {unit} | {float(worst['value']):.4g} {unit} | {worst['where']} "
-              f"(worst of {', '.join(corners)}) | {worst['netlist']} | {run} |")
+              f"(worst of {', '.join(corners)}) | {source(row, worst)} | {run} |")
 
 
 if __name__ == "__main__":

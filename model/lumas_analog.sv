@@ -1,0 +1,116 @@
+// ============================================================================
+// lumas_analog.sv: real-number model of the analog core
+// ============================================================================
+// Units: input LSB (56.25 mV differential), x = 0 at 0 V differential.
+//   sample (TOPSW falls):  xs   = x + n_ktc
+//   compare (CLKC rises):  OUTN = xs + g v + off + n_cmp > T[c]
+//   share (SHARE falls):   v    = (1 - a) v + a (xs - D[k]) + delta
+//   clear (CLEAR high):    v    = 0 (as it rises and at the sampling instant)
+// c: the trial code on the P plates; k: the final code. T[c] and D[k] are the
+// top-plate levels read from a transistor run (benches/model.py), the input
+// path's gain and nonlinearity folded in; the defaults are the ideal ones.
+// Parameters come from a file, "+params=FILE", a line each:
+//   a 0.5 | g 2 | off 0 | delta 0 | sig_ktc 0 | sig_cmp 0 | seed 1
+//   D k level | T c level
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module lumas_analog (
+  input  wire       TRACK,
+  input  wire       TOPSW,
+  input  wire       SHARE,
+  input  wire       CLEAR,
+  input  wire       CLKC,
+  input  wire       EN,
+  input  wire       DSH,
+  input  wire [5:0] DP,
+  input  wire [5:0] DN,
+  output logic      OUTP,
+  output logic      OUTN
+);
+
+  // ---- parameters -------------------------------------------------------
+  real a = 0.5, g = 2.0, off = 0.0, delta = 0.0;
+  real sig_ktc = 0.0, sig_cmp = 0.0;
+  real D [0:31];
+  real T [0:31];
+  integer seed = 1;
+
+  // ---- state ------------------------------------------------------------
+  real x = 0.0;                         // input, set by the bench
+  real xs = 0.0;                        // sampled input
+  real v = 0.0;                         // integrator
+  real z;
+
+  // uniform draw in (0, 1): xorshift32, the same in every simulator
+  logic [31:0] rng = 32'h2545_f491;
+  function automatic real uniform();
+    rng = rng ^ (rng << 13);
+    rng = rng ^ (rng >> 17);
+    rng = rng ^ (rng << 5);
+    return (rng + 0.5) / 4294967296.0;
+  endfunction
+
+  // standard normal draw (Box-Muller)
+  function automatic real gauss();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  initial begin : load
+    string path, name;
+    integer fd, k, n;
+    real val;
+    for (k = 0; k < 32; k++) begin
+      D[k] = k - 15.5;                  // code k's centre
+      T[k] = k - 16.0;                  // threshold below code k
+    end
+    if ($value$plusargs("params=%s", path)) begin
+      fd = $fopen(path, "r");
+      if (fd == 0) $fatal(1, "lumas_analog: cannot open %s", path);
+      while (!$feof(fd)) begin
+        n = $fscanf(fd, "%s", name);
+        if (n == 1) begin
+          if      (name == "a")       n = $fscanf(fd, "%f", a);
+          else if (name == "g")       n = $fscanf(fd, "%f", g);
+          else if (name == "off")     n = $fscanf(fd, "%f", off);
+          else if (name == "delta")   n = $fscanf(fd, "%f", delta);
+          else if (name == "sig_ktc") n = $fscanf(fd, "%f", sig_ktc);
+          else if (name == "sig_cmp") n = $fscanf(fd, "%f", sig_cmp);
+          else if (name == "seed")    n = $fscanf(fd, "%d", seed);
+          else if (name == "D") begin n = $fscanf(fd, "%d %f", k, val); D[k] = val; end
+          else if (name == "T") begin n = $fscanf(fd, "%d %f", k, val); T[k] = val; end
+          else $fatal(1, "lumas_analog: unknown parameter %s", name);
+          if (n < 1) $fatal(1, "lumas_analog: no value for %s", name);
+        end
+      end
+      $fclose(fd);
+    end
+    rng = rng ^ seed;                   // a zero state would stay zero
+    if (rng == 0) rng = 32'h2545_f491;
+  end
+
+  initial {OUTP, OUTN} = 2'b00;
+
+  // ---- sampler: the sampling instant -----------------------------------
+  always @(negedge TOPSW) xs = x + sig_ktc * gauss();
+
+  // ---- comparator: decides 1 ns after CLKC rises, resets 0.4 ns after it
+  // falls (both low), after the falling CLK edge that captures it ----------
+  always @(posedge CLKC) begin
+    z = xs + g * v + off + sig_cmp * gauss() - T[DP[4:0]];
+    #1.0 if (CLKC) {OUTP, OUTN} = (z > 0.0) ? 2'b01 : 2'b10;
+  end
+  always @(negedge CLKC) #0.4 {OUTP, OUTN} = 2'b00;
+
+  // ---- shaper: share at SHARE's fall, clear while CLEAR is high ---------
+  always @(negedge SHARE) if (!CLEAR) v = (1.0 - a) * v + a * (xs - D[DP[4:0]]) + delta;
+  // (again at the sampling instant, for a state written while CLEAR was high)
+  always @(posedge CLEAR or negedge TOPSW) if (CLEAR) v = 0.0;
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+# ============================================================================
+# test_model.py: the model bench's analysis on known records
+# ============================================================================
+# Each figure of benches/model.py and benches/yield.py from a synthetic
+# record with a known answer, then garbled and wrong records, which must fail.
+# Last line: 'N passed, M failed'; exit status non-zero on any failure.
+#   python3 tests/test_model.py
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model  # noqa: E402
+import importlib  # noqa: E402
+yld = importlib.import_module("yield")
+
+results = []
+
+
+def check(name, ok, why=""):
+    results.append(bool(ok))
+    print(f"{'ok  ' if ok else 'FAIL'} {name}{'' if ok else ': ' + why}")
+
+
+def fails(name, fn):
+    try:
+        fn()
+    except model.Fail:
+        check(name, True)
+        return
+    check(name, False, "no failure raised")
+
+
+def tone(k, amp, n=model.N, phase=0.3):
+    return amp * np.sin(2 * np.pi * k * np.arange(n) / n + phase)
+
+
+# ---- sndr_db ----------------------------------------------------------------
+# signal 10 at bin 131, an in-band spur 0.01 at bin 300: 60 dB exactly; a
+# spur out of band (bin 3000) and a DC offset do not count
+rec = 15.5 + tone(131, 10) + tone(300, 0.01, phase=1.1) + tone(3000, 3)
+v = model.sndr_db(rec, 131)
+check("sndr_db: 60 dB for a 1000:1 in-band spur", abs(v - 60) < 0.01, f"{v:.4f}")
+v = model.sndr_db(15.5 + tone(131, 10) + tone(300, 0.02), 131)
+check("sndr_db: a spur twice as large reads 6 dB less", abs(v - 53.98) < 0.01, f"{v:.4f}")
+v = model.sndr_db(tone(131, 10) + tone(524, 0.01), 131)
+check("sndr_db: the band's last bin (524) counts", abs(v - 60) < 0.01, f"{v:.4f}")
+v = model.sndr_db(tone(131, 10) + tone(525, 0.01) + tone(7, 0.001), 131)
+check("sndr_db: bin 525 is out of band", abs(v - 80) < 0.01, f"{v:.4f}")
+fails("sndr_db: a record of the wrong length fails", lambda: model.sndr_db(rec[:4096], 131))
+fails("sndr_db: a signal bin out of band fails", lambda: model.sndr_db(rec, 600))
+fails("sndr_db: a pure tone (no noise) fails", lambda: model.sndr_db(tone(131, 10), 131))
+check("tones: the row's bin is 131 (9.995 kHz)", model.prime_bin(9.995e3) == 131)
+check("tones: 0.53 kHz is bin 7", model.prime_bin(0.53e3) == model.BIN_LOW == 7)
+check("tones: eight prime bins from 1 to 38 kHz",
+      len(model.TONES) == 8 and all(model.isprime(b) for b in model.TONES)
+      and model.TONES[0] == 13 and model.TONES[-1] == 499, str(model.TONES))
+
+# ---- the levels run -----------------------------------------------------------
+frames = model.level_frames()
+S_IN = 0.045
+rng = np.random.default_rng(5)
+D_TRUE = np.arange(32) - 15.5 + rng.normal(0, 0.05, 32)
+T_TRUE = np.arange(32) - 16.0 + rng.normal(0, 0.05, 32)
+
+
+def levels_record(s_in=S_IN, shift=0.0, swap=False):
+    """TOPSW and TOPP/TOPN as levels.sp would write them for D_TRUE/T_TRUE."""
+    t = np.arange(0, model.T0 + len(frames) * model.FRAME, 0.25e-9)
+    vdd = 1.2
+    topsw = np.zeros_like(t)
+    vd = np.zeros_like(t)
+    for j, (x, code) in enumerate(frames):
+        t_s0 = model.T0 + j * model.FRAME + shift
+        topsw[(t >= t_s0) & (t < t_s0 + 3 * model.SLOT)] = vdd
+        trial = 0
+        for m, b in enumerate(model.bits(code)):
+            c = trial | (1 << (4 - m))
+            t_a = t_s0 + (3 + 2 * m) * model.SLOT
+            sel = (t >= t_a) & (t < t_a + 2 * model.SLOT)
+            vd[sel] = s_in * (T_TRUE[c] - x)
+            trial |= b << (4 - m)
+        sel = (t >= t_s0 + 13 * model.SLOT) & (t < t_s0 + 15 * model.SLOT)
+        vd[sel] = s_in * (D_TRUE[code] - x)
+    cm = 0.65
+    topp, topn = cm + vd / 2, cm - vd / 2
+    if swap:
+        topp, topn = topn, topp
+    return t, topsw, topp, topn, vdd
+
+
+def levels_of(rec):
+    t, topsw, topp, topn, vdd = rec
+    return model.dac_levels(t, topsw, topp, topn, frames, vdd)
+
+
+t, topsw, topp, topn, vdd = levels_record()
+s_in, D, T = levels_of((t, topsw, topp, topn, vdd))
+check("levels: top-plate LSB", abs(s_in - S_IN) < 1e-6, f"{s_in}")
+check("levels: the 32 code levels", np.max(np.abs(D - D_TRUE)) < 1e-6,
+      f"{np.max(np.abs(D - D_TRUE))}")
+check("levels: the 31 trial thresholds", np.max(np.abs(T[1:] - T_TRUE[1:])) < 1e-6,
+      f"{np.max(np.abs(T[1:] - T_TRUE[1:]))}")
+s2, D2, _ = levels_of(levels_record(s_in=2 * S_IN))
+check("levels: a top plate twice as sensitive reads twice the LSB, the same levels",
+      abs(s2 - 2 * S_IN) < 1e-6 and np.max(np.abs(D2 - D_TRUE)) < 1e-6)
+fails("levels: TOPP and TOPN swapped fail", lambda: levels_of(levels_record(swap=True)))
+fails("levels: frames 2 ns late fail", lambda: levels_of(levels_record(shift=2e-9)))
+fails("levels: a short record fails",
+      lambda: model.dac_levels(t[:len(t) // 2], topsw[:len(t) // 2], topp[:len(t) // 2],
+                               topn[:len(t) // 2], frames, vdd))
+bow = np.arange(32) - 15.5 + 0.1 * np.cos(np.pi * np.arange(32) / 31 * 2)
+k = np.arange(32)
+fit = bow - np.polyval(np.polyfit(k, bow, 1), k)
+check("inl_rms: a known bow", abs(model.inl_rms(bow) - np.sqrt(np.mean(fit ** 2))) < 1e-12
+      and 0.05 < model.inl_rms(bow) < 0.08, f"{model.inl_rms(bow)}")
+check("inl_rms: a straight line of any gain and offset is 0",
+      model.inl_rms(1.03 * (k - 15.5) + 0.2) < 1e-9)
+
+# ---- the forced decisions -----------------------------------------------------
+inc = model.levels_include(frames, 1.2, 0.9)
+lines = {ln.split()[0]: ln for ln in inc.splitlines() if ln.startswith("V")}
+
+
+def pwl_at(line, when):
+    vals = line[line.index("(") + 1:line.rindex(")")].split()
+    tt = np.array([float(a.rstrip("n")) * 1e-9 for a in vals[::2]])
+    vv = np.array([float(a) for a in vals[1::2]])
+    return np.interp(when, tt, vv)
+
+
+ok = True
+for j, (x, code) in enumerate(frames):
+    got = 0
+    for m in range(5):
+        t_cap = model.T0 + j * model.FRAME + (5 + 2 * m) * model.SLOT   # the capturing fall
+        b = pwl_at(lines["VOUTN"], t_cap) > 0.6 and pwl_at(lines["VOUTP"], t_cap) < 0.6
+        got |= int(b) << (4 - m)
+    vin = pwl_at(lines["VINPS"], model.T0 + j * model.FRAME + 3 * model.SLOT) - \
+        pwl_at(lines["VINNS"], model.T0 + j * model.FRAME + 3 * model.SLOT)
+    ok &= got == code and abs(vin / (0.9 / 16) - x) < 1e-5
+check("levels_include: each frame's decisions spell its code, its input is x", ok)
+
+# ---- common modes -------------------------------------------------------------
+tt = np.arange(0, 2e-6, 0.1e-9)
+clk = np.where((tt % 25e-9) >= 12.5e-9, 0.0, 1.2)
+en = np.where((tt % 200e-9) > 40e-9, 1.2, 0.0)
+ramp = 0.6 + 0.01 * (tt % 200e-9 > 40e-9)
+ct, ci = model.common_modes(tt, clk, en, ramp + 0.005, ramp - 0.005, ramp + 0.02, ramp + 0.01, 1.2)
+check("common_modes: read while EN is high", abs(ct - 0.61) < 1e-9 and abs(ci - 0.625) < 1e-9,
+      f"{ct} {ci}")
+fails("common_modes: no decision with EN high fails",
+      lambda: model.common_modes(tt, clk, 0 * en, ramp, ramp, ramp, ramp, 1.2))
+
+# ---- yield: levels from the capacitor weights ----------------------------------
+IDEAL = [16, 8, 4, 2, 1, 1]
+D, T = yld.levels(IDEAL, IDEAL)
+check("yield levels: ideal weights give code centres and thresholds",
+      np.allclose(D, np.arange(32) - 15.5) and np.allclose(T, np.arange(32) - 16))
+D, T = yld.levels([16.32, 8, 4, 2, 1, 1], IDEAL)
+# P's MSB 16.32 units of 32.32: the mid-scale step is 16 x 1.32/32.32 from P
+# and 16 x 1/32 from N, where the ideal is 0.5 + 0.5
+step = D[16] - D[15]
+check("yield levels: a heavy MSB widens the mid-scale step",
+      abs(step - (16 * 1.32 / 32.32 + 0.5)) < 1e-9, f"{step}")
+D, T = yld.levels(IDEAL, [16, 8, 4, 2, 1, 2])
+# D - T: half of P's dummy on P, half of N's dummy taken off N
+check("yield levels: the dummies set the share level above the trial's",
+      np.allclose(D - T, 16 * (0.5 * 1 / 32 + 0.5 * 2 / 33), atol=1e-12), f"{(D - T)[:3]}")
+D2, T2 = yld.levels([2 * w for w in IDEAL], [2 * w for w in IDEAL])
+check("yield levels: weights in any unit give the same levels",
+      np.allclose(D2, np.arange(32) - 15.5) and np.allclose(T2, np.arange(32) - 16))
+
+# ---- the command with what it needs missing ---------------------------------
+env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+r = subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=env,
+                   capture_output=True, text=True)
+check("model.py without its run folder exits non-zero with no figure",
+      r.returncode != 0 and " = " not in r.stdout, r.stdout)
+r = subprocess.run([sys.executable, "benches/yield.py"], cwd=ROOT, env=env,
+                   capture_output=True, text=True)
+check("yield.py without its run folder exits non-zero with no figure",
+      r.returncode != 0 and " = " not in r.stdout, r.stdout)
+
+print(f"{sum(results)} passed, {len(results) - sum(results)} failed")
+sys.exit(0 if all(results) else 1)

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_model.py: the datasheet's model curves from a named run
+# ============================================================================
+# Usage: plot_model.py SIGNOFF_OUT CORNER RUN_NAME [IMG_DIR]
+# SIGNOFF_OUT: a signoff output folder (build/signoff/lumas) holding the
+# model bench's run at CORNER (its records and params.txt) and, for the
+# histogram, the yield bench's samples. The curves against amplitude and
+# frequency run build/model/lumas_model again with that run's params.txt.
+import glob
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model  # noqa: E402
+
+MODEL = os.path.join(ROOT, "build", "model", "lumas_model")
+
+
+def psd_dbfs(codes):
+    """Power in each bin, dB below a full-scale sine (rectangular window)."""
+    y = np.asarray(codes, float)
+    p = np.abs(np.fft.rfft(y - y.mean())) ** 2
+    full = (16 * len(y) / 2) ** 2
+    return np.arange(len(p)) * model.FS / len(y), 10 * np.log10(p / full + 1e-30)
+
+
+def sweep(params, work):
+    amps = np.arange(-30, 1, 3.0)
+    by_amp = [model.sndr_db(model.model_run(MODEL, work, f"amp{a}", params, model.N,
+                                            amp=16 * 10 ** (a / 20), cyc=model.BIN_ROW),
+                            model.BIN_ROW) for a in amps]
+    bins = [model.prime_bin(f) for f in np.linspace(0.5e3, 39e3, 24)]
+    amp = 16 * 10 ** (model.AMP_DBFS / 20)
+    by_bin = [model.sndr_db(model.model_run(MODEL, work, f"bin{b}", params, model.N,
+                                            amp=amp, cyc=b), b) for b in bins]
+    return amps, by_amp, np.array(bins) * model.FS / model.N, by_bin
+
+
+def yields(out):
+    """SNDR of each yield sample, from its run log."""
+    got = []
+    for log in sorted(glob.glob(os.path.join(out, "spec", "yield", "*", "command.log"))):
+        m = re.search(r"^sndr_db = (\S+)$", open(log).read(), re.M)
+        if m:
+            got.append(float(m.group(1)))
+    return np.array(got)
+
+
+def main():
+    if len(sys.argv) < 4:
+        sys.exit("usage: plot_model.py SIGNOFF_OUT CORNER RUN_NAME [IMG_DIR]")
+    out, corner, run = sys.argv[1:4]
+    img = sys.argv[4] if len(sys.argv) > 4 else os.path.join(ROOT, "doc", "img")
+    folder = os.path.abspath(os.path.join(out, "spec", "model", corner))
+    for name in ("sine_9995.txt", "sine_plain.txt", "params.txt"):
+        if not os.path.exists(os.path.join(folder, name)):
+            sys.exit(f"plot_model.py: {folder}/{name} is missing: the model run did not finish")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tag = f"model, block runs of {run} at {corner}"
+
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for name, label, c in (("sine_plain.txt", "shaper off (g = 0)", "C1"),
+                           ("sine_9995.txt", "shaper on", "C0")):
+        codes = np.loadtxt(os.path.join(folder, name))
+        f, p = psd_dbfs(codes)
+        ax.semilogx(f[1:], p[1:], lw=0.5, color=c,
+                    label=f"{label}: {model.sndr_db(codes, model.BIN_ROW):.1f} dB in 40 kHz")
+    ax.axvline(model.BAND_HZ, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("dBFS per bin")
+    ax.set_ylim(-150, 5)
+    ax.legend(loc="lower right", fontsize=7)
+    ax.set_title(f"-3 dBFS at 9.995 kHz, 65536 codes, rectangular window; {tag}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(img, "model_spectrum.png"))
+
+    with tempfile.TemporaryDirectory() as work:
+        amps, by_amp, freqs, by_freq = sweep(os.path.join(folder, "params.txt"), work)
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(6, 2.8), dpi=100)
+    a1.plot(amps, by_amp, "o-", ms=3)
+    a1.axhline(54, color="k", lw=0.6, ls="--")
+    a1.set_xlabel("input (dBFS), 9.995 kHz")
+    a1.set_ylabel("SNDR in 40 kHz (dB)")
+    a2.plot(np.array(freqs) / 1e3, by_freq, "o-", ms=3)
+    a2.axhline(54, color="k", lw=0.6, ls="--")
+    a2.set_xlabel("input frequency (kHz), -3 dBFS")
+    fig.suptitle(tag, fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(img, "model_sndr_sweeps.png"))
+    for a, s in zip(amps, by_amp):
+        print(f"amp {a:+.0f} dBFS: {s:.2f} dB")
+    for f, s in zip(freqs, by_freq):
+        print(f"fin {f / 1e3:.3f} kHz: {s:.2f} dB")
+
+    ys = yields(out)
+    if len(ys):
+        fig, ax = plt.subplots(figsize=(4, 2.8), dpi=100)
+        ax.hist(ys, bins=20)
+        ax.axvline(52, color="k", lw=0.6, ls="--")
+        ax.set_xlabel("SNDR in 40 kHz (dB), -3 dBFS, 9.995 kHz")
+        ax.set_ylabel("instances")
+        ax.set_title(f"{len(ys)} mismatch instances at 1.08 V, tt; "
+                     f"{np.mean(ys >= 52) * 100:.1f}% >= 52 dB; model, {run}", fontsize=6)
+        fig.tight_layout()
+        fig.savefig(os.path.join(img, "model_yield.png"))
+        print(f"yield: {len(ys)} instances, {np.mean(ys >= 52) * 100:.1f}% at or above 52 dB, "
+              f"lowest {ys.min():.2f} dB")
+    else:
+        print("yield: no samples in this run, no histogram")
+    print(f"wrote the plots in {img}")
+
+
+if __name__ == "__main__":
+    main()

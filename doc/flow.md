@@ -1,37 +1,124 @@
 <!-- ==========================================================================
-     flow.md: rules for the controller's OpenROAD flow
+     flow.md: the controller's OpenROAD flow
      ========================================================================== -->
-# The controller's OpenROAD flow (not built yet)
+# The controller's OpenROAD flow
 
-`rtl/lumas_ctrl.sv` goes through the kit's stock OpenROAD flow for
-ihp-sg13g2 at 25 ns, CORNERS slow fast, with a 5% derate (rows
-flow_setup_slack, flow_hold_slack, flow_route_violations).
+## 1. What it is
 
-Rules for it, from the design reviews:
+`rtl/lumas_ctrl.sv` goes through the kit's stock OpenROAD-flow-scripts for
+ihp-sg13g2 to a routed, filled database, and the routed database is then
+timed again with one library a session. Rows flow_setup_slack,
+flow_hold_slack and flow_route_violations.
 
-- Second review, case 2: CLKC falls on the falling CLK edge on which the
-  controller captures OUTP and OUTN. In the routed netlist CLKC can leave
-  before the clock tree reaches the capture flops, and the comparator's reset
-  then returns OUTP/OUTN low before they are captured. The SDC therefore
-  gives OUTP and OUTN a minimum input delay referred to CLKC's falling edge at
-  the controller's output, equal to the comparator's fastest reset time (its
-  output fall after CLKC falls, from the comparator bench, at the corner that
-  D4 below sets), so that flow_hold_slack covers the path CLKC -> comparator
-  -> OUTP/OUTN -> capture.
-  The comparator bench prints that delay as t_reset_ns: 0.44 ns at ff_hot,
-  0.57 ns at tt, 0.83 ns at ss_cold (`signoff sim signoff/lumas.toml
-  comparator`, schematic, first whole-converter issue).
-- The plan review, drawn core and model, D4: the fast library is at 1.32 V,
-  -40 C, not at ff_hot's 125 C, and one session with both corners mixes them
-  in a generated clock's latency (0.2 to 0.4 ns of optimism against 0.44 ns).
-  So the reset time is measured at ff, 1.32 V, -40 C (a crossing), and the
-  path CLKC -> comparator -> OUTP/OUTN -> capture has its hold judged with
-  the fast library alone.
-  Measured (doc/crossings.md, crossing ff_cold_high, schematic): 0.39 ns, the
-  fastest reset of every corner and crossing. The drawn core resets slower
-  (0.69 ns at ff_hot extracted against 0.47 ns on the schematic, comparator
-  bench), so 0.39 ns is the bound to take until the extracted core is run at
-  that crossing.
-- The seven outputs made as the XOR of a rising-edge and a falling-edge flop
-  (TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH) stay single xor2/xnor2 cells, or
-  they may glitch.
+| file | what |
+|---|---|
+| `flow/run.sh` | the one script: empties `build/flow`, runs ORFS (`make finish`) there, then the two timing sessions; prints the figures; copies logs and reports to `$SIGNOFF_DIR` when set |
+| `flow/config.mk` | ORFS design configuration |
+| `flow/lumas_ctrl.sdc` | constraints |
+| `flow/sta.tcl` | one-library session on `6_final.odb` and `6_final.spef`: slack, the OUTP/OUTN paths, the check of the mixed outputs |
+| `flow/tracks.tcl`, `flow/fastroute.tcl` | routing tracks on the cells' grid, global-routing layer adjustment |
+
+ORFS runs from `$FLOW_HOME` (`/opt/orfs/flow`) with `WORK_HOME` and the
+working folder under `build/flow`: nothing is written under `/opt`.
+
+Settings (`flow/config.mk`): slang front end (SystemVerilog); CORNERS =
+slow fast, the platform's `sg13g2_stdcell_slow_1p08V_125C` and
+`sg13g2_stdcell_fast_1p32V_m40C`; core utilisation 35 %, placement density
+0.60; HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.1 ns; CTS_CLUSTER_SIZE 8
+(Liberty's fanout limit of 8 binds the tree), CTS_BUF_DISTANCE 100 um;
+tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, layer adjustment
+0.3; fill without decap cells; one thread (NUM_CORES = 1).
+
+The stock CTS repair runs (SKIP_CTS_REPAIR_TIMING not set): every budget in
+the SDC counts from CLK at the controller's port, with the tree's latency
+inside it, so the SDC needs no second reading after the tree is built.
+
+## 2. Constraints
+
+| item | setting | why |
+|---|---|---|
+| CLK | 25 ns (40 MHz), uncertainty 0.2 ns setup, 0.05 ns hold | |
+| derate | `set_timing_derate -early 0.95`, `-late 1.05` | 5 %, cells and nets |
+| CLKC | generated clock on the CLKC port, `-source CLK -divide_by 1` | rises with CLK (posedge flop), falls with CLK (negedge flop); latency as routed |
+| OUTP, OUTN max | 4.0 ns after CLKC's rise | the comparator decides within 4 ns (row comparator_1mv_4ns) |
+| OUTP, OUTN min | 0.39 ns after CLKC's fall | the comparator's fastest reset, ff, 1.32 V, -40 C (doc/crossings.md) |
+| PD | `set_max_delay 12.5 -ignore_clock_latency`, no hold | asynchronous, two-flop synchroniser |
+| RST_N | `set_max_delay 25 -ignore_clock_latency`, no hold | asynchronous; in reset every flop's D equals its reset value except the synchroniser's first stage, so its release may land at any edge |
+| TRACK, TOPSW, SHARE, CLEAR, EN, DSH | settle within 2 ns of either CLK edge (output delay 10.5 ns on both edges) | each 12.5 ns slot keeps the plates' 8 ns settling (frontend bench) |
+| DP, DN | settle within 2 ns of CLK's fall | before CLKC's next rise |
+| DOUT, DVALID | half a period after CLK's rise | the rest left to the reader |
+| min output delay | 0 | the receiving inverters have no hold time |
+| loads | 16 fF on every output | 15 fF of wire and a 0.15u/0.45u input inverter |
+| drivers | sg13g2_buf_4 on CLK, RST_N, PD; sg13g2_inv_1 on OUTP, OUTN | the comparator's 0.5u/1u output inverter |
+| fanout | 8 | the kit's Liberty limit |
+
+CLKC takes no output delay: a clock's source port is no data endpoint. Its
+latency is printed instead (clkc_rise_latency_slow_ns).
+
+## 3. CLKC -> comparator -> OUTP/OUTN -> capture
+
+Second review, case 2: the capture flops (DP/DN, negedge) sample OUTP and
+OUTN on CLK's fall, on which CLKC also falls, and the comparator then resets
+OUTP/OUTN low. The hold check runs from CLKC's fall at the controller's
+port: launch = CLK's fall + tree + mix flop + XOR + output buffer (the
+generated clock's propagated latency) + 0.39 ns; capture = CLK's fall at
+the capture flop + hold time, both edges derated (0.95 on the launch, 1.05
+on the capture).
+
+Review D4: with both corners in one session a generated clock's latency
+mixes them. `flow/sta.tcl` therefore opens `6_final.odb` with
+`6_final.spef` (OpenRCX, the platform's rules) and the SDC in a session that
+reads the fast library alone, and again with the slow library alone.
+
+- hold_slack_ns: the worst of the fast-alone session, the slow-alone
+  session and the flow's own final report (both corners).
+- setup_slack_ns: the worst of the slow-alone session, the fast-alone
+  session and the flow's own final report.
+- route_violations: the larger of the count in the detailed router's
+  report (`5_route_drc.rpt`, one "violation type" a violation) and its
+  metric (`5_2_route.json`); either missing fails the run.
+- xor_outputs_single: the seven outputs made as the XOR of a posedge and a
+  negedge flop must each be driven by one xor2/xnor2 (directly or through
+  one buffer) whose inputs come from two flops (directly or through one
+  buffer); the script fails with a message otherwise.
+- Every driver of a net must be annotated by the SPEF (CTS's dummy loads
+  drive none), or the session fails.
+
+## 4. Results
+
+20 December 2026, `bash flow/run.sh` from the project's root (12:40 UTC),
+and `signoff sim build/flow-dev/dev.toml flow --out build/flow-dev/sim`
+(12:36 UTC) with the same figures:
+
+| figure | value |
+|---|---|
+| setup_slack_ns | 0.691 ns (slow; TRACK's 2 ns output budget) |
+| hold_slack_ns | 0.129 ns (fast, flow's session; 0.134 ns fast alone) |
+| route_violations | 0 (35, 33, 11, 0 over the router's iterations) |
+| xor_outputs_single | 7 |
+| OUTP/OUTN hold slack, fast alone | 0.776 ns (CLKC's fall latency 0.37 ns) |
+| OUTP/OUTN hold slack, slow alone | 1.358 ns |
+| OUTP/OUTN setup slack, slow alone | 6.247 ns |
+| CLKC latency, slow | 1.08 ns rising, 0.87 ns falling (budget 2 ns) |
+| cells (without fill) | 226: 37 flops, 14 clock buffers, 20 clock inverters, 42 buffers from repair (port buffers included) |
+| cell area | 3571 um2 (synthesis 3108 um2) |
+| die | 16702 um2 (core 8491 um2, 17.5 um margin for the supply rings) |
+| antenna violations | 0 |
+| run time | 157 s wall, 160 s CPU (one thread), machine shared |
+
+Synthesis keeps 37 of the RTL's 39 flops: DP[5] and DN[5] never change
+(dummy plates) and become tie cells.
+
+## 5. Not done
+
+- The hold bound 0.39 ns is the schematic comparator's reset at ff, 1.32 V,
+  -40 C; the extracted core has not been run at that crossing (it resets
+  slower at ff_hot: 0.69 ns against 0.47 ns on the schematic).
+- The fast library is at -40 C and the slow at 125 C; the SPEF is one
+  extraction (the platform's RCX rules), not a min/max RC pair.
+- The routed controller is not in the converter benches: they co-simulate
+  the RTL with 100 ps output delays (benches/ctrl_cosim.inc). The skew
+  among the seven mixed outputs, which the sampler's break-before-make
+  margins (234 ps at ff_hot) would feel, is not judged here.
+- No DRC or LVS of the controller's GDS: the flow writes `6_final.gds`,
+  and nothing judges it yet.

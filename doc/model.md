@@ -1,39 +1,88 @@
 <!-- ==========================================================================
-     model.md: rules for the real-number model
+     model.md: the real-number model and its benches
      ========================================================================== -->
-# The real-number model (not built yet)
+# The real-number model
 
-`model/lumas_analog.sv` will be a real-number SystemVerilog model of the five
-analog blocks at the controller's ports, written as the loop equations of the
-architecture:
+## 1. Equations
 
-    y[n]   = Q(x[n] + p + g v[n] + e_cmp)          (5-bit quantiser, DAC levels D[k])
-    r[n]   = x[n] - D[y[n]]
-    v[n+1] = (1 - a) v[n] + a r[n] + delta
+`model/lumas_analog.sv` models the analog core at the controller's ports,
+in input LSB (56.25 mV differential), x = 0 at 0 V differential:
 
-with every parameter taken from block runs that CI makes at the same corner:
-a (shaper bench), g at the common modes the sine run shows (comparator
-bench), the comparator's offset, the input pedestal p, the integrator step
-delta, the cap weights, and noise from .noise estimates (said so). It serves
-the logic bench, the spectra (sndr_model) and the 200-instance yield.
+    sample (TOPSW falls):  xs   = x + n_ktc
+    compare (CLKC rises):  OUTN = xs + g v + off + n_cmp > T[c]     (OUTP = not OUTN)
+    share (SHARE falls):   v    = (1 - a) v + a (xs - D[k]) + delta
+    clear (CLEAR high):    v    = 0
 
-Rules for it, from the design reviews:
+c is the trial code on the P plates at the decision, k the final code. The
+controller's RTL (rtl/lumas_ctrl.sv) runs the search, so the model's codes
+pass through the same SAR register as the transistors'. n_ktc and n_cmp are
+seeded Gaussian draws (xorshift32 with Box-Muller, the same in Icarus and
+Verilator). The comparator decides 1 ns after CLKC rises and resets 0.4 ns
+after it falls.
 
-- R3: the model bench prints, with no row, the worst of eight tones from 1 to
-  38 kHz and the 0.53 kHz figure, besides the row's 9.995 kHz tone.
-- R5: it carries the input pedestal, the integrator step and g at the
-  operating common modes; model_agreement runs noise-free from a cleared
-  integrator on both sides.
-- Second review, case 1: the DAC levels D[k] are not ideal weights. A
-  transistor run of lumas_refdrv with the reference's source impedance reads
-  the differential top-plate level at SHARE for every code k = 0..31, and the
-  model uses those 32 levels, so that code-dependent reference droop (which
-  the loop does not shape) reaches the SNDR figure. Their nonlinearity is
-  budgeted at 0.01 LSB rms.
-- The plan review, drawn core and model, D2: each of the 200 yield samples
-  simulates its own mismatch draw (offset, g, capacitor ratios) in one short
-  deck of about 10 CPU-s, then runs the model; no sigma is pasted from
-  another run.
-- The same review, D5: spectra use the SNDR row's coherent 2^16-point
-  record at 9.995 kHz, yield included, with the window and the excluded bins
-  stated (a 2^14-point record holds 32.75 cycles).
+## 2. Parameters: block runs at the corner
+
+`benches/model.py` is the model bench, a signoff command with the blocks
+lumas_core (extracted), lumas_sampler, lumas_cdac and lumas_refdrv. At each
+corner it runs, one ngspice thread each:
+
+| run | deck | gives |
+|---|---|---|
+| agree_8p3, agree_23p7 (side by side) | benches/agree.sp | the transistor codes at 8.3 and 23.7 (8 conversions from reset: 2 settling, then two periods of the loop's three-code pattern), and TOP's and INT's common modes 2 ns before each decision |
+| levels (beside them) | benches/levels.sp | the whole converter with the controller reading forced decisions, 35 frames: TOPP - TOPN before SHARE for every final code k at its own centre (D[k]), before each CLKC rise for every trial code c (T[c]), and code 16 at -1 and +2 LSB (top-plate volts per input LSB) |
+| gmatch | benches/mismatch.sp | g and the offset, from binary searches on a running 40 MHz clock, at the common modes of the agreement runs (its DAC readout is not used here) |
+| share | benches/share.sp | a and the zero-residue step delta, at those common modes |
+| noise | benches/noise.sp | .noise estimates of kT/C and of the comparator |
+
+The levels run reads the DAC behind the reference's 100 ohm source, with
+the sampler's gain and pedestal, so code-dependent reference droop and the
+input path's nonlinearity at each code's centre are in D[k] and T[k]
+(second review, case 1); the bench prints their rms deviation from a straight
+line, dac_inl_rms_lsb, against the 0.01 LSB budget. The input pedestal and
+gain are folded into the levels as well (review R5): D[k] is the input at
+which code k's residue is zero.
+
+Noise: ngspice has no periodic noise analysis and its devices are silent in
+transient. kT/C is the integrated noise of TOPP - TOPN in track (1 kHz to
+1 THz); the comparator's is the input-referred noise of one main-pair device
+at the start of integration over a 1 ns integration's noise bandwidth
+(500 MHz), times sqrt(6) for the six devices of both pairs. Both are
+estimates and the bench says so; the model applies them as draws.
+
+## 3. Figures
+
+The bench prints, at every corner:
+
+- sndr_db (row sndr_model): -3 dBFS (16 x 10^(-3/20) LSB) at bin 131 of a
+  65536-point record, 9.995 kHz, after 16 settling conversions; rectangular
+  window (the record is coherent), the signal in its own bin, DC (bin 0)
+  excluded, bins 1 to 524 (40 kHz) counted.
+- agree_lsb (row model_agreement): the larger of |model mean - transistor
+  mean| over conversions 3 to 8 at 8.3 and 23.7, both from reset (a cleared
+  integrator) and noise-free; the codes of both are printed.
+- With no row (review R3, R2): sndr_worst8_db, the worst of eight tones at
+  the prime bins nearest 1 to 38 kHz; sndr_0p53k_db at bin 7 (0.534 kHz);
+  sndr_plain_db, the shaper off (g = 0, a plain SAR, same parameters); g, a,
+  the loop pole 1 - a(1 + g), offset, delta, the noise figures in LSB.
+
+The 65536-point records run on the Verilator build of the model (`make
+model`, build/model/lumas_model); the Icarus build converts the first 4096
+codes of the row's record in every run, and the bench fails unless both
+agree code for code (1.5 s against 21 s for a record).
+
+## 4. Yield
+
+`benches/yield.py`, 200 samples at tt and 1.08 V (row model_yield_52db,
+stretch): each sample simulates its own mismatch draw in one short deck
+(benches/mismatch.sp: offset and g from two binary searches on a running clock, the DAC's capacitor
+ratios from a charge readout), builds the levels from those ratios, and runs
+the model on the row's coherent 65536-point record (review D2, D5).
+
+## 5. Outside CI
+
+- `make plots RUN="CI run ..."`: the model spectrum with the shaper on and
+  off, SNDR against amplitude and frequency, and the yield histogram, from
+  the run in build/signoff/lumas (doc/img/model_*.png).
+- `make model-vs-sine RUN="..."`: the model fed the inputs of the transistor
+  sine run at the same corner, from reset and noise-free; the share of codes
+  it reproduces exactly, and both error spectra (doc/img/model_vs_sine.png).

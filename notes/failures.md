@@ -192,3 +192,41 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   it resets (only off devices reach them), and the extracted core has three
   of them. Fix: rshunt = 1 Tohm in the converter decks (under 1 nA in all):
   the same 36 codes as at reltol 3e-4, 25% faster than that.
+
+## The model, the logic bench and the flow
+
+- **Icarus and Verilator drew different noise from the same seed.** The
+  model's first noise used $random(seed), whose sequence differs between the
+  two simulators, so the Icarus cross-check of the row's record failed on
+  every code with noise on (equal without it). Fix: the model draws from its
+  own xorshift32 with Box-Muller, the same in both: 4096 codes equal.
+- **Icarus stopped on the parameter reader.** A case statement on a string
+  gave 'Net arg not a signal' in vvp. Fix: an if/else chain of string
+  compares.
+- **Verilator took the comparator's delays as zero.** #(t_dec) and #(t_rst)
+  on variables warned ZERODLY ('assuming it can be #0'): the reset could then
+  race the capture edge. Fix: fixed delays, #1.0 and #0.4.
+- **The model's integrator kept a state written in power-down.** It cleared
+  v on CLEAR's rising edge only, so a state written while CLEAR was already
+  high survived the first frame (the logic bench's helper found it: 22
+  failures with a preload in power-down). Fix: v is cleared again at the
+  sampling instant while CLEAR is high.
+- **The noise deck's operating point failed.** With CLEAR = 0 the integrator
+  nodes had no DC path ('timestep too small' in the op). Fix: CLEAR = 1, as
+  in track, and rshunt as in the converter decks.
+- **The comparator noise read 35 mV rms.** The drain current was sensed
+  across a 1 ohm resistor, whose own noise, referred to the gate, swamped the
+  device's. Fix: a 0 V source and a current-controlled source (noiseless):
+  0.48 mV rms at tt.
+- **The mismatch benches started every trial from an operating point.**
+  gmatch.sp and offset.sp ran each trial as a new transient from the
+  operating point, where the comparator tails' source nodes sit at 0.65 V;
+  in the running converter a decision follows a 12.5 ns reset, after which
+  they sit at about 0.51 V. The yield deck's helper found it: the same
+  balance with one clock cycle before each trial read g up to 0.02 higher
+  on single samples (sigma of g over 10 samples at ss_cold 0.041 against
+  0.059) and |vos| 3.6% lower. Fix: one deck, benches/mismatch.sp, with
+  CLKC running at 40 MHz and a binary search held in the deck (one trial a
+  cycle), serves the gmatch and offset benches and the yield; about 7 CPU-s
+  a sample against 26 and 13. Its TOP load is now the converter's 350 fF
+  (the old benches had 330 fF, without the arrays' 25 fF of plate wiring).

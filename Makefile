@@ -84,7 +84,7 @@ crossings: rtl
 	signoff run signoff/crossings/crossings.toml
 
 RUN ?= the last make test run
-CORNER ?= ss_cold
+CORNER ?= tt
 plots: demo-deps model
 	python3 tools/plot_model.py build/signoff/lumas $(CORNER) "$(RUN)"
 

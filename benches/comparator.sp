@@ -12,19 +12,20 @@
 * one evaluation a trial read 7 ns after CLKC rises: even k TOP +10 mV, odd k
 * -10 mV, INT differential bisected in each; g = 20 mV / (vi(odd) - vi(even)).
 * Time steps at most 20 ps: 1 mV decision 0.761 ns against 0.768 ns at 5 ps
-* (tt); a balance of gmatch.sp read g = 1.988 at 20 ps, 1.986 at 10 ps and
-* 2.052 at 50 ps.
+* (tt); a balance of one mismatch sample read g = 1.988 at 20 ps, 1.986 at
+* 10 ps and 2.052 at 50 ps.
 .param vcm_top=0.657 vcm_int=0.663 vdiff=1m
 
-* fixture: TOP from its source behind 10 kohm into 330 fF (array 320 fF, the
-* sampler's open switches 5 fF, 3 fF of wiring to the core); INT behind
+* fixture: TOP from its source behind 10 kohm into 350 fF (array 320 fF, the
+* sampler's open switches 5 fF, the arrays' plate wiring and route 25 fF,
+* as cells/lumas_adc.spice); INT behind
 * 10 kohm (C_int and INT's wiring are inside lumas_core); outputs 20 fF
 * (controller input and 15 fF of wiring)
 .subckt cmpfix stp stn sip sin clk op on vdda vcm
 RTP stp tp 10k
 RTN stn tn 10k
-CTP tp 0 330f
-CTN tn 0 330f
+CTP tp 0 350f
+CTN tn 0 350f
 RIP sip ip 10k
 RIN sin in 10k
 XC tp tn ip in vcm 0 0 clk op on vdda 0 lumas_core

@@ -3,8 +3,10 @@
 * ============================================================================
 * The converter of converter.inc, but the controller reads forced decisions
 * (levels_bits.inc, written by benches/model.py) in place of the
-* comparator's, so that each frame ends on a chosen code; the comparator still
-* clocks and loads OUTP/OUTN as in the converter. Frame j from t0 + j 200 ns
+* comparator's, so that each frame ends on a chosen code. The comparator
+* stays in reset (CLKC low at the core; the controller's CLKC drives only
+* its wire load): a run with it clocking read the same levels within
+* 0.0005 LSB at tt (20 December 2026) and took 1.46 times as long. Frame j from t0 + j 200 ns
 * (t0 = 112.5 ns after RST_N at 40 ns): input, then its code. TOPP - TOPN is
 * read before each CLKC rise (the trial code's threshold) and before SHARE
 * rises (the final code's level after DSH), behind the reference's 100 ohm.
@@ -22,8 +24,9 @@ VPD pd 0 0
 RINP vinps vinp 1k
 RINN vinns vinn 1k
 
-XADC vinp vinn vref track topsw share clear clkc en dsh
+XADC vinp vinn vref track topsw share clear 0 en dsh
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 coutp coutn vdda 0 lumas_adc
+CWCKC clkc 0 15f
 * the controller's decisions come from VOUTP / VOUTN (levels_bits.inc)
 XCTL clk rst_n pd outp outn track topsw share clear clkc en dsh
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0

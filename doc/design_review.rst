@@ -12,10 +12,11 @@ R7 as graded by their review; the other two graded none, so they are graded
 here: serious where a row could pass or fail on a wrong figure, moderate where
 the check fails loudly.
 
-Latest results: "CI run b9faf45" is ``.ci/run`` in a clean clone at commit
-b9faf45 (``signoff run`` on signoff/core.toml and signoff/lumas.toml:
-transistors, the drawn core extracted in every converter, comparator and
-shaper bench, the other blocks schematic, every corner). "CI run c157429"
+Latest results: "CI run fec57d9" is ``.ci/run`` in a clean clone at commit
+fec57d9 (``signoff run`` on signoff/core.toml and signoff/lumas.toml, both
+SIGNOFF PASS: transistors, the drawn core extracted in every converter,
+comparator, shaper, mismatch and model bench, the other blocks schematic,
+every corner; the model with parameters from those runs). "CI run c157429"
 is the first converter's, all schematic.
 
 .. list-table::
@@ -50,15 +51,15 @@ is the first converter's, all schematic.
      - common-mode-neutral centring (DSH shorts the two dummy plates,
        lumas_refdrv); g measured at the common modes the converter runs at
      - ``comparator`` bench prints g at those common modes (no row); ``shaper``
-       bench prints g_op and pole_loop = 1 - a (1 + g_op) (no row); ``sine``
-       at every corner
-     - CI run b9faf45, extracted core: g by balance 1.978 / 1.991 / 1.966
+       bench prints g_op and pole_loop = 1 - a (1 + g_op) (no row); the
+       ``model`` bench takes g from the mismatch deck at the common modes of
+       its own DC runs and prints the pole; ``sine`` at every corner
+     - CI run fec57d9, extracted core: g by balance 1.978 / 1.991 / 1.966
        (tt / ss_cold / ff_hot) at 0.657 / 0.663 V, row comparator_g (1.9 to
-       2.1); g_op from the shaper bench's replicas at the common modes each
-       decision starts from (TOP / INT 0.654 / 0.657 V at tt, 0.643 / 0.640 V
-       at ss_cold, 0.653 / 0.656 V at ff_hot): 1.983 / 1.961 / 1.954, loop
-       pole 1 - a(1 + g) -0.446 / -0.426 / -0.429; sine err_rms_lsb 0.0528 / 0.0544 / 0.0553
-       (limit 0.15). The first drawn core read g = 1.70 to 1.79 (residue
+       2.1); g_op from the shaper bench's replicas 1.983 / 1.980 / 1.954, loop
+       pole -0.446 / -0.448 / -0.429; the model bench's g at its DC runs'
+       common modes 1.996 / 1.981 / 1.973, pole -0.453 / -0.448 / -0.439;
+       sine err_rms_lsb 0.0528 / 0.0544 / 0.0553 (limit 0.15). The first drawn core read g = 1.70 to 1.79 (residue
        source node 2.4 times the main's capacitance), mended by drawing the
        residue pair as two copies of the main pair (notes/failures.md)
    * - R3
@@ -67,8 +68,13 @@ is the first converter's, all schematic.
      - serious
      - row kept at its fixed 9.995 kHz tone; the model bench also prints the
        worst of eight tones from 1 to 38 kHz and the 0.53 kHz figure
-     - the model issue (doc/model.md)
-     - not built yet (signoff/pending: review_R3)
+     - ``model`` bench at every corner: sndr_worst8_db (prime bins nearest
+       1 to 38 kHz) and sndr_0p53k_db (bin 7), no row; the datasheet's
+       sweeps against amplitude and frequency (``make plots``)
+     - CI run fec57d9, model: 9.995 kHz 58.39 / 58.44 / 58.39 dB; worst of
+       eight tones 55.20 / 55.01 / 55.11 dB (at 0.992 kHz); 0.534 kHz
+       49.65 / 49.53 / 49.61 dB; 24 tones from 0.5 to 39 kHz at tt: 49.6 to
+       59.4 dB
    * - R4
      - DC rows depend on unbudgeted terms: -0.15 LSB input error gives
        0.30 LSB at 8.3 (limit 0.25)
@@ -77,20 +83,27 @@ is the first converter's, all schematic.
        integrator step <= 0.02 LSB a frame, comparator offset <= 0.1 LSB
      - ``shaper`` bench prints delta_lsb; ``dc`` rows at every corner; row
        frontend_sampled_error; the input pedestal from the model issue's
-       block runs
+       block runs, folded into the DAC levels that the model bench reads
      - CI run b9faf45: delta_lsb = 0.0001 to 0.0008 (budget 0.02, extracted
        core); dc err 0.0125 to 0.0437 LSB at 8.3 and 23.7 (limit 0.25); sampled-charge
        error 0.34 to 0.84 mV at 0.2 V differential, and over the full scale
        0.13 to 0.29 mV after a best-fit gain and offset, gain error 0.13 to
-       0.39 % (row frontend_linearity, budget 2.8 mV). Input pedestal as a
-       model parameter: the model issue
+       0.39 % (row frontend_linearity, budget 2.8 mV); the model's levels,
+       pedestal and gain in, agree with the transistors' DC codes exactly
    * - R5
      - model 0.30 LSB from the transistors at 8.3 (pedestal, noise, INT start)
      - serious
      - the model carries pedestal, integrator step and g at the operating
        common modes; agreement noise-free from a cleared INT on both sides
-     - the model issue, row model_agreement
-     - not built yet (signoff/pending: review_R5)
+     - ``model`` bench, row model_agreement: its own converter runs at 8.3
+       and 23.7 (8 conversions from reset), the model noise-free from a
+       cleared integrator, means over conversions 3 to 8 (two periods of the
+       loop's pattern); the pedestal and gain in the levels read at SHARE,
+       the integrator step from the share run, g at the DC runs' common modes
+     - CI run fec57d9: agree_lsb 0 at every corner; codes equal code for
+       code at tt and ss_cold, one conversion out of phase at ff_hot (same
+       mean). Fed the transistor sine run's inputs (outside CI, tt): 83.9% of
+       codes equal, the rest within one code
    * - R6
      - X from the controller becomes a mid-rail level: crowbar current, and
        a plausible code from an unknown
@@ -100,9 +113,13 @@ is the first converter's, all schematic.
      - every converter bench; the post scripts void a run above vddd/4, the
        decks above 0.3 V; tests/test_post.py (XSEEN at vddd/2 and at vddd
        void a record, no figure); ``make rtl-test`` fails on any unknown
-       output after reset
-     - CI run c157429: every converter run gave its figures, so XSEEN stayed
-       low in each; ``make rtl-test``: 11869 passed, 0 failed
+       output after reset; the logic bench's reset test fails on any X or Z
+       on any output once RST_N has been low for a clock
+     - CI run fec57d9: every converter run gave its figures, so XSEEN stayed
+       low in each; ``make rtl-test``: 11869 passed, 0 failed; the reset test
+       (tests/reset_tb.sv, row logic_bench): 0 failures over 152 edges in
+       four cases, the comparator's outputs unknown before the first CLKC in
+       two of them
    * - R7
      - no ping-pong: one C_int a side, no alternation named
      - serious
@@ -121,8 +138,13 @@ is the first converter's, all schematic.
      - the model's DAC levels come from a lumas_refdrv run with the
        reference's source impedance, the top-plate level at SHARE for every
        code; nonlinearity budget 0.01 LSB rms
-     - the model issue (doc/model.md)
-     - not built yet (signoff/pending: second_review_1)
+     - ``model`` bench: a run of the whole converter (lumas_refdrv behind
+       VREF's 100 ohm, both arrays, the sampler) with forced decisions reads
+       TOPP - TOPN before SHARE for every code and before each decision for
+       every trial code; the model uses those 32 + 31 levels; it prints
+       dac_inl_rms_lsb
+     - CI run fec57d9: 0.0003 / 0.0009 / 0.0009 LSB rms (budget 0.01);
+       sndr_model 58.39 dB at the worst corner
    * - S2
      - CLKC falls on the edge that captures OUTP/OUTN: a routed CLKC ahead
        of the clock tree resets the comparator first, a 1 reads as 0; no
@@ -131,9 +153,12 @@ is the first converter's, all schematic.
      - OUTP/OUTN get a minimum input delay from CLKC's fall equal to the
        comparator's fastest reset time (rule in doc/flow.md; its corner
        amended by D4)
-     - the model issue; the flow's row flow_hold_slack
-     - not built yet (signoff/pending: second_review_2); reset time 0.44 ns
-       at ff_hot, 0.57 ns at tt, 0.83 ns at ss_cold (``comparator`` bench)
+     - ``flow`` bench (flow/run.sh, flow/lumas_ctrl.sdc): OUTP/OUTN minimum
+       input delay 0.39 ns from a generated clock on CLKC's fall; row
+       flow_hold_slack
+     - CI run fec57d9: hold slack 0.129 ns overall, OUTP/OUTN capture path
+       0.776 ns (fast library alone); the extracted core resets in 0.69 ns at
+       ff_hot, so 0.39 ns (schematic crossing) is the tighter bound
    * - D1
      - the model's agreement adds two 7.3 us DC runs a corner: about
        14,500 CPU-s against 14,400 in 30 min on 8 cores, before the rest
@@ -144,9 +169,12 @@ is the first converter's, all schematic.
      - this issue: doc/ledger.md (made by tools/ledger.py from the CI run);
        converter tolerances cut 42% of the sine deck's CPU with every code
        the same; the sine bench's `minutes` from the CI run
-     - CI run b9faf45: 32.4 minutes on 8 cores, 245 CPU-minutes; the
-       longest run (the sine deck at ss_cold) 29.6 minutes
-       against its limit of 75
+     - CI run fec57d9, with the model (2242 CPU-s over three corners; its
+       DC runs are 8 conversions), the 200-sample yield (2009 CPU-s) and the
+       flow: 35.5 minutes on 8 cores, about 252 CPU-minutes of runs, over
+       the 30-minute aim; the mismatch benches on one deck of about 10 CPU-s
+       a sample saved 500 CPU-s; the longest run 22.7 minutes (the sine at
+       ss_cold) against its limit of 75
    * - D2
      - 200 yield samples with sigmas pasted from other runs: a resized pair
        would not move the yield
@@ -154,8 +182,12 @@ is the first converter's, all schematic.
      - each yield sample simulates its own mismatch draw (offset, g,
        capacitor ratios) in one short deck of about 10 CPU-s, then runs the
        model
-     - the model issue (doc/model.md)
-     - not built yet
+     - ``yield`` bench (benches/yield.py, 200 samples at tt, 1.08 V, row
+       model_yield_52db): each sample runs benches/mismatch.sp on its own
+       draw (offset, g, both arrays' group weights) and the model with the
+       levels from those weights
+     - CI run fec57d9: 10 CPU-s a sample, 200 of 200 at or above 52 dB
+       (53.23 to 59.38 dB); g sigma 0.050, offset sigma 13.8 mV over the 200
    * - D3
      - the balance search for g holds only within 5 mV of offset: at 8 mV it
        reads g = 1.74 and a pole of -0.35, half of 30 samples fail on the
@@ -163,12 +195,14 @@ is the first converter's, all schematic.
      - serious
      - measure the sample's offset first, centre the brackets on it, void a
        search that ends at an edge
-     - benches/gmatch.sp (rows gmatch_g, gmatch_g_sigma, 30 samples at
-       ss_cold): offset first, brackets centred on it, a search ending at an
-       edge voids the run
-     - CI run b9faf45, extracted core: g of every sample 1.833 to 2.156 (1.82 to
-       2.18); sigma 0.072 against 0.06, missed (signoff/pending; 0.055 on
-       the schematic core)
+     - benches/mismatch.sp (rows gmatch_g, gmatch_g_sigma, 30 samples at
+       ss_cold): the offset's search first, g's search centred on it, on a
+       running 40 MHz clock; a search ending at its range's edge voids the
+       run
+     - CI run fec57d9, extracted core: g of every sample 1.887 to 2.113
+       (1.82 to 2.18), sigma 0.055 (0.06). The old balance started every
+       trial from an operating point and read sigma 0.072 (CI run b9faf45;
+       notes/failures.md)
    * - D4
      - the fast library is at 1.32 V, -40 C, the reset time was measured at
        ff_hot (125 C), and one session mixes both corners: 0.2 to 0.4 ns of
@@ -179,12 +213,16 @@ is the first converter's, all schematic.
      - the crossing ff, 1.32 V, -40 C (doc/crossings.md); the flow, row
        flow_hold_slack
      - reset 0.39 ns there (schematic, the fastest of every corner and
-       crossing); the flow is not built yet
+       crossing); CI run fec57d9: hold slack 0.134 ns with the fast library
+       alone (0.129 ns in the flow's two-corner session), OUTP/OUTN capture
+       path 0.776 ns
    * - D5
      - a 2^14-point yield record is not coherent at 9.995 kHz (32.75
        cycles): 44 to 58 dB by starting sample against 52 dB
      - serious
      - the SNDR row's coherent 2^16 record, with window and excluded bins
        stated
-     - the model issue (doc/model.md)
-     - not built yet
+     - ``model`` and ``yield`` benches: 65536 codes after 16, 131 cycles,
+       rectangular window, the signal in its own bin, bin 0 excluded, bins 1
+       to 524; tests/test_model.py checks the figure on known records
+     - CI run fec57d9: as in D2 and R3

@@ -65,6 +65,26 @@ class Ledger(unittest.TestCase):
             self.assertEqual(code, 0, text)
             self.assertEqual(row(text, "a")[2], "0.38")
 
+    def test_command_with_runs_side_by_side(self):
+        # a command from t0 to t0 + 100; two ngspice runs at once (t0 + 5 to
+        # + 65 and + 5 to + 45), then one (+ 70 to + 80): 60 + 40 + 10 CPU-s,
+        # and 100 - 70 s that no run covers: 140
+        with tempfile.TemporaryDirectory() as out:
+            t0 = 2_000_000
+            folder = os.path.join(out, "spec", "model", "tt")
+            os.makedirs(folder)
+            open(os.path.join(folder, "command.log.cmd"), "w").close()
+            os.utime(os.path.join(folder, "command.log.cmd"), (t0, t0))
+            for sub, a, b in (("agree", 5, 65), ("levels", 5, 45), ("share", 70, 80)):
+                make_run(folder, sub, ".", "t\n.tran 1n 1.75u\n", t0 + a, t0 + b)
+            path = os.path.join(folder, "command.log")
+            open(path, "w").close()
+            os.utime(path, (t0 + 100, t0 + 100))
+            code, text = ledger(out)
+            self.assertEqual(code, 0, text)
+            self.assertEqual(row(text, "model")[3], "140")
+            self.assertEqual(row(text, "model")[2], "-")
+
     def test_missing_folder_fails(self):
         with tempfile.TemporaryDirectory() as out:
             code, text = ledger(out)

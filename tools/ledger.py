@@ -8,6 +8,10 @@
 # wrote; a run's seconds = newest file's time - run.sp's time. With one run a
 # core (signoff runs as many workers as cores) that wall time is the run's
 # CPU time. Simulated time: the deck's .tran stop time, where it has one.
+# A command run (command.log.cmd, no run.sp) counts from command.log.cmd to
+# its newest file; the ngspice runs it starts in its sub-folders (each with
+# its run.sp) may run side by side, so its CPU-s = the sum of those runs +
+# the part of its wall time that none of them covers.
 import os
 import re
 import sys
@@ -34,8 +38,32 @@ def tran_stop(deck):
     return None
 
 
+def newest(folder):
+    return max(os.path.getmtime(os.path.join(d, f)) for d, _, files in os.walk(folder)
+               for f in files if not os.path.islink(os.path.join(d, f)))
+
+
+def command_seconds(folder):
+    start = os.path.getmtime(os.path.join(folder, "command.log.cmd"))
+    wall = newest(folder) - start
+    spans = []
+    for sub in sorted(os.listdir(folder)):
+        path = os.path.join(folder, sub)
+        if os.path.isdir(path) and os.path.exists(os.path.join(path, "run.sp")):
+            t0 = os.path.getmtime(os.path.join(path, "run.sp"))
+            spans.append((t0, newest(path)))
+    covered, reach = 0.0, start
+    for t0, t1 in sorted(spans):
+        if t1 > reach:
+            covered += t1 - max(t0, reach)
+            reach = t1
+    return sum(t1 - t0 for t0, t1 in spans) + max(0.0, wall - covered), None
+
+
 def run_seconds(folder):
     deck = os.path.join(folder, "run.sp")
+    if not os.path.exists(deck) and os.path.exists(os.path.join(folder, "command.log.cmd")):
+        return command_seconds(folder)
     if not os.path.exists(deck):
         raise ValueError(f"{folder}: no run.sp")
     start = os.path.getmtime(deck)

@@ -1,41 +1,54 @@
 <!-- ==========================================================================
-     datasheet.md: LUMAS datasheet, preliminary
+     datasheet.md: LUMAS datasheet
      ========================================================================== -->
-# LUMAS datasheet (preliminary)
+# LUMAS datasheet
 
-5-bit differential SAR ADC with first-order fully passive noise shaping,
-IHP SG13G2, sg13_lv devices. Preliminary: every figure below comes from
-transistor-level simulation and names its run; "extracted" means the drawn
-core (comparator and shaper, lumas_core) is simulated from its extracted
-netlist, "schematic" that the blocks in question are the hand-written
-netlists with estimated wire loads. No figure comes from a model yet.
+## 1. What it is
 
-## 1. Operating conditions
+LUMAS is a 5-bit differential SAR ADC with first-order, fully passive noise
+shaping: a hard macro on IHP SG13G2 (sg13_lv devices, the kit's MIM
+capacitors and poly resistors) that digitises a sensed supply rail for a
+supply-control loop at 5 MS/s, with 54 dB SNDR in a 40 kHz band. It is
+powered down between bursts and wakes to a defined first code, the plain
+SAR code of its input. Every figure below names the run that made it and
+says where it comes from: "model" (model/lumas_analog.sv with parameters
+from transistor runs at the same corner), "extracted" (the drawn core,
+comparator and shaper, simulated from its extracted netlist; the sampler,
+drivers and arrays are schematics with estimated wire loads in the same
+runs), "schematic" (no drawn block in the run), "RTL" or "routed".
+
+## 2. Operating conditions
 
 | parameter | value |
 |---|---|
 | analog supply VDDA | 1.08 to 1.32 V |
 | logic supply VDDD (controller) | equal to VDDA |
 | junction temperature | -40 to 125 C |
-| reference VREF | 0.9 V, from the user's buffer (benches: 100 ohm source) |
+| reference VREF | 0.9 V from the user's buffer (the benches: 100 ohm source) |
 | clock CLK | 40 MHz, 50% duty; 8 cycles a conversion, 5 MS/s |
-| input | differential, 1.8 V p-p full scale about VREF/2 = 0.45 V (each side 0 to 0.9 V); benches drive it through 1 kohm a side |
+| input | differential, 1.8 V p-p full scale about VREF/2 = 0.45 V (each side 0 to 0.9 V); the benches drive it through 1 kohm a side |
 | LSB | VREF/16 = 56.25 mV differential |
-| code | k = 0..31; code k is centred on (k - 15.5) LSB |
+| code | k = 0..31, straight binary; code k is centred on (k - 15.5) LSB |
 
-## 2. Pins
+## 3. Pins and levels
 
-| pin | direction | function |
-|---|---|---|
-| VINP, VINN | analog in | differential input (bottom-plate sampling) |
-| VREF | analog in | 0.9 V reference; also feeds the internal VCM divider (up to 2 uA, also in power-down) |
-| VDDA, VSSA | supply | analog supply and ground |
-| CLK | in | 40 MHz |
-| RST_N | in | asynchronous reset, active low; assert from power-up |
-| PD | in | power-down request, asynchronous (two-flop synchroniser) |
-| DOUT[4:0], DVALID | out | code and its strobe, one CLK cycle high per conversion |
+| pin | direction | level | function |
+|---|---|---|---|
+| VINP, VINN | analog in | 0 to VREF each; common mode VREF/2 | differential input, bottom-plate sampled at TOPSW's fall (slot s3) |
+| VREF | analog in | 0.9 V | reference of the DAC; feeds the VCM divider (0.65 to 1.56 uA, also in power-down) |
+| VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
+| VDDD | supply | = VDDA | the controller |
+| CLK | in | CMOS, VDDD | 40 MHz |
+| RST_N | in | CMOS, VDDD | asynchronous reset, active low; hold low from power-up until VDDA and VDDD are up |
+| PD | in | CMOS, VDDD | power-down request, asynchronous (two-flop synchroniser) |
+| DOUT[4:0] | out | CMOS, VDDD | code of the last complete frame |
+| DVALID | out | CMOS, VDDD | high for slots s14 and s15 of a complete frame (one CLK cycle) |
 
-## 3. Loop and blocks
+Inside the macro the controller drives the blocks' own input inverters
+(TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DP/DN[5:0]); the comparator
+drives the controller's OUTP and OUTN.
+
+## 4. Loop and blocks
 
 In input LSB, with x the input and v the integrator's state:
 y[n] = Q(x[n] + g v[n]), r[n] = x[n] - y[n], v[n+1] = (1 - a) v[n] + a r[n].
@@ -52,7 +65,15 @@ NTF = (1 - (1 - a) z^-1)/(1 - (1 - a(1 + g)) z^-1): with a = 0.5 and g = 2,
 | comparator | lumas_comparator, in lumas_core | double tail; main pair and a residue pair of two copies of it (g = 2), each with its own tail |
 | controller | rtl/lumas_ctrl.sv | frame, SAR register, power-down, wake |
 
-## 4. Frame
+The circuit has no feedback amplifier and no self-biased block: the
+comparator and the shaper are dynamic (clocked, no static bias), the drivers
+and switches are logic gates, and VCM is a resistive divider from VREF. So
+there is no amplifier whose stability, and no bias whose start-up, could be
+shown. The loop's own stability is its pole 1 - a(1 + g), which the shaper
+row and the model bench give at every corner; start-up from power-down is
+the wake row.
+
+## 5. Frame, power-down and wake
 
 Sixteen half-cycles of 12.5 ns; s0 starts on a rising CLK edge.
 
@@ -68,62 +89,156 @@ DVALID                                                                  1   1
 ```
 
 SHARE (C_int sharing with the array) and the hold (C_int read by the
-comparator's residue pair while CLKC is high) never overlap: the shaper bench
-measures the share window against TOPSW, CLKC and CLEAR over the last two
-frames of its run (R7).
+comparator's residue pair while CLKC is high) never overlap (shaper bench,
+section 7). DOUT changes on the rising edge that starts s14, with DVALID.
 
-## 5. Power-down and wake
+Power-down: PD high is synchronised in two CLK cycles; the frame in
+progress is cut (no DVALID), the comparator's clock stops low, TOPSW =
+CLEAR = 1 hold the top plates and integrators at VCM, every bottom plate is
+driven to the mid-scale code (each array's mean level VREF/2), and VCM
+stays up from VREF. The clock may keep running. Wake: after PD falls, the
+first frame starts at the rising edge after the synchroniser, with the
+integrator cleared through its track; the first DVALID comes within 10
+cycles of the release and carries the plain SAR code of the input (wake
+row: at most 16).
 
-PD high: after the synchroniser the frame in progress is cut (no DVALID), the
-comparator's clock stops low, the top plates and integrators are held at VCM
-(TOPSW = CLEAR = 1) and every bottom plate is driven to the mid-scale code
-(mean level VREF/2 per array), so that nothing has to recharge at wake. VCM
-stays up, fed from VREF. After PD falls, the first frame starts at the rising
-edge after the synchroniser with the integrator cleared through its track:
-the first code is the plain SAR code of the input.
+## 6. Specification table
 
-## 6. Performance at the three corners
+Every row of the specification and the project's own rows, their limits,
+the value at the worst corner, where it comes from and the run: CI run
+fec57d9, `.ci/run` in a clean clone of commit fec57d9 (`signoff run` on
+signoff/lumas.toml: SIGNOFF PASS). "schematic" in signoff's column means a
+run that holds a schematic block (the sampler, drivers or arrays) beside the
+extracted core; "configured", a run on the drawn core alone. Generated by
+`python3 tools/results_table.py build/signoff/lumas "CI run fec57d9"`.
 
-From the CI run named of commit b9faf45 (`signoff run signoff/lumas.toml` through
-`.ci/run` in a clean clone): transistors, the controller co-simulated;
-"extracted" rows simulate the drawn core (comparator and shaper) from its
-extracted netlist, with the sampler, drivers and arrays as schematics with
-estimated wire loads; "schematic" rows touch no drawn block.
+| row | limit | value (worst) | at | from | run |
+|---|---|---|---|---|---|
+| convert_corners | at most 0.15 LSB | 0.0553 LSB | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| convert_typical | at most 0.15 LSB | 0.0528 LSB | tt (worst of tt) | schematic | CI run fec57d9 |
+| sndr_model | at least 54 dB | 58.39 dB | tt (worst of ff_hot, ss_cold, tt) | model (block runs: core extracted, rest schematic) | CI run fec57d9 |
+| model_agreement | at most 0.1 LSB | 0 LSB | tt (worst of ff_hot, ss_cold, tt) | model (block runs: core extracted, rest schematic) | CI run fec57d9 |
+| wake_first_code | at most 16 cycles | 9.995 cycles | tt (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| dc_code_8p3 | at most 0.25 LSB | 0.0437 LSB | ff_hot code_in=8.3 (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| dc_code_23p7 | at most 0.25 LSB | 0.0437 LSB | ff_hot code_in=23.7 (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| shaper_pole | at least -0.59, at most -0.41  | -0.4514  | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| comparator_1mv_4ns | at most 4 ns | 1.895 ns | ss_cold (worst of ff_hot, ss_cold, tt) | configured | CI run fec57d9 |
+| powerdown_current | at most 1 uA | 0.458 uA | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| power_typical | at most 30 uW | 16.73 uW | tt (worst of tt) | schematic | CI run fec57d9 |
+| flow_setup_slack | at least 0 ns | 0.6909 ns | tt (worst of tt) | routed netlist (OpenROAD) | CI run fec57d9 |
+| flow_hold_slack | at least 0 ns | 0.1294 ns | tt (worst of tt) | routed netlist (OpenROAD) | CI run fec57d9 |
+| flow_route_violations | at most 0  | 0  | tt (worst of tt) | routed netlist (OpenROAD) | CI run fec57d9 |
+| logic_bench | at most 0  | 0  | tt (worst of tt) | RTL (Icarus) | CI run fec57d9 |
+| model_yield_52db (stretch) | at least 0.95  | 1  | tt vdd=1.08, mean of 200 samples | model (mismatch runs: core extracted, arrays schematic) | CI run fec57d9 |
+| comparator_offset_sigma (stretch) | at most 8 mV | 12.03 mV | tt vdd=1.08, sigma of 30 samples | schematic | CI run fec57d9 |
+| overrange_low_code | at most 0  | 0  | tt (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| overrange_high_code | at least 31  | 31  | tt (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| overrange_recovery | at most 2 conversions | 2 conversions | tt (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_input_settling | at most 1 mV | 0.1248 mV | ss_cold (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_sampled_error | at most 2.8 mV | 0.8385 mV | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_plate_settling | at most 2.8 mV | 0.0316 mV | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_linearity | at most 2.8 mV | 0.2899 mV | tt (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_bbm_sample | at least 0 ps | 295.1 ps | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_bbm_enable | at least 0 ps | 506.1 ps | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_bbm_track | at least 0 ps | 234.1 ps | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| frontend_vcm_current | at most 2 uA | 1.531 uA | ff_hot (worst of ff_hot, ss_cold, tt) | schematic | CI run fec57d9 |
+| comparator_g | at least 1.9, at most 2.1  | 1.966  | ff_hot (worst of ff_hot, ss_cold, tt) | configured | CI run fec57d9 |
+| gmatch_g | at least 1.82, at most 2.18  | 2.113  | worst of 30 samples (ss_cold sample 27) | schematic | CI run fec57d9 |
+| gmatch_g_sigma | at most 0.06  | 0.05469  | ss_cold, sigma of 30 samples | schematic | CI run fec57d9 |
+| share_pole | at least -0.59, at most -0.41  | -0.4559  | worst of 30 samples (ss_cold sample 20) | schematic | CI run fec57d9 |
+| share_a_sigma | at most 0.01  | 0.0001589  | ss_cold, sigma of 30 samples | schematic | CI run fec57d9 |
+| dacratio_err_sigma | at most 0.0167 LSB | 0.006288 LSB | ss_cold, sigma of 30 samples | schematic | CI run fec57d9 |
+| dacratio_err | at most 0.05 LSB | 0.02937 LSB | worst of 30 samples (ss_cold sample 24) | schematic | CI run fec57d9 |
+
+## 7. Performance at the three corners
+
+CI run fec57d9; transistors with the controller co-simulated; "extracted":
+the drawn core from its extracted netlist, with the sampler, drivers and
+arrays as schematics; "schematic": no drawn block in the run.
 
 | parameter | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C) | ff_hot (1.32 V, 125 C) | limit | from |
 |---|---|---|---|---|---|
 | DC error at code 8.3 / 23.7 (mean of 32 codes) | 0.0125 / 0.0125 LSB | 0.0125 / 0.0125 LSB | 0.0437 / 0.0437 LSB | 0.25 LSB | extracted |
 | -3 dBFS sine, rms error of 8-code averages | 0.0528 LSB | 0.0544 LSB | 0.0553 LSB | 0.15 LSB | extracted |
-| shaper a / pole 1 - 3a (row shaper_pole) | 0.4848 / -0.454 | 0.4817 / -0.445 | 0.4838 / -0.451 | pole -0.59 to -0.41 | extracted |
-| g at the running common modes (replicas) / loop pole 1 - a(1 + g) | 1.983 / -0.446 | 1.961 / -0.426 | 1.954 / -0.429 | g 2.0 +- 0.1 | extracted |
-| integrator step at zero residue | 0.0001 LSB | 0.0008 LSB | 0.0003 LSB | budget 0.02 LSB | extracted |
+| shaper a / pole 1 - 3a (row shaper_pole; 20 shares of the converter) | 0.4848 / -0.454 | 0.4859 / -0.458 | 0.4838 / -0.451 | pole -0.59 to -0.41 | extracted |
+| g at the running common modes (shaper bench's replicas) / loop pole 1 - a(1 + g) | 1.983 / -0.446 | 1.980 / -0.448 | 1.954 / -0.429 | g 2.0 +- 0.1 | extracted |
+| integrator step at zero residue | 0.0001 LSB | 0.0005 LSB | 0.0003 LSB | budget 0.02 LSB | extracted |
 | ping-pong: share window against TOPSW, CLKC, CLEAR | 0 ns overlap, 12.13 ns gap | 0 / 11.90 ns | 0 / 12.24 ns | no overlap | extracted |
 | comparator: slowest 1 mV decision (TOP and INT at 0.62 to 0.68 V) | 1.19 ns | 1.90 ns | 0.99 ns | 4 ns | extracted |
 | comparator g by balance at 0.657 / 0.663 V; over 0.62 to 0.68 V | 1.978; 1.76 to 2.18 | 1.991; 1.71 to 2.26 | 1.966; 1.82 to 2.10 | 1.9 to 2.1 (row comparator_g) | extracted |
 | comparator energy a decision | 409 fJ | 304 fJ | 576 fJ | budget 100 fJ (missed) | extracted |
-| comparator output reset after CLKC falls | 0.93 ns | 1.42 ns | 0.69 ns | (the flow's hold budget) | extracted |
+| comparator output reset after CLKC falls | 0.93 ns | 1.42 ns | 0.69 ns | the flow's hold bound is 0.39 ns (section 12) | extracted |
 | wake: cycles to the first code (release 0.3 ns after / before an edge) | 9.995 / 9.02 | 9.995 / 9.02 | 9.995 / 9.02 | 16 | extracted |
-| VDDA current in power-down | 0.0035 uA | 0.0003 uA | 0.458 uA | 1 uA | extracted |
-| VREF current in power-down (VCM divider) | 0.90 uA | 0.65 uA | 1.56 uA | budget 2 uA | extracted |
+| VDDA current in power-down | 0.0038 uA | 0.0006 uA | 0.458 uA | 1 uA | extracted |
+| VREF current in power-down (VCM divider) | 0.91 uA | 0.63 uA | 1.53 uA | budget 2 uA | schematic |
 | power from VDDA + VREF, -3 dBFS, 5 MS/s | 14.06 + 2.67 = 16.7 uW | | | 30 uW (tt) | extracted |
 | input 1 LSB beyond full scale: codes / recovery | 0 and 31 / 2 conversions | same | same | 2 conversions | extracted |
 | input settling at the sampling instant (0.55 / 0.35 V input) | 0.017 mV | 0.125 mV | 0.014 mV | 1 mV | schematic |
 | sampled-charge error, input-referred (0.2 V differential) | 0.65 mV | 0.34 mV | 0.84 mV | 2.8 mV (0.05 LSB) | schematic |
-| sampler over the full scale: error after best-fit gain and offset / gain error | 0.29 mV / 0.275% | 0.13 mV / 0.134% | 0.24 mV / 0.387% | 2.8 mV (row frontend_linearity) | schematic |
+| sampler over the full scale: error after best-fit gain and offset / gain error | 0.29 mV / 0.275% | 0.13 mV / 0.134% | 0.24 mV / 0.387% | 2.8 mV | schematic |
 | bottom-plate error 8 ns after enable | 0.0002 mV | < 0.0001 mV | 0.032 mV | 2.8 mV | schematic |
 | break-before-make: sample / enable / track | 415 / 791 / 353 ps | 669 / 1366 / 601 ps | 295 / 506 / 234 ps | > 0 | schematic |
 
-The loop pole 1 - a(1 + g) uses g measured by two replicas of the drawn core
-inside the shaper run, biased at the common modes that TOP and INT hold in
-the 2 ns before each decision (TOP / INT 0.654 / 0.657 V at tt, 0.643 /
-0.640 V at ss_cold, 0.653 / 0.656 V at ff_hot).
+The DC transfer on transistors has two points at every corner (the dc
+rows at 8.3 and 23.7) and the sine run's codes against the input at their
+own sampling instants below; no DC sweep over the codes was run on
+transistors (a 7.3 us run a point).
 
 ![codes against input, -3 dBFS sine, tt](img/sine_tt.png)
 
-The plot shows each code against the input at its own sampling instant
-(CI run of commit b9faf45, sine bench, tt; drawn core extracted, the other blocks schematic; tools/plot_codes.py).
+(CI run fec57d9, sine bench, tt; extracted core, the other blocks schematic;
+tools/plot_codes.py.)
 
-## 7. Crossed corners
+## 8. The model
+
+model/lumas_analog.sv around the controller's RTL, with its parameters from
+transistor runs that its bench makes at the same corner (doc/model.md): a
+and the zero-residue step from a charge-sharing run, g and the offset from
+the mismatch deck at the common modes of the converter's own DC runs, the
+32 levels at SHARE and 31 trial thresholds from a run of the whole
+converter behind the reference's 100 ohm, and kT/C and comparator noise as
+.noise estimates (ngspice has no periodic noise analysis; the model draws
+them as seeded Gaussians). CI run fec57d9, model:
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| SNDR, -3 dBFS, 9.995 kHz, 40 kHz band | 58.39 dB | 58.44 dB | 58.39 dB | sndr_model, 54 dB |
+| mean code against the transistors' at 8.3 / 23.7 | 0 / 0 LSB | 0 / 0 LSB | 0 / 0 LSB | model_agreement, 0.1 LSB |
+| worst of eight tones, 1 to 38 kHz (at 0.992 kHz) | 55.20 dB | 55.01 dB | 55.11 dB | (R3) |
+| 0.534 kHz tone | 49.65 dB | 49.53 dB | 49.61 dB | (R3) |
+| shaper off (g = 0: a plain SAR, same parameters) | 46.68 dB | 46.60 dB | 46.84 dB | |
+| a / g / loop pole 1 - a(1 + g) | 0.4848 / 1.996 / -0.453 | 0.4857 / 1.981 / -0.448 | 0.4839 / 1.973 / -0.439 | |
+| TOP / INT common mode at the decisions (DC runs) | 0.682 / 0.693 V | 0.660 / 0.663 V | 0.672 / 0.681 V | |
+| DAC levels at SHARE: rms from a straight line | 0.0003 LSB | 0.0009 LSB | 0.0009 LSB | budget 0.01 LSB |
+| offset / zero-residue step | 0.003 / -0.0007 LSB | 0.004 / -0.0006 LSB | 0.002 / -0.0004 LSB | |
+| kT/C / comparator noise (.noise estimates) | 0.0072 / 0.0101 LSB rms | 0.0064 / 0.0088 | 0.0081 / 0.0131 | comparator budget 1 mV |
+
+Records: 65536 codes after 16 settling conversions, coherent (131 cycles),
+rectangular window, the signal in its own bin, DC (bin 0) excluded, bins 1
+to 524 counted (40 kHz). The agreement runs both sides noise-free from a
+cleared integrator over conversions 3 to 8 (two periods of the loop's
+three-code pattern). The model's codes equal the transistors' code for code
+at tt and ss_cold; at ff_hot the transistors' pattern runs one conversion
+behind the model's (8 8 9 ... against 8 9 8 ...), with the same mean. Fed
+the inputs of the transistor sine run at tt (`make model-vs-sine`, outside
+CI), the model reproduces 115 of its 137 codes exactly (83.9%); the other
+22 differ by one code, with the same mean code (15.6715) and rms errors of
+0.41 (model) and 0.44 LSB (transistors): a finding, not a pass, that the
+model does not follow the transistor loop code by code through a sine.
+
+![model spectrum with the shaper on and off](img/model_spectrum.png)
+
+![SNDR against amplitude and frequency](img/model_sndr_sweeps.png)
+
+![model fed the transistor sine run's inputs](img/model_vs_sine.png)
+
+(`make plots RUN="CI run fec57d9"` and `make model-vs-sine`, from that
+run's model parameters at tt; model.) SNDR against amplitude and frequency
+moves by several dB from tone to tone: the undithered loop's tones (review
+R3). Meeting 54 dB at every in-band tone needs the dither path or the
+second-order shaper, beyond this specification.
+
+## 9. Crossed corners
 
 Each block's shortest bench at nine crossings of the specification's ranges
 (sf and fs at 1.08 V, -40 and 125 C; ss at 1.08 V, 125 C; ff at 1.08 V,
@@ -134,24 +249,33 @@ every crossing; no block was mended. Extremes: slowest 1 mV decision 1.20 ns
 flow's fast library); a 0.4970 to 0.4982; break-before-make at least 205 ps;
 sampled-charge error at most 1.34 mV; power-down current at most 0.458 uA.
 
-## 8. Mismatch
+## 10. Mismatch and yield
 
-Thirty fixed-seed samples, CI run of commit b9faf45, drawn core extracted:
+Fixed-seed samples, CI run fec57d9, drawn core extracted, arrays schematic.
+Offset and g come from benches/mismatch.sp, two binary searches on a
+running 40 MHz clock (each trial after a 12.5 ns reset, as in the
+converter).
 
 | figure | where | result | limit |
 |---|---|---|---|
-| comparator offset sigma (stretch row) | tt, 1.08 V | 12.3 mV (8.60 mV on the schematic core) | 8 mV (missed) |
-| g of each sample (balance about its own offset) | ss_cold | 1.833 to 2.156 | 1.82 to 2.18 |
-| sigma of g | ss_cold | 0.072 (0.055 on the schematic core) | 0.06 (missed, signoff/pending) |
-| shaper pole 1 - 3a of each sample / sigma of a | ss_cold | -0.4578 to -0.4559 / 0.00016 | -0.59 to -0.41 / 0.01 |
-| worst DAC group error, sigma | ss_cold | 0.0063 LSB | 0.0167 LSB |
+| comparator offset sigma (stretch row), 30 samples | tt, 1.08 V | 12.0 mV | 8 mV (missed) |
+| g of each of 30 samples / sigma | ss_cold | 1.887 to 2.113 / 0.055 | 1.82 to 2.18 / 0.06 |
+| shaper pole 1 - 3a of each of 30 samples / sigma of a | ss_cold | -0.4578 to -0.4559 / 0.00016 | -0.59 to -0.41 / 0.01 |
+| worst DAC group error of each of 30 samples / sigma | ss_cold | at most 0.029 LSB / 0.0063 LSB | 0.05 / 0.0167 LSB |
+| yield: instances at or above 52 dB (model), 200 samples | tt, 1.08 V | 200 of 200; SNDR 53.23 to 59.38 dB, mean 56.19 | 95% (stretch) |
 
-The per-group DAC errors (sigma, LSB = 1/32 of the array) on the schematic
-arrays: 0.0129 (16 units), 0.0108 (8), 0.0079 (4), 0.0045 (2), 0.0039 (1),
-0.0040 (dummy). The model's 200-instance yield (next issue) takes these
-sigmas from its own per-sample runs.
+Each yield instance simulates its own draw in benches/mismatch.sp (offset,
+g, both arrays' group weights; about 10 CPU-s) and runs the model on the
+row's coherent record. Over the 200: g 1.879 to 2.106 (sigma 0.050), offset
+sigma 13.8 mV, the levels from the weights 0.005 LSB rms from a straight
+line (at most 0.013). a is held at its design value 0.5 and the noise is
+left out (neither is a mismatch figure of that deck), and the offset is
+scaled to LSB by the bare arrays' top-plate step, about 15% under the
+converter's (it moves only DC, which the SNDR excludes).
 
-## 9. Drawn core
+![yield histogram](img/model_yield.png)
+
+## 11. Drawn core
 
 lumas_core: the comparator with the shaper's switches and C_int in one cell,
 layout/lumas_core.py (KLayout's Python with the kit's PCells). C_int P and N
@@ -159,10 +283,10 @@ are 2 x 32 units in columns P P N N | dummy | N N P P inside a ring of dummy
 units, both centroids on the middle column; the main pair and the residue
 pair's two copies are three identical mirrored units, each with its own tail,
 so TOP and INT see equal wiring on both sides and the source nodes' parasitics
-scale by two. Zero DRC errors and an LVS match in CI (signoff/core.toml, with
-its own row: the extracted core decides 1 mV within 1.18, 1.88 and 0.98 ns at
-tt, ss_cold and ff_hot; limit 4 ns). 84.8 x 66.8 um, 5666 um2; 296 fF of
-extracted wiring; INTP / INTN 51.8 / 51.6 fF, TOPP / TOPN 15.8 / 15.8 fF.
+scale by two. Zero DRC errors and an LVS match (signoff/core.toml, SIGNOFF
+PASS in CI run fec57d9, with its own row: the extracted core decides 1 mV
+within 4 ns at every corner). 84.8 x 66.8 um, 5666 um2; 296 fF of extracted
+wiring; INTP / INTN 51.8 / 51.6 fF, TOPP / TOPN 15.8 / 15.8 fF.
 
 | figure | schematic | extracted |
 |---|---|---|
@@ -170,11 +294,9 @@ extracted wiring; INTP / INTN 51.8 / 51.6 fF, TOPP / TOPN 15.8 / 15.8 fF.
 | g by balance at tt | 1.959 | 1.978 |
 | 1 mV decision at ss_cold | 1.15 ns | 1.90 ns |
 | energy a decision at tt | 262 fJ | 409 fJ |
-| offset sigma at 1.08 V | 8.60 mV | 12.3 mV |
 
-Schematic figures: the shaper bench at tt on the schematic core with 3 fF of
-TOP wiring (run of 20 December, 07:40), the comparator bench on the schematic
-core (runs of the same day); extracted: CI run of commit b9faf45. TOP carries 25 fF of
+Schematic figures: runs of 20 December 2026 on the schematic core (shaper
+and comparator benches); extracted: CI run fec57d9. TOP carries 25 fF of
 estimated wiring outside the core: the arrays' own plate wiring, taken from
 the drawn C_int array of the same 32 units (21.6 fF), plus the route.
 
@@ -182,15 +304,52 @@ the drawn C_int array of the same 32 units (21.6 fF), plus the route.
 
 (layout/plot_core.py from the GDS that layout/lumas_core.py writes.)
 
-## 10. Cost of the checks
+## 12. Controller: logic bench and flow
+
+- Logic bench (tests/logic_tb.sv, Icarus, RTL): the controller around the
+  model checks every frame's code against the loop's expected code (DC at
+  five codes, a full-scale ramp, a sine: 2570 frames), power-down entry in
+  each of the 16 slots (no DVALID from a cut frame), wake to the plain SAR
+  code from a preloaded integrator at two release phases (first code within
+  9.88 cycles), and over-range. The reset test (tests/reset_tb.sv) fails on
+  any unknown output after reset, with the comparator's outputs unknown
+  before the first CLKC. Row logic_bench: 0 failures.
+- Flow (flow/run.sh, doc/flow.md): the stock OpenROAD-flow-scripts for
+  ihp-sg13g2 at 25 ns, CORNERS slow fast, 5% derate; OUTP and OUTN get a
+  minimum input delay of 0.39 ns from CLKC's fall (the comparator's fastest
+  reset, ff, 1.32 V, -40 C; second review, case 2), and hold is judged again
+  with the fast library alone (review D4). Setup slack 0.69 ns, hold slack
+  0.13 ns (the OUTP/OUTN capture path 0.78 ns with the fast library alone),
+  no route violation, the seven two-edge outputs single XOR cells; 226 cells,
+  3571 um2 of cells.
+
+## 13. Power and area
+
+| item | value | from |
+|---|---|---|
+| VDDA, -3 dBFS at 5 MS/s, tt | 14.06 uW | extracted (power bench) |
+| VREF, same | 2.67 uW | extracted |
+| total of the specification's row (VDDA + VREF) | 16.7 uW (limit 30) | extracted |
+| VDDA in power-down, ff_hot | 0.458 uA (limit 1) | extracted |
+| VREF in power-down (VCM divider) | 0.63 to 1.53 uA | schematic |
+| controller on VDDD | not simulated (RTL co-simulation) | |
+| drawn core | 5666 um2 | layout |
+| controller, routed | 3571 um2 of cells, 16702 um2 die | routed |
+| arrays, sampler, drivers | not drawn | |
+
+## 14. Cost of the checks
 
 doc/ledger.md: each bench's runs, simulated time and CPU-seconds in the CI
-run, the budget that the model's runs must fit into.
+run. CI run fec57d9 took 35.5 minutes on 8 cores (about 252 CPU-minutes of
+runs, then 4.7 minutes of planted faults), over the aim of 30.
 
-## 11. Not measured yet
+## 15. Not measured, and limits
 
-- SNDR against frequency and amplitude, the worst of eight tones and the
-  0.53 kHz figure: the real-number model, next issue.
-- Noise (a .noise estimate of the comparator and kT/C): next issue.
 - The arrays, sampler and drivers are not drawn; their wire loads are
-  estimates.
+  estimates, and a will move when the arrays are drawn.
+- Noise is a .noise estimate (section 8); no transient noise.
+- The controller's own power on VDDD and the routed controller's delays in
+  the converter runs (they co-simulate the RTL with 100 ps output delays).
+- The crossings ran on the schematic core, not the extracted one.
+- The comparator's offset sigma (12.0 mV) and its energy (409 fJ) miss the
+  stretch row and the architecture's budget (signoff/pending).

@@ -29,7 +29,7 @@ corner it runs, one ngspice thread each:
 | run | deck | gives |
 |---|---|---|
 | agree_8p3, agree_23p7 (side by side) | benches/agree.sp | the transistor codes at 8.3 and 23.7 (8 conversions from reset: 2 settling, then two periods of the loop's three-code pattern), and TOP's and INT's common modes 2 ns before each decision |
-| levels (beside them) | benches/levels.sp | the whole converter with the controller reading forced decisions, 35 frames: TOPP - TOPN before SHARE for every final code k at its own centre (D[k]), before each CLKC rise for every trial code c (T[c]), and code 16 at -1 and +2 LSB (top-plate volts per input LSB) |
+| levels (beside them) | benches/levels.sp | the whole converter with the controller reading forced decisions and the comparator in reset, 35 frames: TOPP - TOPN before SHARE for every final code k at its own centre (D[k]), before each CLKC rise for every trial code c (T[c]), and code 16 at -1 and +2 LSB (top-plate volts per input LSB) |
 | gmatch | benches/mismatch.sp | g and the offset, from binary searches on a running 40 MHz clock, at the common modes of the agreement runs (its DAC readout is not used here) |
 | share | benches/share.sp | a and the zero-residue step delta, at those common modes |
 | noise | benches/noise.sp | .noise estimates of kT/C and of the comparator |

@@ -12,8 +12,8 @@ R7 as graded by their review; the other two graded none, so they are graded
 here: serious where a row could pass or fail on a wrong figure, moderate where
 the check fails loudly.
 
-Latest results: "CI run fec57d9" is ``.ci/run`` in a clean clone at commit
-fec57d9 (``signoff run`` on signoff/core.toml and signoff/lumas.toml, both
+Latest results: "CI run 54fd3f1" is ``.ci/run`` in a clean clone at commit
+54fd3f1 (``signoff run`` on signoff/core.toml and signoff/lumas.toml, both
 SIGNOFF PASS: transistors, the drawn core extracted in every converter,
 comparator, shaper, mismatch and model bench, the other blocks schematic,
 every corner; the model with parameters from those runs). "CI run c157429"
@@ -54,7 +54,7 @@ is the first converter's, all schematic.
        bench prints g_op and pole_loop = 1 - a (1 + g_op) (no row); the
        ``model`` bench takes g from the mismatch deck at the common modes of
        its own DC runs and prints the pole; ``sine`` at every corner
-     - CI run fec57d9, extracted core: g by balance 1.978 / 1.991 / 1.966
+     - CI run 54fd3f1, extracted core: g by balance 1.975 / 1.988 / 1.964
        (tt / ss_cold / ff_hot) at 0.657 / 0.663 V, row comparator_g (1.9 to
        2.1); g_op from the shaper bench's replicas 1.983 / 1.980 / 1.954, loop
        pole -0.446 / -0.448 / -0.429; the model bench's g at its DC runs'
@@ -71,9 +71,9 @@ is the first converter's, all schematic.
      - ``model`` bench at every corner: sndr_worst8_db (prime bins nearest
        1 to 38 kHz) and sndr_0p53k_db (bin 7), no row; the datasheet's
        sweeps against amplitude and frequency (``make plots``)
-     - CI run fec57d9, model: 9.995 kHz 58.39 / 58.44 / 58.39 dB; worst of
-       eight tones 55.20 / 55.01 / 55.11 dB (at 0.992 kHz); 0.534 kHz
-       49.65 / 49.53 / 49.61 dB; 24 tones from 0.5 to 39 kHz at tt: 49.6 to
+     - CI run 54fd3f1, model: 9.995 kHz 58.36 / 58.42 / 58.29 dB; worst of
+       eight tones 55.22 / 55.02 / 55.02 dB (at 0.992 kHz); 0.534 kHz
+       49.67 / 49.51 / 49.63 dB; 24 tones from 0.5 to 39 kHz at tt: 49.7 to
        59.4 dB
    * - R4
      - DC rows depend on unbudgeted terms: -0.15 LSB input error gives
@@ -100,7 +100,7 @@ is the first converter's, all schematic.
        cleared integrator, means over conversions 3 to 8 (two periods of the
        loop's pattern); the pedestal and gain in the levels read at SHARE,
        the integrator step from the share run, g at the DC runs' common modes
-     - CI run fec57d9: agree_lsb 0 at every corner; codes equal code for
+     - CI run 54fd3f1: agree_lsb 0 at every corner; codes equal code for
        code at tt and ss_cold, one conversion out of phase at ff_hot (same
        mean). Fed the transistor sine run's inputs (outside CI, tt): 83.9% of
        codes equal, the rest within one code
@@ -115,7 +115,7 @@ is the first converter's, all schematic.
        void a record, no figure); ``make rtl-test`` fails on any unknown
        output after reset; the logic bench's reset test fails on any X or Z
        on any output once RST_N has been low for a clock
-     - CI run fec57d9: every converter run gave its figures, so XSEEN stayed
+     - CI run 54fd3f1: every converter run gave its figures, so XSEEN stayed
        low in each; ``make rtl-test``: 11869 passed, 0 failed; the reset test
        (tests/reset_tb.sv, row logic_bench): 0 failures over 152 edges in
        four cases, the comparator's outputs unknown before the first CLKC in
@@ -143,8 +143,8 @@ is the first converter's, all schematic.
        TOPP - TOPN before SHARE for every code and before each decision for
        every trial code; the model uses those 32 + 31 levels; it prints
        dac_inl_rms_lsb
-     - CI run fec57d9: 0.0003 / 0.0009 / 0.0009 LSB rms (budget 0.01);
-       sndr_model 58.39 dB at the worst corner
+     - CI run 54fd3f1: 0.0003 / 0.0009 / 0.0006 LSB rms (budget 0.01);
+       sndr_model 58.29 dB at the worst corner
    * - S2
      - CLKC falls on the edge that captures OUTP/OUTN: a routed CLKC ahead
        of the clock tree resets the comparator first, a 1 reads as 0; no
@@ -156,7 +156,7 @@ is the first converter's, all schematic.
      - ``flow`` bench (flow/run.sh, flow/lumas_ctrl.sdc): OUTP/OUTN minimum
        input delay 0.39 ns from a generated clock on CLKC's fall; row
        flow_hold_slack
-     - CI run fec57d9: hold slack 0.129 ns overall, OUTP/OUTN capture path
+     - CI run 54fd3f1: hold slack 0.129 ns overall, OUTP/OUTN capture path
        0.776 ns (fast library alone); the extracted core resets in 0.69 ns at
        ff_hot, so 0.39 ns (schematic crossing) is the tighter bound
    * - D1
@@ -169,12 +169,14 @@ is the first converter's, all schematic.
      - this issue: doc/ledger.md (made by tools/ledger.py from the CI run);
        converter tolerances cut 42% of the sine deck's CPU with every code
        the same; the sine bench's `minutes` from the CI run
-     - CI run fec57d9, with the model (2242 CPU-s over three corners; its
-       DC runs are 8 conversions), the 200-sample yield (2009 CPU-s) and the
-       flow: 35.5 minutes on 8 cores, about 252 CPU-minutes of runs, over
-       the 30-minute aim; the mismatch benches on one deck of about 10 CPU-s
-       a sample saved 500 CPU-s; the longest run 22.7 minutes (the sine at
-       ss_cold) against its limit of 75
+     - CI run 54fd3f1, with the model (2475 CPU-s over three corners; its
+       DC runs are 8 conversions), the 200-sample yield (2533 CPU-s) and the
+       flow: 41.9 minutes on 8 cores, about 319 CPU-minutes of runs, over
+       the 30-minute aim (35.5 minutes for the same checks in CI run
+       fec57d9, the machine a quarter faster); the mismatch benches on one
+       deck of about 10 CPU-s a sample cut gmatch and offset from 1430 to
+       about 590 CPU-s; the longest run 30.9 minutes (the sine at ss_cold)
+       against its limit of 75
    * - D2
      - 200 yield samples with sigmas pasted from other runs: a resized pair
        would not move the yield
@@ -186,7 +188,7 @@ is the first converter's, all schematic.
        model_yield_52db): each sample runs benches/mismatch.sp on its own
        draw (offset, g, both arrays' group weights) and the model with the
        levels from those weights
-     - CI run fec57d9: 10 CPU-s a sample, 200 of 200 at or above 52 dB
+     - CI run 54fd3f1: 13 CPU-s a sample, 200 of 200 at or above 52 dB
        (53.23 to 59.38 dB); g sigma 0.050, offset sigma 13.8 mV over the 200
    * - D3
      - the balance search for g holds only within 5 mV of offset: at 8 mV it
@@ -199,7 +201,7 @@ is the first converter's, all schematic.
        ss_cold): the offset's search first, g's search centred on it, on a
        running 40 MHz clock; a search ending at its range's edge voids the
        run
-     - CI run fec57d9, extracted core: g of every sample 1.887 to 2.113
+     - CI run 54fd3f1, extracted core: g of every sample 1.887 to 2.113
        (1.82 to 2.18), sigma 0.055 (0.06). The old balance started every
        trial from an operating point and read sigma 0.072 (CI run b9faf45;
        notes/failures.md)
@@ -213,7 +215,7 @@ is the first converter's, all schematic.
      - the crossing ff, 1.32 V, -40 C (doc/crossings.md); the flow, row
        flow_hold_slack
      - reset 0.39 ns there (schematic, the fastest of every corner and
-       crossing); CI run fec57d9: hold slack 0.134 ns with the fast library
+       crossing); CI run 54fd3f1: hold slack 0.134 ns with the fast library
        alone (0.129 ns in the flow's two-corner session), OUTP/OUTN capture
        path 0.776 ns
    * - D5
@@ -225,4 +227,4 @@ is the first converter's, all schematic.
      - ``model`` and ``yield`` benches: 65536 codes after 16, 131 cycles,
        rectangular window, the signal in its own bin, bin 0 excluded, bins 1
        to 524; tests/test_model.py checks the figure on known records
-     - CI run fec57d9: as in D2 and R3
+     - CI run 54fd3f1: as in D2 and R3

@@ -258,6 +258,24 @@ def inl_rms(D):
 
 
 # ---- the model ----------------------------------------------------------------
+def agreement(model_codes, tran_codes, settle=2):
+    """|mean of the model's codes - mean of the transistors'| after the
+    settling conversions; both records must be as long."""
+    m, t = np.asarray(model_codes, float), np.asarray(tran_codes, float)
+    if len(m) != len(t) or len(m) <= settle:
+        raise Fail(f"records of {len(m)} and {len(t)} codes to compare")
+    return abs(m[settle:].mean() - t[settle:].mean())
+
+
+def same_codes(a, b):
+    """Codes equal, one apart, further apart (two records of one length)."""
+    a, b = np.asarray(a, float), np.asarray(b, float)
+    if len(a) != len(b) or not len(a):
+        raise Fail(f"records of {len(a)} and {len(b)} codes to compare")
+    d = np.abs(a - b)
+    return int(np.sum(d == 0)), int(np.sum(d == 1)), int(np.sum(d > 1))
+
+
 def write_params(path, p, noise=True):
     with open(path, "w") as f:
         for key in ("a", "g", "off", "delta"):
@@ -350,7 +368,7 @@ def main():
     for c in CODES_IN:
         m = model_run(verilated, top, f"agree_model_{c}", quiet, N_AGREE, x0=c - 15.5, skip=0)
         t = tran_codes[c]
-        agree.append(abs(m[2:].mean() - t[2:].mean()))
+        agree.append(agreement(m, t))
         tag = str(c).replace(".", "p")
         print(f"codes at {c}: transistors {' '.join(str(int(v)) for v in t)}; "
               f"model {' '.join(str(int(v)) for v in m)}")
@@ -402,9 +420,14 @@ def read_record(folder, name, names):
         raise Fail(f"{os.path.join(folder, name)} is missing or garbled")
 
 
-if __name__ == "__main__":
+def command(entry, name):
+    """Runs a command bench's main: any failure prints no figure, exits 1."""
     try:
-        main()
+        entry()
     except (Fail, OSError, ValueError, KeyError) as e:
-        print(f"model.py: {e}; no figure")
+        print(f"{name}: {e}; no figure")
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command(main, "model.py")

@@ -85,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (Fail, OSError, ValueError, KeyError) as e:
-        print(f"yield.py: {e}; no figure")
-        sys.exit(1)
+    model.command(main, "yield.py")

@@ -8,7 +8,7 @@ out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 total=0
 for tb in logic_tb reset_tb; do
-  iverilog -g2012 -o "$out/$tb.vvp" rtl/lumas_ctrl.sv model/lumas_analog.sv "tests/$tb.sv"
+  iverilog -g2012 -I tests -o "$out/$tb.vvp" rtl/lumas_ctrl.sv model/lumas_analog.sv "tests/$tb.sv"
   if ! vvp -n "$out/$tb.vvp" > "$out/$tb.log" 2>&1; then
     echo "$tb: vvp failed, see $out/$tb.log" >&2
     exit 1

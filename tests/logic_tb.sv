@@ -24,17 +24,7 @@ module logic_tb;
   always #(SLOT) CLK = ~CLK;            // rising edges at 12.5 + 25 m ns
 
   // ---- failures -------------------------------------------------------------
-  int nfail = 0;
-
-  function automatic string pick(input bit c, input string a, input string b);
-    if (c) return a;
-    return b;
-  endfunction
-
-  task automatic fail(input string what);
-    nfail++;
-    if (nfail <= 30) $display("FAIL @%.2f ns: %s", $realtime, what);
-  endtask
+  `include "tb_fail.svh"
 
   // ---- reference loop -------------------------------------------------------
   // y = SAR code of x + g v, thresholds T[c] = c - 16 (saturates at 0, 31)

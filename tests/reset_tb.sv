@@ -16,17 +16,7 @@ module reset_tb;
 
   always #(SLOT) CLK = ~CLK;
 
-  int nfail = 0;
-
-  function automatic string pick(input bit c, input string a, input string b);
-    if (c) return a;
-    return b;
-  endfunction
-
-  task automatic fail(input string what);
-    nfail++;
-    if (nfail <= 30) $display("FAIL @%.2f ns: %s", $realtime, what);
-  endtask
+  `include "tb_fail.svh"
 
   // ---- four controllers, each with its own model ------------------------------
   wire [24:0] outs [NC];                // TRACK TOPSW SHARE CLEAR CLKC EN DSH DP DN DOUT DVALID

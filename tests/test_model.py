@@ -156,6 +156,19 @@ check("common_modes: read while EN is high", abs(ct - 0.61) < 1e-9 and abs(ci - 
 fails("common_modes: no decision with EN high fails",
       lambda: model.common_modes(tt, clk, 0 * en, ramp, ramp, ramp, ramp, 1.2))
 
+# ---- agreement and code-by-code comparison ---------------------------------------
+# means over conversions 3..8: 8 9 8 8 9 8 -> 8.3333; 8 8 8 8 8 8 -> 8.0
+v = model.agreement([9, 9, 8, 9, 8, 8, 9, 8], [0, 0, 8, 8, 8, 8, 8, 8])
+check("agreement: settling conversions excluded, |8.3333 - 8| = 0.3333",
+      abs(v - 1 / 3) < 1e-12, f"{v}")
+v = model.agreement([0, 0, 8, 8, 8, 8, 8, 8], [9, 9, 8, 9, 8, 8, 9, 8])
+check("agreement: a magnitude in either order", abs(v - 1 / 3) < 1e-12, f"{v}")
+fails("agreement: records of unequal length fail", lambda: model.agreement([8] * 8, [8] * 7))
+fails("agreement: a record with only settling codes fails", lambda: model.agreement([8, 8], [8, 8]))
+check("same_codes: equal, one apart, further apart",
+      model.same_codes([1, 2, 3, 4, 5], [1, 3, 3, 2, 5]) == (3, 1, 1))
+fails("same_codes: records of unequal length fail", lambda: model.same_codes([1, 2], [1]))
+
 # ---- yield: levels from the capacitor weights ----------------------------------
 IDEAL = [16, 8, 4, 2, 1, 1]
 D, T = yld.levels(IDEAL, IDEAL)

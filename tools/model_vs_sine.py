@@ -48,10 +48,11 @@ def main():
         if r.returncode != 0:
             sys.exit(f"model_vs_sine.py: the model failed: {r.stdout[-300:]}")
         mod = np.loadtxt(outf)
-    same = tran == mod
+    equal, one, more = model.same_codes(tran, mod)
+    share = 100 * equal / len(x)
     print(f"conversions: {len(x)}")
-    print(f"codes reproduced exactly: {same.sum()} of {len(x)} ({100 * same.mean():.1f}%)")
-    print(f"differing by 1: {np.sum(np.abs(tran - mod) == 1)}, by more: {np.sum(np.abs(tran - mod) > 1)}")
+    print(f"codes reproduced exactly: {equal} of {len(x)} ({share:.1f}%)")
+    print(f"differing by 1: {one}, by more: {more}")
     print(f"mean code: transistors {tran.mean():.4f}, model {mod.mean():.4f}")
     print(f"rms error (code - input): transistors {np.std(tran - x):.4f}, model {np.std(mod - x):.4f} LSB")
     import matplotlib
@@ -65,7 +66,7 @@ def main():
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("error (code - input), dB LSB^2 a bin")
     ax.legend(fontsize=7)
-    ax.set_title(f"{len(x)} conversions, Hann window; {100 * same.mean():.1f}% of codes equal; "
+    ax.set_title(f"{len(x)} conversions, Hann window; {share:.1f}% of codes equal; "
                  f"{run} at {corner}", fontsize=7)
     fig.tight_layout()
     fig.savefig(png)

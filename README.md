@@ -154,7 +154,7 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy (matplotlib for
 | `signoff/crossings/crossings.toml` | the crossed corners, outside CI (`make crossings`) |
 | `signoff/pending` | every row, part and planted fault not met or not built yet, with its reason |
 | `tests/ctrl_tb.sv` | self-checking Icarus testbench of the controller |
-| `tests/logic_tb.sv`, `tests/reset_tb.sv`, `tests/logic.sh` | the logic bench (controller around the model) and the reset test, row logic_bench |
+| `tests/logic_tb.sv`, `tests/reset_tb.sv`, `tests/tb_fail.svh`, `tests/logic.sh` | the logic bench (controller around the model) and the reset test, row logic_bench |
 | `tests/test_model.py` | tests of the model bench's and the yield's analysis on synthetic records |
 | `tests/test_post.py`, `tests/cases/` | tests of the post scripts on generated records |
 | `tests/test_tools.py`, `tools/` | the results table, the CPU ledger, the sine plot; tests of the ledger |

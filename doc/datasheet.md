@@ -306,6 +306,9 @@ the drawn C_int array of the same 32 units (21.6 fF), plus the route.
 
 ## 12. Controller: logic bench and flow
 
+CI run 54fd3f1 (commands `bash tests/logic.sh` and `bash flow/run.sh` as
+signoff benches); RTL in Icarus, and the routed netlist.
+
 - Logic bench (tests/logic_tb.sv, Icarus, RTL): the controller around the
   model checks every frame's code against the loop's expected code (DC at
   five codes, a full-scale ramp, a sine: 2570 frames), power-down entry in

@@ -61,9 +61,9 @@ the other blocks as schematics.
   aim of 30 minutes. This issue added the model (2475 CPU-s), the yield
   (2533), the flow (150) and the logic bench (1), and moved g and the offset
   to one deck on a running clock (gmatch and offset together: 1430 CPU-s in
-  CI run b9faf45, 586 here). The model's agreement runs are 8 conversions (1.75 us), not
-  34; a and delta come from the short share deck; the levels run keeps the
-  comparator in reset (1.46 times faster at tt, the same levels within
+  CI run b9faf45, 586 here). The model's agreement runs are 8 conversions
+  (1.75 us), not 34; a and delta come from the short share deck; the levels
+  run keeps the comparator in reset (1.46 times faster at tt, the same levels within
   0.0005 LSB).
 - Not cut: the dc rows (34 conversions each, by their definition), the sine
   runs, and the shaper bench's 4.6 us converter run (2173 CPU-s), whose

@@ -3,17 +3,25 @@
 * ============================================================================
 * the deck defines VINPS, VINNS, PD and t_rst
 * tolerances of the converter runs: at reltol 3e-4 and xtrtol 7 (the block
-* benches'), 2 us of the sine deck at ss_cold took 150 CPU-s; reltol 1e-3
-* 111 s, xtrtol 20 102 s; both together cut the sine deck at ss_cold from
-* 1994 to 1148 CPU-s and the dc deck at 23.7 from 545 to 346 CPU-s, every
-* code the same (137 and 36 conversions, schematic core; machine loaded by
-* other runs). They leave about 0.5 mV of numerical scatter at a 1 mV
-* decision: fine for codes, not for a balance search (benches/shaper.sp
-* restores the block tolerances). rshunt: 1 Tohm from every node to ground
+* benches'), 2 us of the sine deck at ss_cold took 150 CPU-s, at reltol 1e-3
+* 111 s; the sine deck at ss_cold went from 1994 to 1148 CPU-s and the dc
+* deck at 23.7 from 545 to 346 CPU-s, every code the same (137 and 36
+* conversions, schematic core). xtrtol 7, 20 and 50 gave the same iteration
+* count (0.8 us at tt, extracted core, 20 December 2026): it is kept at 20
+* and saves nothing. About 0.5 mV of numerical scatter at a 1 mV decision:
+* fine for codes, not for a balance search (benches/shaper.sp restores the
+* block tolerances). chgtol stays at its default: 1e-13 and 1e-12 cut the
+* dc deck's time by 1.5 and 1.8 times but moved its mean codes by 0.45 to
+* 2.0 LSB (notes/failures.md). rshunt: 1 Tohm from every node to ground
 * (under 1 nA in all), for the extracted core's source nodes that float while
 * the comparator resets: without it the dc deck at 23.7, ss_cold, stopped at
 * 3.99 us with 'timestep too small'; with it, the same 36 codes as at reltol
 * 3e-4 and xtrtol 7, in 408 s against 544 s.
+* Step cap: the code decks' .tran caps the step at 2.5 ns (a tenth of the
+* clock period) instead of tstep's 1 ns, which set the steps between edges
+* (a 3 ns cap cut the iterations of 0.8 us of the overrange deck at tt by
+* 9%); the sine and dc decks at tt gave the same codes as at 1 ns (137, and
+* 36 at each input) in 5.5% and 8% less time.
 .options reltol=1e-3 xtrtol=20 rshunt=1e12
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc

@@ -230,3 +230,16 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   cycle), serves the gmatch and offset benches and the yield; about 7 CPU-s
   a sample against 26 and 13. Its TOP load is now the converter's 350 fF
   (the old benches had 330 fF, without the arrays' 25 fF of plate wiring).
+
+## CI time
+
+- **A looser charge tolerance moved the codes.** To cut the converter runs,
+  chgtol was raised from its default 1e-14 to 1e-13 and 1e-12 in
+  benches/converter.inc: the dc deck at tt ran 1.5 and 1.8 times faster, and
+  its mean codes moved from 8.3125 and 23.688 to 7.78 and 23.25 (1e-13) and
+  to 6.69 and 21.66 (1e-12), far outside the 0.25 LSB rows. Cause not
+  isolated; the top plates and integrators hold their charge across a frame,
+  and the charge floor sets the truncation tolerance of every capacitor's
+  charge. Fix: chgtol stays at its default; the step cap between edges (2.5
+  ns, same codes) is the only cut kept. CI stays over its 30-minute aim
+  (doc/ledger.md).

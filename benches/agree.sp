@@ -13,7 +13,7 @@ VINNS vinns 0 {vref/2 - (code_in - 15.5)*vref/32}
 VPD pd 0 0
 
 * last DVALID at 1.7125 us
-.tran 1n 1.75u 0 2.5n
+.tran 1n 1.75u
 .control
 set wr_singlescale
 set wr_vecnames

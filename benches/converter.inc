@@ -17,11 +17,9 @@
 * the comparator resets: without it the dc deck at 23.7, ss_cold, stopped at
 * 3.99 us with 'timestep too small'; with it, the same 36 codes as at reltol
 * 3e-4 and xtrtol 7, in 408 s against 544 s.
-* Step cap: the code decks' .tran caps the step at 2.5 ns (a tenth of the
-* clock period) instead of tstep's 1 ns, which set the steps between edges
-* (a 3 ns cap cut the iterations of 0.8 us of the overrange deck at tt by
-* 9%); the sine and dc decks at tt gave the same codes as at 1 ns (137, and
-* 36 at each input) in 5.5% and 8% less time.
+* The step stays capped at tstep's 1 ns: a 2.5 ns cap gave the same codes
+* at tt but stopped the sine deck at ss_cold and ff_hot with 'timestep too
+* small' (notes/failures.md).
 .options reltol=1e-3 xtrtol=20 rshunt=1e12
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc

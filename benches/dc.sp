@@ -13,7 +13,7 @@ VINNS vinns 0 {vref/2 - (code_in - 15.5)*vref/32}
 VPD pd 0 0
 
 * first frame about 4 cycles after RST_N; 34 frames of 200 ns
-.tran 1n 7.3u 0 2.5n
+.tran 1n 7.3u
 .control
 set wr_singlescale
 set wr_vecnames

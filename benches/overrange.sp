@@ -16,7 +16,7 @@ VINNS vinns 0 pwl(0 {vref/2 - xlo/2} {tlo} {vref/2 - xlo/2} {tlo + 10n} {vref/2 
 + {tmid} {vref/2 - x1/2} {tmid + 10n} {vref/2 - xhi/2} {thi} {vref/2 - xhi/2} {thi + 10n} {vref/2 - x2/2})
 VPD pd 0 0
 
-.tran 1n 3.4u 0 2.5n
+.tran 1n 3.4u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ VINPS vinps 0 sin({vref/2} {apk/2} 39.0625k 0 0 0)
 VINNS vinns 0 sin({vref/2} {-apk/2} 39.0625k 0 0 0)
 VPD pd 0 0
 
-.tran 1n 27.5u 0 2.5n
+.tran 1n 27.5u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,7 +20,7 @@ VINNS vinns 0 pwl(0 {vn_pre} {t_pd1 + 100n} {vn_pre} {t_pd1 + 110n} {vn_in}
 VPD pd 0 pwl(0 0 {t_pd1} 0 {t_pd1 + 100p} {vddd} {t_rel1} {vddd} {t_rel1 + 100p} 0
 + {t_pd2} 0 {t_pd2 + 100p} {vddd} {t_rel2} {vddd} {t_rel2 + 100p} 0)
 
-.tran 1n 6.3u 0 2.5n
+.tran 1n 6.3u
 .control
 set wr_singlescale
 set wr_vecnames

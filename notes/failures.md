@@ -240,6 +240,15 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   to 6.69 and 21.66 (1e-12), far outside the 0.25 LSB rows. Cause not
   isolated; the top plates and integrators hold their charge across a frame,
   and the charge floor sets the truncation tolerance of every capacitor's
-  charge. Fix: chgtol stays at its default; the step cap between edges (2.5
-  ns, same codes) is the only cut kept. CI stays over its 30-minute aim
+  charge. Fix: chgtol stays at its default. CI stays over its 30-minute aim
   (doc/ledger.md).
+- **A longer step cap stopped the sine deck.** The code decks' step between
+  edges was capped at 2.5 ns instead of tstep's 1 ns (9% fewer iterations
+  over 0.8 us of the overrange deck): at tt the sine and dc decks gave the
+  same codes in 5.5% and 8% less time, and the dc, wake, overrange and
+  agreement runs passed at every corner, but in the CI run of 415f8dc the
+  sine deck stopped with 'timestep too small' at ff_hot (9.06 us) and ss_cold
+  (21.66 us), both about 1 ns after a CLK rise, while the comparator
+  regenerates: row convert_corners had no value. Cause not isolated (the
+  step entering a decision is then longer). Fix: the cap is back at 1 ns in
+  every deck.

@@ -72,3 +72,16 @@ the other blocks as schematics.
 - Converter cost: 50 to 70 CPU-s per simulated us with the extracted core and
   the converter tolerances of benches/converter.inc (reltol 1e-3, xtrtol 20,
   rshunt 1 Tohm; the block benches keep reltol 3e-4, xtrtol 7).
+- Converter numerics, tried after CI run 54fd3f1 (notes/failures.md, "CI
+  time"), neither kept: 0.8 us of the overrange deck at tt, extracted core,
+  spends 88% of its time loading the devices (1508 equations, about 3.5
+  Newton iterations a step, about 85 steps a clock cycle, most of them in
+  the 2 ns after each CLK edge). A charge tolerance of 1e-13 or 1e-12
+  (default 1e-14) ran the dc deck 1.5 and 1.8 times faster but moved its
+  mean codes by 0.45 to 2.0 LSB. A 2.5 ns step cap (from 1 ns) cut 5 to 8%
+  with the same codes at tt, but stopped the sine deck at ss_cold and ff_hot
+  with 'timestep too small' in the CI run of 415f8dc (44.2 minutes, row
+  convert_corners without a value; 19,668 CPU-s of runs with those two sine
+  runs cut short). xtrtol 7, 20 and 50 give the same iteration count: the
+  saving once put on xtrtol 20 was the machine's. The sine deck at ss_cold,
+  about 1850 s, is alone longer than the aim.

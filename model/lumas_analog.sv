@@ -81,8 +81,11 @@ module lumas_analog (
           else if (name == "sig_ktc") n = $fscanf(fd, "%f", sig_ktc);
           else if (name == "sig_cmp") n = $fscanf(fd, "%f", sig_cmp);
           else if (name == "seed")    n = $fscanf(fd, "%d", seed);
-          else if (name == "D") begin n = $fscanf(fd, "%d %f", k, val); D[k] = val; end
-          else if (name == "T") begin n = $fscanf(fd, "%d %f", k, val); T[k] = val; end
+          else if (name == "D" || name == "T") begin
+            n = $fscanf(fd, "%d %f", k, val);
+            if (n != 2 || k < 0 || k > 31) $fatal(1, "lumas_analog: bad %s line", name);
+            if (name == "D") D[k] = val; else T[k] = val;
+          end
           else $fatal(1, "lumas_analog: unknown parameter %s", name);
           if (n < 1) $fatal(1, "lumas_analog: no value for %s", name);
         end

@@ -188,6 +188,37 @@ D2, T2 = yld.levels([2 * w for w in IDEAL], [2 * w for w in IDEAL])
 check("yield levels: weights in any unit give the same levels",
       np.allclose(D2, np.arange(32) - 15.5) and np.allclose(T2, np.arange(32) - 16))
 
+# ---- the model's parameter file (make model builds both simulators) ---------
+# ideal levels, no noise: a DC input of 8.3 reads a mean code of 8.3 within
+# the loop's pattern; a line cut short, a code out of range and an unknown
+# name must stop the model
+import tempfile  # noqa: E402
+IDEAL = {"a": 0.5, "g": 2.0, "off": 0.0, "delta": 0.0, "sig_ktc": 0.0, "sig_cmp": 0.0,
+         "seed": 1, "D": np.arange(32) - 15.5, "T": np.arange(32) - 16.0}
+with tempfile.TemporaryDirectory() as tmp:
+    good = os.path.join(tmp, "good.txt")
+    model.write_params(good, IDEAL)
+    text = open(good).read()
+    for sim in ("lumas_model", "lumas_model.vvp"):
+        exe = os.path.join(ROOT, "build", "model", sim)
+        if not os.path.exists(exe):
+            check(f"model params ({sim}): the simulator is built", False, f"{exe} missing (make model)")
+            continue
+        codes = model.model_run(exe, tmp, "dc", good, 60, x0=8.3 - 15.5, skip=0)
+        m = np.mean(codes[6:])
+        check(f"model params ({sim}): DC 8.3 reads a mean code of 8.3", abs(m - 8.3) < 0.05,
+              f"{m:.4f}")
+        for why, bad in (("a D line cut short", text.replace("D 31 15.5\n", "D 31\n")),
+                         ("a code out of range", text.replace("T 31 15", "T 32 15")),
+                         ("an unknown name", text + "gain 1\n")):
+            path = os.path.join(tmp, "bad.txt")
+            open(path, "w").write(bad)
+            if bad == text:
+                check(f"model params ({sim}): {why} fails", False, "the garbling did not apply")
+                continue
+            fails(f"model params ({sim}): {why} fails",
+                  lambda: model.model_run(exe, tmp, "bad", path, 60, skip=0))
+
 # ---- the command with what it needs missing ---------------------------------
 env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
 r = subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=env,

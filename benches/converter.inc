@@ -4,9 +4,9 @@
 * the deck defines VINPS, VINNS, PD and t_rst
 * tolerances of the converter runs: at reltol 3e-4 and xtrtol 7 (the block
 * benches'), 2 us of the sine deck at ss_cold took 150 CPU-s, at reltol 1e-3
-* 111 s; the sine deck at ss_cold went from 1994 to 1148 CPU-s and the dc
-* deck at 23.7 from 545 to 346 CPU-s, every code the same (137 and 36
-* conversions, schematic core). xtrtol 7, 20 and 50 gave the same iteration
+* 111 s; reltol 1e-3 with xtrtol 20 took the sine deck at ss_cold from 1994
+* to 1148 CPU-s and the dc deck at 23.7 from 545 to 346 CPU-s, every code the
+* same (137 and 36 conversions, schematic core). xtrtol 7, 20 and 50 gave the same iteration
 * count (0.8 us at tt, extracted core, 20 December 2026): it is kept at 20
 * and saves nothing. About 0.5 mV of numerical scatter at a 1 mV decision:
 * fine for codes, not for a balance search (benches/shaper.sp restores the

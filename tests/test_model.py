@@ -193,11 +193,11 @@ check("yield levels: weights in any unit give the same levels",
 # the loop's pattern; a line cut short, a code out of range and an unknown
 # name must stop the model
 import tempfile  # noqa: E402
-IDEAL = {"a": 0.5, "g": 2.0, "off": 0.0, "delta": 0.0, "sig_ktc": 0.0, "sig_cmp": 0.0,
+IDEAL_PARAMS = {"a": 0.5, "g": 2.0, "off": 0.0, "delta": 0.0, "sig_ktc": 0.0, "sig_cmp": 0.0,
          "seed": 1, "D": np.arange(32) - 15.5, "T": np.arange(32) - 16.0}
 with tempfile.TemporaryDirectory() as tmp:
     good = os.path.join(tmp, "good.txt")
-    model.write_params(good, IDEAL)
+    model.write_params(good, IDEAL_PARAMS)
     text = open(good).read()
     for sim in ("lumas_model", "lumas_model.vvp"):
         exe = os.path.join(ROOT, "build", "model", sim)

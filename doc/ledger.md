@@ -83,5 +83,9 @@ the other blocks as schematics.
   with 'timestep too small' in the CI run of 415f8dc (44.2 minutes, row
   convert_corners without a value; 19,668 CPU-s of runs with those two sine
   runs cut short). xtrtol 7, 20 and 50 give the same iteration count: the
-  saving once put on xtrtol 20 was the machine's. The sine deck at ss_cold,
-  about 1850 s, is alone longer than the aim.
+  saving once put on xtrtol 20 was the machine's. The sine deck at ss_cold
+  (1851 s here, 2016 s in CI run 19f315c) is alone longer than the aim.
+- CI run 19f315c, the model's parameter reader mended and the step cap back
+  at 1 ns: 46.2 minutes, 20,880 CPU-s of runs (`tools/ledger.py` in that
+  clone: sine 5711, model 2863, yield 2826, dc 2567, shaper 2235), every
+  row's worst value the same as in CI run 54fd3f1.

@@ -249,6 +249,6 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   agreement runs passed at every corner, but in the CI run of 415f8dc the
   sine deck stopped with 'timestep too small' at ff_hot (9.06 us) and ss_cold
   (21.66 us), both about 1 ns after a CLK rise, while the comparator
-  regenerates: row convert_corners had no value. Cause not isolated (the
-  step entering a decision is then longer). Fix: the cap is back at 1 ns in
+  regenerates: row convert_corners had no value. Cause not isolated; a
+  guess, not tested: the step entering a decision is then longer. Fix: the cap is back at 1 ns in
   every deck.

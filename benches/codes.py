@@ -10,7 +10,9 @@
 #              of the input), over 128 conversions after 8
 #   wake       cycles from each PD release to the first code 8 (the worse of
 #              two wakes), see benches/wake.sp
-#   overrange  codes while saturated, recover_conv (benches/overrange.sp)
+#   overrange  codes while saturated, recover_conv (benches/overrange.sp);
+#              the ping-pong (review R7): every SHARE window (the switches'
+#              gate drive inside the core) against TOPSW, CLKC and CLEAR
 # A missing or garbled record, a run in which XSEEN rose and a run with too
 # few codes print no figure and exit non-zero.
 import os
@@ -21,6 +23,8 @@ import numpy as np
 LSB_PER_VREF = 16.0  # one LSB = VREF/16 differential (56.25 mV at 0.9 V)
 CODES = ["v(code)", "v(dvalid)", "v(topsw)", "v(vinp)", "v(vinn)", "v(xseen)"]
 WAKE = CODES + ["v(pd)", "v(xadc.intp)", "v(xadc.intn)"]
+# the SHARE switches' gate drive inside the core, and what it must not overlap
+OVERRANGE = CODES + ["v(clkc)", "v(clear)", "v(xadc.xcore.xshp_sh)"]
 
 
 def fail(why):
@@ -94,6 +98,33 @@ def conversions(data, vddd, vref):
     return np.round(np.array(codes)), np.array(x_in), t_dv, t_s
 
 
+def windows(t, v, level):
+    """(start, end) of the intervals in which v is above level."""
+    rises, falls = events(t, v, level, True), events(t, v, level, False)
+    if v[0] > level:
+        rises = np.concatenate(([t[0]], rises))
+    out = []
+    for r in rises:
+        later = falls[falls > r]
+        out.append((r, later[0] if len(later) else t[-1]))
+    return out
+
+
+def overlap(a, b):
+    return sum(max(0.0, min(a1, b1) - max(a0, b0)) for a0, a1 in a for b0, b1 in b)
+
+
+def pingpong(t, sh, topsw, clkc, clear, vdd, vddd):
+    """SHARE windows (gate drive at VDDA/2) against the busy windows of
+    TOPSW, CLKC and CLEAR (at VDDD/2): count, total overlap and least gap, s."""
+    on = windows(t, sh, vdd / 2)
+    busy = windows(t, topsw, vddd / 2) + windows(t, clkc, vddd / 2) + windows(t, clear, vddd / 2)
+    if len(on) < 4 or not busy:
+        fail(f"{len(on)} share windows and {len(busy)} busy windows: too few to judge")
+    gaps = [min(abs(s0 - b1), abs(b0 - s1)) for s0, s1 in on for b0, b1 in busy]
+    return len(on), overlap(on, busy), min(gaps)
+
+
 def wake(folder, vddd, vref):
     """Both wakes of benches/wake.sp: cycles to the first code equal to 8."""
     data = read(folder, "wake.dat", WAKE)
@@ -137,7 +168,8 @@ def main():
     if mode == "wake":
         wake(folder, vddd, vref)
         return
-    codes, x_in, t_dv, _ = conversions(read(folder, "codes.dat", CODES), vddd, vref)
+    data = read(folder, "codes.dat", OVERRANGE if mode == "overrange" else CODES)
+    codes, x_in, t_dv, _ = conversions(data, vddd, vref)
     with open(os.path.join(folder, "codes.txt"), "w") as out:
         for n, (c, x, when) in enumerate(zip(codes, x_in, t_dv), 1):
             out.write(f"{n} {when * 1e9:.3f} {int(c)} {x:.4f}\n")
@@ -168,6 +200,11 @@ def main():
             far = [n for n in range(4) if abs(codes[start + n] - target) > 1]
             worst = max(worst, far[-1] + 1 if far else 0)
         print(f"recover_conv = {worst}")
+        vdd = env("SIGNOFF_VDD", "1.2")
+        n, lap, gap = pingpong(data[0], data[9], data[3], data[7], data[8], vdd, vddd)
+        print(f"share_windows = {n}")
+        print(f"share_overlap_ns = {lap * 1e9:.4f}")
+        print(f"share_gap_ns = {gap * 1e9:.3f}")
 
 
 if __name__ == "__main__":

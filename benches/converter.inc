@@ -9,8 +9,8 @@
 * same (137 and 36 conversions, schematic core). xtrtol 7, 20 and 50 gave the same iteration
 * count (0.8 us at tt, extracted core, 20 December 2026): it is kept at 20
 * and saves nothing. About 0.5 mV of numerical scatter at a 1 mV decision:
-* fine for codes, not for a balance search (benches/shaper.sp restores the
-* block tolerances). chgtol stays at its default: 1e-13 and 1e-12 cut the
+* fine for codes, not for a balance search (the block benches keep the
+* tolerances of signoff/lumas.toml). chgtol stays at its default: 1e-13 and 1e-12 cut the
 * dc deck's time by 1.5 and 1.8 times but moved its mean codes by 0.45 to
 * 2.0 LSB (notes/failures.md). rshunt: 1 Tohm from every node to ground
 * (under 1 nA in all), for the extracted core's source nodes that float while

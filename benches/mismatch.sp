@@ -13,7 +13,11 @@
 * Resolution: vos 0.04 mV, g 0.008. A search at its range's edge, or OUTP and
 * OUTN both high at a read, prints "error:" and no figure: the run is void.
 * DAC: both arrays after the searches, charge readout as in dacratio.sp.
-.param vcm_top=0.657 vcm_int=0.663 vi0=5m
+* TOP and INT at running_cm.inc's common modes (ss_cold's, where the gmatch
+* rows run; the offset and yield at tt, 1.08 V take them too), or at the
+* model bench's own.
+.include running_cm.inc
+.param vi0=5m
 
 XC tp tn ip in vcm 0 0 clk op on vdda 0 lumas_core
 VS vdda 0 {vdd}

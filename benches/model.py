@@ -87,10 +87,13 @@ TONES = [prime_bin(f) for f in np.linspace(1e3, 38e3, 8)]
 
 
 # ---- block runs -----------------------------------------------------------
-def inline(path, params=None, seen=()):
+def inline(path, params=None, seen=(), used=None):
     """A deck's text, its relative .include files pasted in, $ROOT set, and
-    .param lines whose first name is in params replaced."""
+    the .param assignments named in params given their values; a name in
+    params that no .param line assigns fails."""
     out = []
+    top = used is None
+    used = set() if top else used
     base = os.path.dirname(path)
     for line in open(path).read().splitlines():
         m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
@@ -99,13 +102,36 @@ def inline(path, params=None, seen=()):
             if inc in seen:
                 raise Fail(f"{inc} includes itself")
             out.append(f"* ---- {os.path.relpath(inc)}")
-            out.extend(inline(inc, params, seen + (inc,)).splitlines())
+            out.extend(inline(inc, params, seen + (inc,), used).splitlines())
             continue
-        m = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
-        if m and params and m.group(1) in params:
-            line = ".param " + " ".join(f"{k}={v}" for k, v in params.items())
+        m = re.match(r"^\.param\s+(.*)$", line, re.I)
+        if m and params:
+            pairs = re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", m.group(1))
+            if any(k in params for k, _ in pairs):
+                used.update(k for k, _ in pairs if k in params)
+                line = ".param " + " ".join(f"{k}={params.get(k, v)}" for k, v in pairs)
         out.append(line.replace("$ROOT", os.getcwd()))
+    if top and params and set(params) - used:
+        raise Fail(f"{os.path.relpath(path)} assigns no {', '.join(sorted(set(params) - used))}")
     return "\n".join(out)
+
+
+def cm_deck_err_mv(cm_top, cm_int, fixed):
+    """The larger distance, mV, of the running common modes from a deck's."""
+    return 1e3 * max(abs(cm_top - fixed["vcm_top"]), abs(cm_int - fixed["vcm_int"]))
+
+
+def deck_params(path, names):
+    """Values that path (with its includes) gives the .param names, as numbers."""
+    got = {}
+    for line in inline(path).splitlines():
+        m = re.match(r"^\.param\s+(.*)$", line, re.I)
+        if m:
+            got.update(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", m.group(1)))
+    try:
+        return {n: float(got[n]) for n in names}
+    except (KeyError, ValueError):
+        raise Fail(f"{os.path.relpath(path)} gives no plain number for each of {', '.join(names)}")
 
 
 def spiceinit(folder):
@@ -393,6 +419,10 @@ def main():
 
     print(f"cm_top_v = {cm_top:.4f}")
     print(f"cm_int_v = {cm_int:.4f}")
+    # the common modes that decks without a converter run of their own take
+    # (benches/running_cm.inc, ss_cold's; row running_cm_ss_cold)
+    fixed = deck_params(os.path.join(bench, "running_cm.inc"), ("vcm_top", "vcm_int"))
+    print(f"cm_deck_err_mv = {cm_deck_err_mv(cm_top, cm_int, fixed):.2f}")
     print(f"lsb_top_mv = {s_in * 1e3:.3f}")
     print(f"a = {p['a']:.4f}")
     print(f"g = {p['g']:.4f}")

@@ -13,7 +13,7 @@
 *    over 1 kHz to 500 MHz, the noise bandwidth of a 1 ns integration. Main
 *    pair (2 devices) and residue pair (4, each of the same gm) referred to
 *    TOP: sqrt(6) times one device.
-.param vcm_top=0.657
+.include running_cm.inc
 .options rshunt=1e12
 
 VDDA vdda 0 {vdd}

@@ -2,7 +2,8 @@
 * overrange.sp: inputs beyond full scale and recovery
 * ============================================================================
 * input 1 LSB below code 0, then code 23.7, 1 LSB above code 31, then 8.3,
-* four conversions each (benches/codes.py overrange)
+* four conversions each (benches/codes.py overrange); also the SHARE
+* switches' gate drive against TOPSW, CLKC and CLEAR in every frame (R7)
 .param t_rst=40n over=1
 .include converter.inc
 * frames start near 112.5 ns + 200 ns k; the input changes 50 ns before a
@@ -21,5 +22,5 @@ VPD pd 0 0
 set wr_singlescale
 set wr_vecnames
 run
-wrdata codes.dat v(code) v(dvalid) v(topsw) v(vinp) v(vinn) v(xseen)
+wrdata codes.dat v(code) v(dvalid) v(topsw) v(vinp) v(vinn) v(xseen) v(clkc) v(clear) v(xadc.xcore.xshp_sh)
 .endc

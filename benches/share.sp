@@ -9,13 +9,17 @@
 * wiring is inside the core. The bottom plates sit at VREF/2 behind their
 * drivers' resistance (12 kohm a unit).
 * TOP and INT start from .ic (differential +40 mV and -20 mV about the
-* converter's common modes at tt). Share 1 at 1 ns; the MSB plates then step
+* converter's running common modes: running_cm.inc's, or the model bench's
+* own). Share 1 at 1 ns; the MSB plates then step
 * by -+64 mV (TOP to about -50 mV); share 2 at 31 ns. Each share gives
 *     VI' - VI = a (VT - VI) + delta
 * (differential, VT and VI 0.1 ns before SHARE, VI' 2 ns after it falls);
 * the two solve a and the step delta that a zero residue leaves (SHARE
 * injection). pole = 1 - 3a (g = 2).
-.param vcm_top=0.657 vcm_int=0.663 vt0=40m vi0=-20m db=64m
+* Bench shaper (row shaper_pole, every corner) and bench share (30 samples
+* at ss_cold) run this deck; so does the model bench, at its common modes.
+.include running_cm.inc
+.param vt0=40m vi0=-20m db=64m
 
 VDDA vdda 0 {vdd}
 VVCM vcm 0 {vref*13/18}

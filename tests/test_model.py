@@ -169,6 +169,34 @@ check("same_codes: equal, one apart, further apart",
       model.same_codes([1, 2, 3, 4, 5], [1, 3, 3, 2, 5]) == (3, 1, 1))
 fails("same_codes: records of unequal length fail", lambda: model.same_codes([1, 2], [1]))
 
+# ---- deck parameters: the block runs' common modes ---------------------------
+import tempfile  # noqa: E402
+with tempfile.TemporaryDirectory() as tmp:
+    open(os.path.join(tmp, "cm.inc"), "w").write("* cm\n.param vcm_top=0.61 vcm_int={vref*0.7}\n")
+    open(os.path.join(tmp, "deck.sp"), "w").write(
+        "* deck\n.include cm.inc\n.param vi0=5m h={vref/2}\nV1 a 0 {vcm_top}\n")
+    deck = os.path.join(tmp, "deck.sp")
+    text = model.inline(deck, {"vcm_top": "0.7", "vi0": "-3m"})
+    params = [ln for ln in text.splitlines() if ln.startswith(".param")]
+    check("inline: named values replaced, the others kept, in the include too",
+          params == [".param vcm_top=0.7 vcm_int={vref*0.7}", ".param vi0=-3m h={vref/2}"], f"{params}")
+    check("inline: no params, the deck as written",
+          [ln for ln in model.inline(deck).splitlines() if ln.startswith(".param")]
+          == [".param vcm_top=0.61 vcm_int={vref*0.7}", ".param vi0=5m h={vref/2}"])
+    fails("inline: a value for a name the deck does not assign fails",
+          lambda: model.inline(deck, {"vcm_top": "0.7", "vcm_tp": "0.7"}))
+    check("deck_params: a plain number read", model.deck_params(deck, ("vcm_top",)) == {"vcm_top": 0.61})
+    fails("deck_params: an expression is not a plain number",
+          lambda: model.deck_params(deck, ("vcm_top", "vcm_int")))
+    fails("deck_params: a name the deck lacks fails", lambda: model.deck_params(deck, ("vcm",)))
+v = model.cm_deck_err_mv(0.664, 0.6565, {"vcm_top": 0.660, "vcm_int": 0.663})
+check("cm_deck_err_mv: the larger distance, either sign", abs(v - 6.5) < 1e-9, f"{v}")
+v = model.cm_deck_err_mv(0.652, 0.665, {"vcm_top": 0.660, "vcm_int": 0.663})
+check("cm_deck_err_mv: TOP's distance when it is the larger", abs(v - 8.0) < 1e-9, f"{v}")
+fixed = model.deck_params(os.path.join(ROOT, "benches", "running_cm.inc"), ("vcm_top", "vcm_int"))
+check("running_cm.inc: both common modes between 0.55 and 0.75 V",
+      all(0.55 < v < 0.75 for v in fixed.values()), f"{fixed}")
+
 # ---- yield: levels from the capacitor weights ----------------------------------
 IDEAL = [16, 8, 4, 2, 1, 1]
 D, T = yld.levels(IDEAL, IDEAL)

@@ -21,7 +21,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2",
        "SIGNOFF_VREF": "0.9", "SIGNOFF_CODE_IN": "8.3"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-RECORD = {"codes.py": "codes.dat", "shaper.py": "codes.dat"}
+RECORD = {"codes.py": "codes.dat"}
 results = []
 
 
@@ -108,14 +108,6 @@ def edit(name, how):
     return mutate
 
 
-def more_vectors(name, count):
-    """The deck writes more vectors after the script's own (the shaper's g replicas)."""
-    def add(lines):
-        head = [lines[0].rstrip() + "".join(f" v(extra{k})" for k in range(count)) + "\n"]
-        return head + [s.rstrip() + " 0.25" * count + "\n" for s in lines[1:]]
-    return edit(name, add)
-
-
 def missing(name):
     return lambda run_dir: os.remove(os.path.join(run_dir, name))
 
@@ -145,9 +137,10 @@ def broken(case):
     yield "truncated at a line (half the run)", edit(rec, lambda ls: ls[:len(ls) // 2])
     yield "XSEEN unknown (vddd/2) at one point", edit(rec, lambda ls: set_value(ls, xseen, "0.6"))
     yield "XSEEN high (vddd) at one point", edit(rec, lambda ls: set_value(ls, xseen, "1.2", len(ls) // 3))
-    if case["script"] == "shaper.py":
-        yield "replica outputs swapped", edit(rec, lambda ls: [
-            ls[0].replace("v(ropa)", "v(tmp)").replace("v(ropb)", "v(ropa)").replace("v(tmp)", "v(ropb)")] + ls[1:])
+    if case["args"] == ["overrange"]:
+        yield "CLKC and the SHARE gate swapped", edit(rec, lambda ls: [
+            ls[0].replace("v(clkc)", "v(tmp)").replace("v(xadc.xcore.xshp_sh)", "v(clkc)")
+            .replace("v(tmp)", "v(xadc.xcore.xshp_sh)")] + ls[1:])
 
 
 def _truncate_bytes(path):
@@ -163,10 +156,8 @@ def decks_match_scripts():
     sys.dont_write_bytecode = True
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import codes
-    import shaper
     for deck, record, names in (("dc", "codes.dat", codes.CODES), ("sine", "codes.dat", codes.CODES),
-                                ("overrange", "codes.dat", codes.CODES), ("wake", "wake.dat", codes.WAKE),
-                                ("shaper", "codes.dat", shaper.SHAPER)):
+                                ("overrange", "codes.dat", codes.OVERRANGE), ("wake", "wake.dat", codes.WAKE)):
         lines = [s.split() for s in open(os.path.join(ROOT, "benches", deck + ".sp"))
                  if s.split()[:1] == ["wrdata"]]
         ok = len(lines) == 1 and lines[0][1] == record and lines[0][2:2 + len(names)] == names
@@ -205,8 +196,6 @@ def main():
             expect_failure(case, case["fails"])
             continue
         expect_figures(case)
-        if case["script"] == "shaper.py":
-            expect_figures(case, more_vectors("codes.dat", 6), " (six more vectors)")
         key = (case["folder"], case["script"])
         if key in seen:
             continue

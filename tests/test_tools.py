@@ -50,12 +50,46 @@ class Ledger(unittest.TestCase):
             dc = row(text, "dc")
             self.assertEqual(dc[1], "2")
             self.assertEqual(dc[2], "7.3")
-            self.assertEqual(dc[3], "800")
-            self.assertTrue(dc[4].startswith("500 (ss_cold)"), dc[4])
+            self.assertEqual(dc[3], "0")  # no converter in these decks
+            self.assertEqual(dc[4], "800")
+            self.assertTrue(dc[5].startswith("500 (ss_cold)"), dc[5])
             cmp_ = row(text, "comparator")
             self.assertEqual(cmp_[2], "-")  # no .tran line: several short runs
-            self.assertEqual(cmp_[3], "20")
-            self.assertEqual(row(text, "all")[3], "820")
+            self.assertEqual(cmp_[4], "20")
+            self.assertEqual(row(text, "all")[4], "820")
+
+    def test_converter_microseconds(self):
+        # two converter runs (the controller instantiated, once on a
+        # continuation line) of 7.3 and 3.4 us, a block run of 0.5 us that
+        # only defines the co-simulation, and a command's converter sub-run
+        # of 1.75 us and one of 7.1125 us whose .tran is in a file it
+        # includes, beside a block run: 7.3 + 3.4 + 1.75 + 7.1125 = 19.5625
+        conv = ".subckt lumas_ctrl_cosim a b\n.ends\n"
+        with tempfile.TemporaryDirectory() as out:
+            spec = os.path.join(out, "spec")
+            make_run(spec, "dc", "tt", "t\n" + conv + "XCTL clk rst lumas_ctrl_cosim\n.tran 1n 7.3u\n", 0, 9)
+            make_run(spec, "over", "tt", "t\n" + conv + "XCTL clk\n+ rst lumas_ctrl_cosim\n.tran 1n 3.4u\n", 0, 9)
+            make_run(spec, "blk", "tt", "t\n" + conv + ".tran 1n 0.5u\n", 0, 9)
+            folder = os.path.join(spec, "model", "tt")
+            os.makedirs(folder)
+            open(os.path.join(folder, "command.log.cmd"), "w").close()
+            make_run(folder, "agree", ".", "t\nXCTL a b\n+ lumas_ctrl_cosim\n.tran 1n 1.75u\n", 0, 9)
+            make_run(folder, "share", ".", "t\n.tran 1n 0.2u\n", 0, 9)
+            make_run(folder, "levels", ".", "t\nXCTL a lumas_ctrl_cosim\n.include bits.inc\n", 0, 9)
+            open(os.path.join(folder, "levels", "bits.inc"), "w").write("V1 a 0 1\n.tran 1n 7.1125u\n")
+            code, text = ledger(out)
+            self.assertEqual(code, 0, text)
+            self.assertEqual(row(text, "dc")[3], "7.3")
+            self.assertEqual(row(text, "over")[3], "3.4")
+            self.assertEqual(row(text, "blk")[3], "0")
+            self.assertEqual(row(text, "model")[3], "8.8625")
+            self.assertEqual(row(text, "all")[3], "19.5625")
+
+    def test_converter_without_tran_fails(self):
+        with tempfile.TemporaryDirectory() as out:
+            make_run(os.path.join(out, "spec"), "dc", "tt", "t\nXCTL a lumas_ctrl_cosim\n.control\ntran 1n 2u\n.endc\n", 10, 20)
+            code, text = ledger(out)
+            self.assertNotEqual(code, 0)
 
     def test_scale_letters(self):
         with tempfile.TemporaryDirectory() as out:
@@ -82,7 +116,7 @@ class Ledger(unittest.TestCase):
             os.utime(path, (t0 + 100, t0 + 100))
             code, text = ledger(out)
             self.assertEqual(code, 0, text)
-            self.assertEqual(row(text, "model")[3], "140")
+            self.assertEqual(row(text, "model")[4], "140")
             self.assertEqual(row(text, "model")[2], "-")
 
     def test_missing_folder_fails(self):

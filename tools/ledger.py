@@ -12,6 +12,9 @@
 # its newest file; the ngspice runs it starts in its sub-folders (each with
 # its run.sp) may run side by side, so its CPU-s = the sum of those runs +
 # the part of its wall time that none of them covers.
+# Converter microseconds: the .tran stop time of every run (a deck's, or one
+# that a command starts) whose deck instantiates the controller's
+# co-simulation, lumas_ctrl_cosim: the whole converter, clock running.
 import os
 import re
 import sys
@@ -28,14 +31,35 @@ def seconds_of(value):
 
 
 def tran_stop(deck):
-    """Stop time of the deck's .tran line in us, or None."""
+    """Stop time of the deck's .tran line in us, or None; a file that the
+    deck includes from its own folder is read too (the model bench writes
+    the levels run's .tran into one)."""
     for line in open(deck):
         words = line.split()
         if words and words[0].lower() == ".tran":
             if len(words) < 3:
                 raise ValueError(f"{deck}: .tran without a stop time")
             return seconds_of(words[2]) * 1e6
+        if len(words) == 2 and words[0].lower() == ".include" and "/" not in words[1]:
+            inc = os.path.join(os.path.dirname(deck), words[1])
+            stop = tran_stop(inc) if os.path.exists(inc) else None
+            if stop is not None:
+                return stop
     return None
+
+
+def converter_us(deck):
+    """Simulated us of a whole-converter deck (an X line ending in
+    lumas_ctrl_cosim, continuation lines joined), else 0."""
+    text = re.sub(r"\n\+", " ", open(deck).read())
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "lumas_ctrl_cosim":
+            stop = tran_stop(deck)
+            if stop is None:
+                raise ValueError(f"{deck}: a converter run with no .tran line")
+            return stop
+    return 0.0
 
 
 def newest(folder):
@@ -57,7 +81,9 @@ def command_seconds(folder):
         if t1 > reach:
             covered += t1 - max(t0, reach)
             reach = t1
-    return sum(t1 - t0 for t0, t1 in spans) + max(0.0, wall - covered), None
+    conv = sum(converter_us(os.path.join(folder, sub, "run.sp")) for sub in sorted(os.listdir(folder))
+               if os.path.exists(os.path.join(folder, sub, "run.sp")))
+    return sum(t1 - t0 for t0, t1 in spans) + max(0.0, wall - covered), None, conv
 
 
 def run_seconds(folder):
@@ -69,7 +95,7 @@ def run_seconds(folder):
     start = os.path.getmtime(deck)
     end = max(os.path.getmtime(os.path.join(folder, f)) for f in os.listdir(folder)
               if not os.path.islink(os.path.join(folder, f)))
-    return end - start, tran_stop(deck)
+    return end - start, tran_stop(deck), converter_us(deck)
 
 
 def ledger(out):
@@ -88,7 +114,7 @@ def ledger(out):
         total = sum(r[0] for r in runs)
         longest = max(runs, key=lambda r: r[0])
         sim = {r[1] for r in runs}
-        rows.append((bench, len(runs), sim, total, longest))
+        rows.append((bench, len(runs), sim, total, longest, sum(r[2] for r in runs)))
     return rows
 
 
@@ -100,15 +126,15 @@ def main():
     except ValueError as why:
         sys.exit(f"ledger.py: {why}")
     name = sys.argv[2] if len(sys.argv) > 2 else sys.argv[1]
-    print(f"| bench | runs | simulated (us, a run) | CPU-s, all runs | longest run (s) | run |")
-    print("|---|---|---|---|---|---|")
-    grand = 0.0
-    for bench, n, sim, total, longest in rows:
+    print("| bench | runs | simulated (us, a run) | converter (us, all runs) | CPU-s, all runs | longest run (s) | run |")
+    print("|---|---|---|---|---|---|---|")
+    grand = conv = 0.0
+    for bench, n, sim, total, longest, us_conv in rows:
         us = ", ".join("-" if s is None else f"{s:g}" for s in sorted(sim, key=lambda s: s or 0))
-        print(f"| {bench} | {n} | {us} | {total:.0f} | {longest[0]:.0f} ({longest[2]}) | {name} |")
+        print(f"| {bench} | {n} | {us} | {us_conv:g} | {total:.0f} | {longest[0]:.0f} ({longest[3]}) | {name} |")
         grand += total
-    print(f"| all | {sum(r[1] for r in rows)} | | {grand:.0f} | | {name} |")
-
+        conv += us_conv
+    print(f"| all | {sum(r[1] for r in rows)} | | {conv:g} | {grand:.0f} | | {name} |")
 
 if __name__ == "__main__":
     main()

@@ -21,9 +21,7 @@ FRAME, T0 = 200e-9, 100e-9  # frame period, first frame's s0
 EDGE = 0.1e-9
 CODES = ["v(code)", "v(dvalid)", "v(topsw)", "v(vinp)", "v(vinn)", "v(xseen)"]
 WAKE = CODES + ["v(pd)", "v(xadc.intp)", "v(xadc.intn)"]
-SHAPER = CODES + ["v(share)", "v(clkc)", "v(clear)", "v(xadc.topp)", "v(xadc.topn)",
-                  "v(xadc.intp)", "v(xadc.intn)", "v(xadc.xcore.xshp_sh)",
-                  "v(rck)", "v(ropa)", "v(ropb)", "v(ramp)", "v(tcm)", "v(icm)"]
+OVERRANGE = CODES + ["v(clkc)", "v(clear)", "v(xadc.xcore.xshp_sh)"]
 
 
 class Signal:
@@ -125,18 +123,43 @@ def case_sine():
              "codes_txt": table}]
 
 
+def pingpong(n_frames, overlap):
+    """clkc, clear and the SHARE gate drive of n_frames frames: five CLKC
+    pulses (s4..s12), the gate high from s14 + 1 ns to + 11 ns, CLEAR through
+    the first frame's track. With overlap: frame 14's gate rises 0.5 ns
+    before its last CLKC falls, and a CLEAR pulse starts 0.8 ns before frame
+    15's gate falls (1.3 ns of overlap, least gap 0.5 ns); else the least
+    gap is 13.5 ns (the last CLKC's fall to the gate's rise)."""
+    clkc, clear, sh = Signal(0.0), Signal(0.0), Signal(0.0)
+    for k in range(n_frames):
+        s0 = T0 + k * FRAME
+        for j in range(5):
+            clkc.pulse(s0 + (50 + 25 * j) * 1e-9, s0 + (62.5 + 25 * j) * 1e-9)
+        on = s0 + (162e-9 if overlap and k == 14 else 176e-9)
+        sh.pulse(on, s0 + 186e-9)
+    clear.pulse(T0, T0 + 37.5e-9)
+    if overlap:
+        clear.pulse(T0 + 15 * FRAME + 185.2e-9, T0 + 15 * FRAME + 195e-9)
+    return [clkc, clear, sh]
+
+
 def case_overrange():
     # conversion 1 and 9 are decoys for a wrong window; recoveries: a = (2, 1),
-    # b = (1, 3), b's second leaving the band again at its third conversion
+    # b = (1, 3), b's second leaving the band again at its third conversion;
+    # b's SHARE overlaps CLKC and CLEAR
     a = [15, 0, 1, 0, 0, 21, 24, 23, 20, 31, 29, 31, 31, 8, 8, 8, 8]
     b = [15, 0, 0, 0, 0, 23, 24, 24, 20, 31, 31, 31, 31, 8, 6, 8, 8]
     out = []
-    for name, codes, below, above, rec in (("overrange_a", a, 1, 29, 2), ("overrange_b", b, 0, 31, 3)):
+    for name, codes, below, above, rec, lap in (("overrange_a", a, 1, 29, 2, False),
+                                                ("overrange_b", b, 0, 31, 3, True)):
         frames = plain(codes)
-        write(name, "codes.dat", CODES, converter(frames, T0 + 17 * FRAME), T0 + 17 * FRAME)
+        t_end = T0 + 17 * FRAME
+        write(name, "codes.dat", OVERRANGE, converter(frames, t_end) + pingpong(17, lap), t_end)
         out.append({"name": name, "folder": name, "script": "codes.py", "args": ["overrange"],
                     "figures": {"code_below_range": [below, 0], "code_above_range": [above, 0],
-                                "recover_conv": [rec, 0]}})
+                                "recover_conv": [rec, 0], "share_windows": [17, 0],
+                                "share_overlap_ns": [1.3 if lap else 0.0, 1e-4],
+                                "share_gap_ns": [0.5 if lap else 13.5, 1e-3]}})
     return out
 
 
@@ -183,103 +206,6 @@ def case_wake(name, first, second, no8=False):
         "wake2_first_code": [second[0][1], 0], "wake2_cycles": [cyc[1], 0.001],
         "first_code_cycles": [max(cyc), 0.001]}
     return case
-
-
-def replicas(clk_rises, g, vos, two_flips=False):
-    """rck, ropa, ropb, ramp, tcm, icm of the g replicas (benches/shaper.sp).
-    The ramp steps between decisions so that each replica's balance lies
-    halfway between two decisions after 1.05 us: A flips 0 -> 1 between the
-    20th and 21st, B 1 -> 0 between the 30th and 31st."""
-    vt = 10e-3
-    ra, rb = (vt + vos) / g, (vt - vos) / g          # balance ramps of A and B
-    step = (ra - rb) / 10
-    r0 = ra + 19.5 * step
-    rck, ropa, ropb, ramp = Signal(0.0), Signal(0.0), Signal(0.0), Signal(r0)
-    j = 0
-    for tk in clk_rises:
-        rck.pulse(tk, tk + 12.4e-9)
-        r = r0 - step * j if tk > 1.05e-6 else r0
-        ramp.at(tk - 12e-9, r)                        # settled well before the decision
-        da = vt - g * r + vos > 0
-        if two_flips and j > 40:
-            da = False
-        db = -vt + g * r + vos > 0
-        if da:
-            ropa.pulse(tk + 1e-9, tk + 12e-9)
-        if db:
-            ropb.pulse(tk + 1e-9, tk + 12e-9)
-        if tk > 1.05e-6:
-            j += 1
-    return [rck, ropa, ropb, ramp, Signal(0.655), Signal(0.658)]
-
-
-def case_shaper(name, overlap, two_flips=False):
-    """16 frames; INT follows VI' = VI + a (VT - VI) + delta + r exactly."""
-    a, delta, lsb_top, rms_r = 0.48, 0.6e-3, 26e-3, 0.3e-3
-    g_op, vos_rep = 1.9, 0.5e-3
-    n = np.arange(16)
-    codes = 10 + (n * 3) % 7
-    res = -0.45 + 0.9 * ((n * 5) % 14) / 13                # residue x - y, LSB
-    x = codes + res
-    vt = -lsb_top * res + 2e-3                             # differential TOP before SHARE
-    vi = 10e-3 * np.sin(1.7 * n)                           # differential INT before SHARE
-    u = vt - vi
-    fit = slice(2, 16)                                      # frames the script fits
-    p = (-1.0) ** n
-    basis = np.vstack([np.ones(14), u[fit]]).T
-    r_fit = p[fit] - basis @ np.linalg.lstsq(basis, p[fit], rcond=None)[0]
-    r = np.zeros(16)
-    r[fit] = r_fit * rms_r / np.sqrt(np.mean(r_fit ** 2))  # orthogonal to 1 and u
-    vi2 = vi + a * u + delta + r
-    vt[:2], vi2[:2] = 0.3, -0.2                            # the first two frames: wild
-    cm_top = 0.657 + 0.004 * p                             # mean over 2..15: 0.657
-    cm_int = 0.663 - 0.003 * p
-    frames = [(T0 + k * FRAME, int(codes[k]), float(x[k])) for k in n]
-    t_end = T0 + 16 * FRAME
-    sig = converter(frames, t_end)
-    share, clkc, clear, sh = Signal(0.0), Signal(0.0), Signal(0.0), Signal(0.0)
-    topp, topn, intp, intn = Signal(0.6), Signal(0.6), Signal(0.6), Signal(0.6)
-
-    def diff(sp, sn, when, cm, v):
-        sp.at(when, cm + v / 2)
-        sn.at(when, cm - v / 2)
-
-    rises = []
-    for k, s0 in enumerate(T0 + n * FRAME):
-        share.pulse(s0 + 175e-9, s0 + 187.5e-9)
-        for j in range(5):
-            clkc.pulse(s0 + (50 + 25 * j) * 1e-9, s0 + (62.5 + 25 * j) * 1e-9)
-            rises.append(s0 + (50 + 25 * j) * 1e-9)
-        on, off = s0 + 176e-9, s0 + 186e-9                  # the gate drive inside SHARE
-        if overlap and k == 14:
-            on = s0 + 162e-9                                # 0.5 ns into the last CLKC
-        sh.pulse(on, off)
-        diff(topp, topn, s0, 0.6, 0.0)                      # track: plates at VCM
-        diff(topp, topn, s0 + 37.5e-9, cm_top[k], vt[k])
-        diff(topp, topn, s0 + 175e-9, 0.62, 0.5 * (vt[k] + vi[k]))
-        diff(intp, intn, s0, cm_int[k], vi[k])
-        diff(intp, intn, s0 + 175e-9, 0.64, 0.5 * (vt[k] + vi[k]))  # sharing: not yet VI'
-        diff(intp, intn, s0 + 187.5e-9, 0.64, vi2[k])
-    clear.pulse(T0, T0 + 37.5e-9)                          # the first frame's cleared INT
-    if overlap:
-        s3, s15 = T0 + 3 * FRAME, T0 + 15 * FRAME
-        clear.pulse(s3 + 180e-9, s3 + 182e-9)               # inside an early share: not judged
-        clear.pulse(s15 + 185.2e-9, s15 + 195e-9)           # 0.8 ns into the last share
-    write(name, "codes.dat", SHAPER, sig + [share, clkc, clear, topp, topn, intp, intn, sh]
-          + replicas(rises, g_op, vos_rep, two_flips), t_end)
-    if two_flips:
-        return {"name": name, "folder": name, "script": "shaper.py", "args": [],
-                "fails": "replica A flips back for the last quarter of its ramp: no g, no figure"}
-    return {"name": name, "folder": name, "script": "shaper.py", "args": [], "figures": {
-        "shares_fitted": [14, 0], "a": [a, 1e-4], "pole": [1 - 3 * a, 1e-4],
-        "g_op": [g_op, 1e-4], "pole_loop": [1 - a * (1 + g_op), 1e-4],
-        "g_op_cm_top_v": [0.655, 1e-4], "g_op_cm_int_v": [0.658, 1e-4],
-        "g_replica_vos_mv": [vos_rep * 1e3, 1e-3], "g_replica_flips": [1, 0],
-        "fit_rms_mv": [rms_r * 1e3, 1e-4], "lsb_top_mv": [lsb_top * 1e3, 1e-3],
-        "delta_mv": [delta * 1e3, 1e-4], "delta_lsb": [delta / lsb_top, 1e-4],
-        "cm_top_v": [0.657, 1e-4], "cm_int_v": [0.663, 1e-4], "share_windows": [16, 0],
-        "share_overlap_ns": [1.3 if overlap else 0.0, 1e-4],
-        "share_gap_ns": [0.5 if overlap else 13.5, 1e-3]}}
 
 
 def case_results_table():
@@ -347,9 +273,6 @@ def main():
     cases.append(case_wake("wake_a", [(250e-9, 10), (450e-9, 8)], [(237.5e-9, 8)]))
     cases.append(case_wake("wake_b", [(237.5e-9, 8)], [(250e-9, 9), (450e-9, 8)]))
     cases.append(case_wake("wake_no8", [(237.5e-9, 8)], [(250e-9, 9), (450e-9, 8)], no8=True))
-    cases.append(case_shaper("shaper", False))
-    cases.append(case_shaper("shaper_overlap", True))
-    cases.append(case_shaper("shaper_two_flips", False, two_flips=True))
     cases += case_results_table()
     with open(os.path.join(HERE, "cases.json"), "w") as f:
         json.dump({"generated_by": "tests/cases/make_cases.py", "cases": cases}, f, indent=1)

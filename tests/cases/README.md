@@ -17,11 +17,7 @@ format has comments (TOML, `pending`), and `values.csv` has none.
 |---|---|---|
 | `dc` | `codes.dat` | 36 conversions, codes 3..34 with mean 8.3125; run at code_in 8.3 and 8.5 |
 | `sine` | `codes.dat` | 138 conversions, one sine period of codes; every 8-sample input average 0.2 LSB under the codes' |
-| `overrange_a`, `overrange_b` | `codes.dat` | 17 conversions; the worse recovery first (2 against 1), then second (3 against 1) |
-| `wake_a`, `wake_b` | `wake.dat` | two power-down windows; the worse wake first (18 cycles against 9.5), then second |
-| `wake_no8` | `wake.dat` | the second wake never gives code 8: no figure at all |
-| `shaper`, `shaper_overlap` | `codes.dat` | 16 frames on VI' = VI + a (VT - VI) + delta + r; share windows clear of, then overlapping, CLKC and CLEAR; g replicas at g = 1.9, offset 0.5 mV, each balance halfway between two decisions |
-| `shaper_two_flips` | `codes.dat` | replica A flips back after its balance: no figure |
+| `overrange_a`, `overrange_b` | `codes.dat` | 17 conversions; the worse recovery first (2 against 1), then second (3 against 1); SHARE's gate drive clear of TOPSW, CLKC and CLEAR in a (least gap 13.5 ns), overlapping CLKC and CLEAR by 1.3 ns in b |
 | `results_table` | `signoff/*`, `run/spec/values.csv` | rows with each bound, sample statistics, nan, pending and missing rows |
 
 Each signal is piecewise linear with 0.1 ns edges centred on the instant

@@ -1,20 +1,23 @@
 * ============================================================================
-* comparator.sp: 1 mV decision, weight g, reset over common modes
+* comparator.sp: 1 mV decision, reset, energy, kickback
 * ============================================================================
 * lumas_core with the shaper idle (SHARE = CLEAR = 0, VCM at its level), ten
 * copies on one clock. Common-mode pairs (TOP, INT), V:
-*   k 0,1: 0.62 0.62   k 2,3: 0.62 0.68   k 4,5: 0.68 0.62
-*   k 6,7: 0.68 0.68   k 8,9: 0.657 0.663 (the tt converter's, centre)
-* The span holds the converter's (0.641/0.636 V at ss_cold, 0.655/0.660 V at
-* ff_hot). Even k: +1 mV on TOP; odd k: -1 mV; INT at zero differential.
+*   k 0,1: 0.62 0.62   k 2,3: 0.62 0.71   k 4,5: 0.71 0.62
+*   k 6,7: 0.71 0.71   k 8,9: 0.671 0.678 (centre)
+* The converter's own, at the decisions of the model bench's DC runs (CI run
+* 54fd3f1, doc/datasheet.md): 0.682/0.693 V at tt, 0.660/0.663 V at ss_cold,
+* 0.672/0.681 V at ff_hot; the centre pair sits among them.
+* Even k: +1 mV on TOP; odd k: -1 mV; INT at zero differential.
 * CLKC rises at 1 ns and 26 ns; the second evaluation is measured (the first
-* leaves each copy as a converter does). Then g by balance in the same copies,
-* one evaluation a trial read 7 ns after CLKC rises: even k TOP +10 mV, odd k
-* -10 mV, INT differential bisected in each; g = 20 mV / (vi(odd) - vi(even)).
+* leaves each copy as a converter does).
+* A copy that decides wrong, does not decide before CLKC falls, or still holds
+* an output high at 25 ns reads the whole evaluation (about 12.5 ns); one
+* that never resets leaves no reset figure (a failed .meas keeps its old
+* value, so every time is preset and checked).
 * Time steps at most 20 ps: 1 mV decision 0.761 ns against 0.768 ns at 5 ps
-* (tt); a balance of one mismatch sample read g = 1.988 at 20 ps, 1.986 at
-* 10 ps and 2.052 at 50 ps.
-.param vcm_top=0.657 vcm_int=0.663 vdiff=1m
+* (tt).
+.param vcm_top=0.671 vcm_int=0.678 vdiff=1m
 
 * fixture: TOP from its source behind 10 kohm into 350 fF (array 320 fF, the
 * sampler's open switches 5 fF, the arrays' plate wiring and route 25 fF,
@@ -71,28 +74,28 @@ VIP1 sip1 0 0.62
 VIN1 sin1 0 0.62
 VTP2 stp2 0 {0.62 + vdiff/2}
 VTN2 stn2 0 {0.62 - vdiff/2}
-VIP2 sip2 0 0.68
-VIN2 sin2 0 0.68
+VIP2 sip2 0 0.71
+VIN2 sin2 0 0.71
 VTP3 stp3 0 {0.62 - vdiff/2}
 VTN3 stn3 0 {0.62 + vdiff/2}
-VIP3 sip3 0 0.68
-VIN3 sin3 0 0.68
-VTP4 stp4 0 {0.68 + vdiff/2}
-VTN4 stn4 0 {0.68 - vdiff/2}
+VIP3 sip3 0 0.71
+VIN3 sin3 0 0.71
+VTP4 stp4 0 {0.71 + vdiff/2}
+VTN4 stn4 0 {0.71 - vdiff/2}
 VIP4 sip4 0 0.62
 VIN4 sin4 0 0.62
-VTP5 stp5 0 {0.68 - vdiff/2}
-VTN5 stn5 0 {0.68 + vdiff/2}
+VTP5 stp5 0 {0.71 - vdiff/2}
+VTN5 stn5 0 {0.71 + vdiff/2}
 VIP5 sip5 0 0.62
 VIN5 sin5 0 0.62
-VTP6 stp6 0 {0.68 + vdiff/2}
-VTN6 stn6 0 {0.68 - vdiff/2}
-VIP6 sip6 0 0.68
-VIN6 sin6 0 0.68
-VTP7 stp7 0 {0.68 - vdiff/2}
-VTN7 stn7 0 {0.68 + vdiff/2}
-VIP7 sip7 0 0.68
-VIN7 sin7 0 0.68
+VTP6 stp6 0 {0.71 + vdiff/2}
+VTN6 stn6 0 {0.71 - vdiff/2}
+VIP6 sip6 0 0.71
+VIN6 sin6 0 0.71
+VTP7 stp7 0 {0.71 - vdiff/2}
+VTN7 stn7 0 {0.71 + vdiff/2}
+VIP7 sip7 0 0.71
+VIN7 sin7 0 0.71
 VTP8 stp8 0 {vcm_top + vdiff/2}
 VTN8 stn8 0 {vcm_top - vdiff/2}
 VIP8 sip8 0 {vcm_int}
@@ -113,39 +116,26 @@ X7 stp7 stn7 sip7 sin7 clk7 op7 on7 vdda vcm cmpfix
 X8 stp8 stn8 sip8 sin8 clk8 op8 on8 vdda8 vcm cmpfix
 X9 stp9 stn9 sip9 sin9 clk9 op9 on9 vdda vcm cmpfix
 
-* measurement helper (no load): a deadline that crosses VDDA/2 at the end of
-* the second evaluation, so that a copy that never decides reads 12.45 ns,
-* not void
-VDL dl 0 pwl(0 0 38.4n 0 38.5n {vdd})
-BW0 w0 0 V = max(v(op0), v(dl))
-BW1 w1 0 V = max(v(on1), v(dl))
-BW2 w2 0 V = max(v(op2), v(dl))
-BW3 w3 0 V = max(v(on3), v(dl))
-BW4 w4 0 V = max(v(op4), v(dl))
-BW5 w5 0 V = max(v(on5), v(dl))
-BW6 w6 0 V = max(v(op6), v(dl))
-BW7 w7 0 V = max(v(on7), v(dl))
-BW8 w8 0 V = max(v(op8), v(dl))
-BW9 w9 0 V = max(v(on9), v(dl))
-
 .control
-* vectors that live across the trials' plots (made in the const plot)
-let td = 0*vector(10)
-let tr = 0*vector(10)
-let cmt = 0*vector(10)
-let cmi = 0*vector(10)
-let lo = 0*vector(10)
-let hi = 0*vector(10)
-let lo0 = 0*vector(10)
-let hi0 = 0*vector(10)
-let mid = 0*vector(10)
 tran 20p 46n
 let vh = v(vdda)[0]/2
-set vhs = "$&vh"
+* CLKC of copy 8 (every copy's clock alike): the measured evaluation's edges;
+* each time is preset to 1 s, which no event in the run can give
+let tclk = 1
+let tclkf = 1
+let tclk1 = 1
 meas tran tclk when v(clk8)=$&vh rise=2
 meas tran tclkf when v(clk8)=$&vh fall=2
+meas tran tclk1 when v(clk8)=$&vh rise=1
+if (tclk + tclkf + tclk1) > 1e-3
+  echo "error: CLKC edges not found; no figure"
+end
+let t_eval_ns = (tclkf - tclk)*1e9
 * decision time, right winner, reset time, copy by copy
+let td = 0*vector(10)
+let tr = 0*vector(10)
 let wrong_decisions = 0
+let resets_missing = 0
 foreach k 0 1 2 3 4 5 6 7 8 9
   set win = "op$k"
   set lose = "on$k"
@@ -154,31 +144,47 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     set win = "on$k"
     set lose = "op$k"
   end
-  meas tran tw when v(w$k)=$&vh rise=1 td=25n
-  let td[$k] = (tw - tclk)*1e9
+  let tw = 1
+  meas tran tw when v($win)=$&vh rise=1 td=25n
+  meas tran w25 find v($win) at=25n
+  meas tran l25 find v($lose) at=25n
   meas tran wend find v($win) at=38.3n
   meas tran lmax max v($lose) from=25n to=38.3n
-  if wend < vh
+  * wrong: an output still high from the first evaluation, the loser up, the
+  * winner low at the end, or no rise of the winner within the evaluation
+  let bad = (w25 gt vh) + (l25 gt vh) + (wend lt vh) + (lmax gt vh) + (tw gt tclkf)
+  if bad > 0
     let wrong_decisions = wrong_decisions + 1
+    let td[$k] = t_eval_ns
+    echo "copy $k: no decision of its own in the evaluation"
+  else
+    let td[$k] = (tw - tclk)*1e9
   end
-  if lmax > vh
-    let wrong_decisions = wrong_decisions + 1
-  end
+  let tf = 1
   meas tran tf when v($win)=$&vh fall=1 td=38n
-  let tr[$k] = (tf - tclkf)*1e9
+  if (bad + (tf gt 1e-3)) > 0
+    let resets_missing = resets_missing + 1
+    echo "copy $k: no reset of a decision"
+  else
+    let tr[$k] = (tf - tclkf)*1e9
+  end
 end
 let t_resolve_ns = vecmax(td)
-let t_reset_ns = vecmin(tr)
-let t_reset_max_ns = vecmax(tr)
 print t_resolve_ns
 print wrong_decisions
 * t_reset_ns, the fastest output reset after CLKC falls, is the flow's hold
-* budget for OUTP/OUTN captured on that falling edge (doc/flow.md)
-print t_reset_ns t_reset_max_ns
+* budget for OUTP/OUTN captured on that falling edge (doc/flow.md); printed
+* only when every copy decided and reset
+if resets_missing > 0
+  echo "t_reset: a copy decided or reset nothing; no reset figure"
+else
+  let t_reset_ns = vecmin(tr)
+  let t_reset_max_ns = vecmax(tr)
+  print t_reset_ns t_reset_max_ns
+end
 * energy a decision from VDDA over the first clock period (evaluation and
 * reset from the settled state), copy 8 (centre, +1 mV); its kickback: the
 * largest excursion of TOPP over the second period from its value before it
-meas tran tclk1 when v(clk8)=$&vh rise=1
 let t2 = tclk1 + 25n
 meas tran q8 integ i(vs8) from=$&tclk1 to=$&t2
 let e_decision_fj = -q8*v(vdda8)[0]*1e15
@@ -191,68 +197,5 @@ if (tp0 - tpmin) > (tpmax - tp0)
   let kick_top_mv = -1e3*(tp0 - tpmin)
 end
 print kick_top_mv
-* ---- g by balance ----
-* even k: TOP +10 mV, INT in [-10, -2.5] mV; odd k: TOP -10 mV, INT in
-* [2.5, 10] mV (g from 1 to 4); OUTP high means INT is above the balance
-foreach k 0 1 2 3 4 5 6 7 8 9
-  let cmt[$k] = (v(stp$k)[0] + v(stn$k)[0])/2
-  let cmi[$k] = (v(sip$k)[0] + v(sin$k)[0])/2
-  let vt = 5e-3
-  let lo[$k] = -10e-3
-  let hi[$k] = -2.5e-3
-  let odd = $k - 2*floor($k/2)
-  if odd > 0
-    let vt = -5e-3
-    let lo[$k] = 2.5e-3
-    let hi[$k] = 10e-3
-  end
-  let lo0[$k] = lo[$k]
-  let hi0[$k] = hi[$k]
-  let vp = cmt[$k] + vt
-  let vn = cmt[$k] - vt
-  alter vtp$k dc = $&vp
-  alter vtn$k dc = $&vn
-end
-repeat 10
-  let mid = (lo + hi)/2
-  foreach k 0 1 2 3 4 5 6 7 8 9
-    let vp = cmi[$k] + mid[$k]/2
-    let vn = cmi[$k] - mid[$k]/2
-    alter vip$k dc = $&vp
-    alter vin$k dc = $&vn
-  end
-  tran 20p 8n
-  foreach k 0 1 2 3 4 5 6 7 8 9
-    meas tran oend find v(op$k) at=8n
-    if oend > $vhs
-      let hi[$k] = mid[$k]
-    else
-      let lo[$k] = mid[$k]
-    end
-  end
-end
-let vi = (lo + hi)/2
-* a search that ends within a step of its bracket's edge has no balance
-let step = (hi0 - lo0)/1024
-let atedge = vecmax((abs(vi - lo0) lt 2*step) + (abs(vi - hi0) lt 2*step))
-let gk = 0*vector(5)
-let gk[0] = 20e-3/(vi[1] - vi[0])
-let gk[1] = 20e-3/(vi[3] - vi[2])
-let gk[2] = 20e-3/(vi[5] - vi[4])
-let gk[3] = 20e-3/(vi[7] - vi[6])
-let gk[4] = 20e-3/(vi[9] - vi[8])
-if atedge > 0
-  echo "g: a balance search ended at its bracket's edge; no g figure, run void"
-else
-  let g_ll = gk[0]
-  let g_lh = gk[1]
-  let g_hl = gk[2]
-  let g_hh = gk[3]
-  let g = gk[4]
-  let g_min = vecmin(gk)
-  let g_max = vecmax(gk)
-  print g_ll g_lh g_hl g_hh
-  print g g_min g_max
-end
 .endc
 .end

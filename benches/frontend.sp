@@ -138,17 +138,56 @@ let top_cm_mv = 1000*((vtp+vtn)/2-vcms)
 let vcm_v = vcms
 let vcm_frame_mv = 1000*(vcms-vcms1)
 * --- break before make at the sampling edge (gate drives at VDDA/2) ---
+* each edge time preset to 1 s, which no event of the run gives (a failed
+* .meas keeps its old value); a figure whose edge is missing is not printed
+let ts = 1
+let tin = 1
+let tinn = 1
+let tenon = 1
 meas tran ts when v(xs.tsb)=$&vh rise=1 td=237n
 meas tran tin when v(xs.trb)=$&vh rise=1 td=237n
 meas tran tinn when v(xs.tr)=$&vh fall=1 td=237n
 meas tran tenon when v(xrd.ene)=$&vh rise=1 td=237n
 let bbm_sample_ps = (tin-ts)*1e12
-let bbm_enon_ps = (tenon-tinn)*1e12
+* drivers closing: the earliest switch gate of the legs on 7.5 ns after EN's
+* edge (PMOS gate gp falling, NMOS gate gn rising through VDDA/2)
+let tdon = 1
+let n_on = 0
+let n_lost = 0
+foreach g xrd.xlp4.gp xrd.xlp3.gp xrd.xlp2.gp xrd.xlp1.gp xrd.xlp0.gp xrd.xlp5.gp xrd.xln4.gp xrd.xln3.gp xrd.xln2.gp xrd.xln1.gp xrd.xln0.gp xrd.xln5.gp
+  meas tran gon find v($g) at=245n
+  if gon < vh
+    let n_on = n_on + 1
+    let tg = 1
+    meas tran tg when v($g)=$&vh fall=1 td=237n
+    let n_lost = n_lost + (tg gt 1e-3)
+    if tg < tdon
+      let tdon = tg
+    end
+  end
+end
+foreach g xrd.xlp4.gn xrd.xlp3.gn xrd.xlp2.gn xrd.xlp1.gn xrd.xlp0.gn xrd.xlp5.gn xrd.xln4.gn xrd.xln3.gn xrd.xln2.gn xrd.xln1.gn xrd.xln0.gn xrd.xln5.gn
+  meas tran gon find v($g) at=245n
+  if gon > vh
+    let n_on = n_on + 1
+    let tg = 1
+    meas tran tg when v($g)=$&vh rise=1 td=237n
+    let n_lost = n_lost + (tg gt 1e-3)
+    if tg < tdon
+      let tdon = tg
+    end
+  end
+end
+let bbm_enon_ps = (tdon-tinn)*1e12
+let enon_ok = (n_on gt 0)*(n_lost eq 0)*(tinn lt 1e-3)
+let sample_ok = (ts lt 1e-3)*(tin lt 1e-3)
 * --- sampled error: top plates and bottom plates all floating, between the
 * input TGs' opening and the drivers' closing; the charge on each top net
 * (16, 8, 4, 2, 1, 1 units of 10 fF and the 20 fF load, nominal values)
 * against the ideal, referred to the input, differential ---
+* (ene's rise, ahead of the switch gates, bounds the floating window)
 let thold = (tinn+tenon)/2
+let hold_ok = (tinn lt 1e-3)*(tenon lt 1e-3)
 meas tran hp5 find v(bp_p5) at=$&thold
 meas tran hp4 find v(bp_p4) at=$&thold
 meas tran hp3 find v(bp_p3) at=$&thold
@@ -170,9 +209,40 @@ let qni = 34*vcms - 32*vinn_v
 let sampled_err_mv = -1000*((qp-qpi)-(qn-qni))/32
 let sampled_cm_mv = -1000*((qp-qpi)+(qn-qni))/64
 * --- track start of frame 2: drivers off before the input TGs conduct ---
-meas tran tenoff when v(xrd.ene)=$&vh fall=1 td=199n
+* the latest switch gate of the legs on 0.1 ns before EN falls (PMOS gate gp
+* rising, NMOS gate gn falling through VDDA/2) against the input TGs' PMOS
+* gates (trb) falling through VDDA/2
+let ttron = 1
 meas tran ttron when v(xs.trb)=$&vh fall=1 td=199n
-let bbm_track_ps = (ttron-tenoff)*1e12
+let tdoff = 0
+let n_off = 0
+let n_stuck = 0
+foreach g xrd.xlp4.gp xrd.xlp3.gp xrd.xlp2.gp xrd.xlp1.gp xrd.xlp0.gp xrd.xlp5.gp xrd.xln4.gp xrd.xln3.gp xrd.xln2.gp xrd.xln1.gp xrd.xln0.gp xrd.xln5.gp
+  meas tran goff find v($g) at=199.9n
+  if goff < vh
+    let n_off = n_off + 1
+    let tg = 1
+    meas tran tg when v($g)=$&vh rise=1 td=199.9n
+    let n_stuck = n_stuck + (tg gt 1e-3)
+    if tg > tdoff
+      let tdoff = tg
+    end
+  end
+end
+foreach g xrd.xlp4.gn xrd.xlp3.gn xrd.xlp2.gn xrd.xlp1.gn xrd.xlp0.gn xrd.xlp5.gn xrd.xln4.gn xrd.xln3.gn xrd.xln2.gn xrd.xln1.gn xrd.xln0.gn xrd.xln5.gn
+  meas tran goff find v($g) at=199.9n
+  if goff > vh
+    let n_off = n_off + 1
+    let tg = 1
+    meas tran tg when v($g)=$&vh fall=1 td=199.9n
+    let n_stuck = n_stuck + (tg gt 1e-3)
+    if tg > tdoff
+      let tdoff = tg
+    end
+  end
+end
+let bbm_track_ps = (ttron-tdoff)*1e12
+let track_ok = (n_off gt 0)*(n_stuck eq 0)*(ttron lt 1e-3)
 * --- reference drivers: levels 8 ns after EN's port edge (frame 2) ---
 let t8 = 237.55n + 8n
 meas tran vref0 find v(vref) at=237.4n
@@ -213,6 +283,7 @@ meas tran dp5 find v(bp_p5) at=172.55n
 meas tran dn5 find v(bp_n5) at=172.55n
 let dsh_diff2_mv = 1000*(dp5a-dn5a)
 let dshd = v(bp_p5)-v(bp_n5)
+let tdsh = 1
 meas tran tdsh when dshd=-0.5m rise=1 td=162.5n
 let dsh_settle_ns = (tdsh-162.55n)*1e9
 let dsh_diff_mv = 1000*(dp5-dn5)
@@ -223,10 +294,14 @@ echo "err_in_p_mv = $&err_in_p_mv"
 echo "err_in_n_mv = $&err_in_n_mv"
 echo "top_diff_mv = $&top_diff_mv"
 echo "top_cm_mv = $&top_cm_mv"
-echo "sampled_err_mv = $&sampled_err_mv"
-let sampled_err_abs_mv = abs(sampled_err_mv)
-echo "sampled_err_abs_mv = $&sampled_err_abs_mv"
-echo "sampled_cm_mv = $&sampled_cm_mv"
+if hold_ok > 0
+  echo "sampled_err_mv = $&sampled_err_mv"
+  let sampled_err_abs_mv = abs(sampled_err_mv)
+  echo "sampled_err_abs_mv = $&sampled_err_abs_mv"
+  echo "sampled_cm_mv = $&sampled_cm_mv"
+else
+  echo "sampled error: an edge of the hold window not found; no figure"
+end
 echo "bp_err_mv = $&bp_err_mv"
 echo "bp_p4_v = $&sp4"
 echo "bp_p3_v = $&sp3"
@@ -246,12 +321,28 @@ echo "ivdda_hold_ua = $&ivdda_hold_ua"
 echo "vref_droop_mv = $&vref_droop_mv"
 echo "vref_dip_mv = $&vref_dip_mv"
 echo "dsh_diff2_mv = $&dsh_diff2_mv"
-echo "dsh_settle_ns = $&dsh_settle_ns"
+if tdsh < 1e-3
+  echo "dsh_settle_ns = $&dsh_settle_ns"
+else
+  echo "dsh_settle: the dummy plates never came within 0.5 mV; no figure"
+end
 echo "dsh_diff_mv = $&dsh_diff_mv"
 echo "dsh_mid_v = $&dsh_mid_v"
-echo "bbm_sample_ps = $&bbm_sample_ps"
-echo "bbm_enon_ps = $&bbm_enon_ps"
-echo "bbm_track_ps = $&bbm_track_ps"
+if sample_ok > 0
+  echo "bbm_sample_ps = $&bbm_sample_ps"
+else
+  echo "bbm_sample: a gate edge not found; no figure"
+end
+if enon_ok > 0
+  echo "bbm_enon_ps = $&bbm_enon_ps"
+else
+  echo "bbm_enon: no driver closed, or an edge not found; no figure"
+end
+if track_ok > 0
+  echo "bbm_track_ps = $&bbm_track_ps"
+else
+  echo "bbm_track: a driver stayed on, none was on, or an edge not found; no figure"
+end
 * ---- input sweep over the full scale: the sampler's transfer ----
 * Seven differential inputs from -0.9 V to +0.9 V (each side 0 to 0.9 V),
 * each from an operating point in track, sampled once (frame 1); the
@@ -262,6 +353,7 @@ echo "bbm_track_ps = $&bbm_track_ps"
 setplot const
 let sw_vd = vector(7)
 let sw_err = vector(7)
+let sw_lost = 0*vector(7)
 let k = 0
 repeat 7
   setplot const
@@ -273,9 +365,13 @@ repeat 7
   reset
   tran 20p 48n
   let vh = v(vdda)[0]/2
+  let w_tinn = 1
+  let w_tenon = 1
+  let w_ts = 1
   meas tran w_tinn when v(xs.tr)=$&vh fall=1 td=37n
   meas tran w_tenon when v(xrd.ene)=$&vh rise=1 td=37n
   meas tran w_ts when v(xs.tsb)=$&vh rise=1 td=37n
+  let sw_lost[k] = (w_tinn gt 1e-3) + (w_tenon gt 1e-3) + (w_ts gt 1e-3)
   let w_th = (w_tinn + w_tenon)/2
   meas tran w_vcm find v(vcm) at=$&w_ts
   meas tran w_p5 find v(bp_p5) at=$&w_th
@@ -298,9 +394,12 @@ repeat 7
   let w_qni = 34*w_vcm - 32*vnk
   let sw_vd[k] = vdk
   let sw_err[k] = -1000*((w_qp - w_qpi) - (w_qn - w_qni))/32
-  echo "sweep_vd_$&k = $&vdk"
   let ek = sw_err[k]
-  echo "sweep_err_mv_$&k = $&ek"
+  let lk = sw_lost[k]
+  if lk < 0.5
+    echo "sweep_vd_$&k = $&vdk"
+    echo "sweep_err_mv_$&k = $&ek"
+  end
   setplot const
   let k = k + 1
 end
@@ -314,8 +413,13 @@ let o_e = (sy - g_e*sx)/7
 let lin_err_mv = vecmax(abs(sw_err - g_e*sw_vd - o_e))
 let gain_err_pct = g_e/10
 let offset_mv = o_e
-echo "lin_err_mv = $&lin_err_mv"
-echo "gain_err_pct = $&gain_err_pct"
-echo "offset_mv = $&offset_mv"
+let sw_nlost = vecmax(sw_lost)
+if sw_nlost < 0.5
+  echo "lin_err_mv = $&lin_err_mv"
+  echo "gain_err_pct = $&gain_err_pct"
+  echo "offset_mv = $&offset_mv"
+else
+  echo "sweep: a gate edge of an input not found; no linearity figure"
+end
 .endc
 .end

@@ -131,9 +131,11 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         fail(f"usage: codes.py {'|'.join(modes)}")
     mode = sys.argv[1]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vddd = env("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2"))
-    vref = env("SIGNOFF_VREF", "0.9")
+    # no defaults: a record left in the project's root would be read as this
+    # run's, and a missing level would misplace every threshold and input
+    folder = os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set")
+    vddd = env("SIGNOFF_VDDD")
+    vref = env("SIGNOFF_VREF")
     if mode == "wake":
         wake(folder, vddd, vref)
         return

@@ -73,44 +73,51 @@ COPS ops 0 20f
 CONS ons 0 20f
 .ic v(tps)={vcm_top + vshare/2} v(tns)={vcm_top - vshare/2} v(ips)={vcm_int} v(ins)={vcm_int}
 
-* deadline that crosses VDDA/2 as CLKC falls, so that a copy that never
-* decides reads 12.45 ns rather than no figure
-VDL dl 0 pwl(0 0 38.4n 0 38.5n {vdd})
-BWA wa 0 V = max(v(opa), v(dl))
-BWB wb 0 V = max(v(onb), v(dl))
-
 .control
 tran 5p 40n 0 20p
 let vh = v(vdda)[0]/2
+* times preset to 1 s, which no event of the run gives (a failed .meas keeps
+* its old value), and checked
+let tclk = 1
+let tclkf = 1
 meas tran tclk when v(clka)=$&vh rise=2
-meas tran twa when v(wa)=$&vh rise=1 td=25n
-meas tran twb when v(wb)=$&vh rise=1 td=25n
+meas tran tclkf when v(clka)=$&vh fall=2
+if (tclk + tclkf) > 1e-3
+  echo "error: CLKC edges not found; no figure"
+end
+let t_eval_ns = (tclkf - tclk)*1e9
+let twa = 1
+let twb = 1
+meas tran twa when v(opa)=$&vh rise=1 td=25n
+meas tran twb when v(onb)=$&vh rise=1 td=25n
+* the right output wins and the other stays low over the evaluation, and
+* neither is still high from the first evaluation at 25 ns
+meas tran opa_25 find v(opa) at=25n
+meas tran ona_25 find v(ona) at=25n
+meas tran opb_25 find v(opb) at=25n
+meas tran onb_25 find v(onb) at=25n
+meas tran opa_end find v(opa) at=38.3n
+meas tran ona_max max v(ona) from=25n to=38.3n
+meas tran onb_end find v(onb) at=38.3n
+meas tran opb_max max v(opb) from=25n to=38.3n
+let bad_a = (opa_25 gt vh) + (ona_25 gt vh) + (opa_end lt vh) + (ona_max gt vh) + (twa gt tclkf)
+let bad_b = (onb_25 gt vh) + (opb_25 gt vh) + (onb_end lt vh) + (opb_max gt vh) + (twb gt tclkf)
+let wrong_decisions = (bad_a gt 0) + (bad_b gt 0)
+* a copy with no decision of its own reads the whole evaluation
 let t_a_ns = (twa - tclk)*1e9
+if bad_a > 0
+  let t_a_ns = t_eval_ns
+end
 let t_b_ns = (twb - tclk)*1e9
+if bad_b > 0
+  let t_b_ns = t_eval_ns
+end
 let t_resolve_ns = t_a_ns
 if t_b_ns > t_a_ns
   let t_resolve_ns = t_b_ns
 end
 print t_a_ns t_b_ns
 print t_resolve_ns
-* the right output wins and the other stays low over the evaluation
-meas tran opa_end find v(opa) at=38.3n
-meas tran ona_max max v(ona) from=25n to=38.3n
-meas tran onb_end find v(onb) at=38.3n
-meas tran opb_max max v(opb) from=25n to=38.3n
-let wrong_decisions = 0
-if opa_end < vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if ona_max > vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if onb_end < vh
-  let wrong_decisions = wrong_decisions + 1
-end
-if opb_max > vh
-  let wrong_decisions = wrong_decisions + 1
-end
 print wrong_decisions
 * sharing factor of the core on the array's top plate: before SHARE (4.5 ns)
 * and 15 ns after it closes (31 ns)

@@ -45,11 +45,11 @@ def levels(wp, wn):
 
 def main():
     top = os.environ.get("SIGNOFF_DIR")
-    for var in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+    for var in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SIGNOFF_VREF"):
         if not os.environ.get(var):
             raise Fail(f"{var} is not set")
     root = os.getcwd()
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    vref = float(os.environ["SIGNOFF_VREF"])
     verilated = os.path.join(root, "build", "model", "lumas_model")
     if not os.path.exists(verilated):
         raise Fail(f"{verilated} is missing (make model)")

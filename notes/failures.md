@@ -252,3 +252,28 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   regenerates: row convert_corners had no value. Cause not isolated; a
   guess, not tested: the step entering a decision is then longer. Fix: the cap is back at 1 ns in
   every deck.
+
+## Review repairs: benches
+
+- **A stale time could pass the comparator row (review B1).** The
+  comparator deck measured each of its ten copies with the same .meas
+  names; a failed .meas keeps its old value, so a copy that never reset
+  took the previous copy's reset time, and one still high from its first
+  evaluation the previous copy's decision time. Fix: each time preset to
+  1 s and checked; a copy with an output high at 25 ns, a wrong or no
+  decision before CLKC falls reads the whole evaluation (12.5 ns); a copy
+  that never resets leaves no reset figure. Planted fault
+  tests/faults/comparator_copy_never_decides.patch (one copy's clock on
+  ground): 12.5 ns at tt, no reset figure; 1.19 ns without it.
+- **The track-start break-before-make timed the enable, not the
+  switches (review B3).** frontend_bbm_track read ene's fall against the
+  input TGs' PMOS gates (trb): 353 ps at tt, 234 ps at ff_hot. Timed on
+  the driver switches' own gates (PMOS gate gp up, NMOS gate gn down
+  through VDDA/2, every leg that was on), the NMOS gates fall last, 18 ps
+  after trb at tt and 57 ps at ff_hot (ss_cold +56 ps): the row fails.
+  Cause: gn = NOR(eneb, dd) is one inverter (eneb) behind ene; at ff_hot
+  ene falls 0.27 ns after EN, eneb rises 0.18 ns later and the group-4 gn
+  falls 0.11 ns after that, while gp rises with eneb. A NOR pull-down four
+  times wider (0.6u) gained only 1 and 11 ps (-17.3, -45.7 ps). Fix: not
+  made (open: a stronger eneb inverter, or the input gates' turn-on
+  delayed at track start only).

@@ -195,6 +195,7 @@ def main():
     elif mode == "overrange":
         if len(codes) < 16:
             fail(f"only {len(codes)} conversions of 16")
+        n, lap, gap = pingpong(data[0], data[9], data[3], data[7], data[8], env("SIGNOFF_VDD"), vddd)
         print(f"code_below_range = {codes[1:4].max():.0f}")
         print(f"code_above_range = {codes[9:12].min():.0f}")
         worst = 0
@@ -202,8 +203,6 @@ def main():
             far = [n for n in range(4) if abs(codes[start + n] - target) > 1]
             worst = max(worst, far[-1] + 1 if far else 0)
         print(f"recover_conv = {worst}")
-        vdd = env("SIGNOFF_VDD", "1.2")
-        n, lap, gap = pingpong(data[0], data[9], data[3], data[7], data[8], vdd, vddd)
         print(f"share_windows = {n}")
         print(f"share_overlap_ns = {lap * 1e9:.4f}")
         print(f"share_gap_ns = {gap * 1e9:.3f}")

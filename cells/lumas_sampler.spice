@@ -2,8 +2,8 @@
 * lumas_sampler.spice: bottom-plate input sampler, top-plate switches, VCM
 * ============================================================================
 * TOPSW falls first (the sampling instant); the input gates follow a few
-* hundred ps later through a loaded inverter chain, which also delays their
-* turn-on at track start until the drivers are high-Z.
+* hundred ps later through a loaded inverter chain, and at track start turn
+* on two more loaded stages later, once the drivers are high-Z.
 * Input gates: 0.6u + 0.6u a 10 fF unit, L = 0.13u: 184 kohm um at 0.55 V,
 * ss_cold (measured), 3.1 ns a unit, 12 time constants in the 37.5 ns track;
 * every group has the same RC. PMOS bulks on VDDA, NMOS on VSSA.
@@ -77,9 +77,23 @@ XCTR1  tr1 VSSA cap_cmim w=2.53u l=2.53u
 XMTR2N tr2 tr1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XMTR2P tr2 tr1 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 XCTR2  tr2 VSSA cap_cmim w=2.53u l=2.53u
-* pre-driver restores the edge
-XMTR3N tr3 tr2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMTR3P tr3 tr2 VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
+* two more loaded stages: tr2d, tr2 delayed again (track start only)
+XMTR6N tr6 tr2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMTR6P tr6 tr2 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XCTR6  tr6 VSSA cap_cmim w=2.53u l=2.53u
+XMTR7N tr2d tr6 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMTR7P tr2d tr6 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XCTR7  tr2d VSSA cap_cmim w=2.53u l=2.53u
+* pre-driver tr3 = NOR(tr2, tr2d): falls with tr2 (the sampling edge keeps
+* its timing), rises only after tr2d, so at track start the input gates
+* turn on two loaded stages after the drivers' own gates are off (the
+* drivers' NMOS gates fell after the input TGs' PMOS gates by 18 ps at tt
+* and 57 ps at ff_hot with one NOT here: notes/failures.md)
+XMTR3N1 tr3 tr2  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMTR3N2 tr3 tr2d VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+* series pull-up at twice the inverter's width: the late edge, not hurried
+XMTR3P1 tr3x tr2d VDDA VDDA sg13_lv_pmos w=1.8u l=0.2u
+XMTR3P2 tr3  tr2  tr3x VDDA sg13_lv_pmos w=1.8u l=0.2u
 * trb drives the PMOS gates of all input TGs (2 x 32 x 0.6 = 38.4 um, about
 * 70 fF)
 XMTR4N trb tr3 VSSA VSSA sg13_lv_nmos w=1u l=0.13u

@@ -274,6 +274,12 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   Cause: gn = NOR(eneb, dd) is one inverter (eneb) behind ene; at ff_hot
   ene falls 0.27 ns after EN, eneb rises 0.18 ns later and the group-4 gn
   falls 0.11 ns after that, while gp rises with eneb. A NOR pull-down four
-  times wider (0.6u) gained only 1 and 11 ps (-17.3, -45.7 ps). Fix: not
-  made (open: a stronger eneb inverter, or the input gates' turn-on
-  delayed at track start only).
+  times wider (0.6u) gained only 1 and 11 ps (-17.3, -45.7 ps). Fix: in
+  lumas_sampler the pre-driver tr3 is NOR(tr2, tr2d), tr2d being tr2
+  behind two more 10 fF-loaded inverters: the input gates' turn-on at
+  track start waits two loaded stages, their turn-off at the sampling
+  instant keeps its timing. Frontend bench (signoff sim, one run a corner):
+  bbm_track 446 / 804 / 273 ps at tt / ss_cold / ff_hot; bbm_sample 495 /
+  777 / 361 ps and bbm_enon 785 / 1384 / 486 ps (the NOR's drain load slows
+  the sampling edge a little); input settling 0.143 mV at ss_cold (0.125
+  before; limit 1 mV).

@@ -12,6 +12,7 @@
 * g = (vtb - vta)/10 mV, vos = (vta + vtb)/2 (the TOP flip at INT = 0).
 * Resolution: vos 0.04 mV, g 0.008. A search at its range's edge, or OUTP and
 * OUTN both high at a read, prints "error:" and no figure: the run is void.
+* undecided_reads: reads with neither output high (taken as OUTN), printed.
 * DAC: both arrays after the searches, charge readout as in dacratio.sp.
 * TOP and INT at running_cm.inc's common modes (ss_cold's, where the gmatch
 * rows run; the offset and yield at tt, 1.08 V take them too), or at the
@@ -58,12 +59,16 @@ VRD rd 0 pulse(0 1 3.8n 10p 10p 90p 25n)
 BXA 0 xa I = 1p/100p*v(rd)*dec()*(ncyc() < 11 ? 32m*pwr(2, -ncyc()) : 0)
 BXB 0 xb I = 1p/100p*v(rd)*dec()*(ncyc() >= 11 ? 5m*pwr(2, 11 - ncyc()) : 0)
 BXX 0 xx I = 1p/100p*v(rd)*u(v(op) - vdd/2)*u(v(on) - vdd/2)
+* reads with neither output high (counted as OUTN by dec()): a count, 1 V each
+BXU 0 xu I = 1p/100p*v(rd)*u(vdd/2 - v(op))*u(vdd/2 - v(on))
 CXA xa 0 1p
 CXB xb 0 1p
 CXX xx 0 1p
+CXU xu 0 1p
 RXA xa 0 1e15
 RXB xb 0 1e15
 RXX xx 0 1e15
+RXU xu 0 1e15
 * A to B after A's last read (cycle 10), 100 ps ramp
 VAB ab 0 pwl(0 0 254n 0 254.1n 1)
 BVT vt 0 V = -10m + v(xa) + v(ab)*(22.5m + v(xb))
@@ -106,7 +111,7 @@ XDP dp bp4 bp3 bp2 bp1 bp0 bpd lumas_cdac
 XDN dn bn4 bn3 bn2 bn1 bn0 bnd lumas_cdac
 
 .control
-save v(op) v(on) v(xa) v(xb) v(xx) v(dp) v(dn)
+save v(op) v(on) v(xa) v(xb) v(xx) v(xu) v(dp) v(dn)
 tran 1n 467n 0 1n
 set void = 0
 let n = length(time) - 1
@@ -129,6 +134,7 @@ let vta = -10m + v(xa)[n]
 let vtb = vta + 22.5m + v(xb)[n]
 let vos_mv = 1e3*(vta + vtb)/2
 let g = (vtb - vta)/10m
+let undecided_reads = floor(v(xu)[n] + 0.5)
 * ---- DAC: top read at each step's start (a breakpoint) and at the end ----
 let rp = vector(7)
 let rn = vector(7)
@@ -164,7 +170,7 @@ let dacn_wd = 32*abs(rn[6] - rn[5])/sn
 let dac_step_p_mv = 1e3*sp
 let dac_step_n_mv = 1e3*sn
 if $void = 0
-  print vos_mv g
+  print vos_mv g undecided_reads
   print dacp_w4 dacp_w3 dacp_w2 dacp_w1 dacp_w0 dacp_wd
   print dacn_w4 dacn_w3 dacn_w2 dacn_w1 dacn_w0 dacn_wd
   print dac_step_p_mv dac_step_n_mv

@@ -1,7 +1,12 @@
 # ============================================================================
 # Makefile: LUMAS build, demo and tests
 # ============================================================================
-#   demo        -3 dBFS sine on transistors at tt; codes and build/demo/codes.png
+#   demo        16 conversions of a -3 dBFS sine on transistors at tt (about 3
+#               minutes), printed beside the model's codes for the same inputs;
+#               the model's spectrum, shaper on and off; build/demo/*.png. The
+#               model's parameters: doc/params_tt.txt (committed)
+#   sine-demo   -3 dBFS sine, 8 + 128 conversions on transistors at tt (about
+#               25 minutes); codes and build/sine-demo/codes.png
 #   test        the CI check: unit tests, layout, then `signoff run` on each
 #               configuration in signoff/ (SIGNOFF OPEN or PASS to pass)
 #   rtl         build/lumas_cosim.vvp for benches/ctrl_cosim.inc
@@ -24,7 +29,7 @@ RTL := rtl/lumas_ctrl.sv
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps demo-deps rtl model rtl-test logic-test post-test layout layout-png crossings plots model-vs-sine flow demo test clean
+.PHONY: deps demo-deps rtl model rtl-test logic-test post-test layout layout-png crossings plots model-vs-sine flow demo sine-demo test clean
 
 rtl: build/lumas_cosim.vvp
 
@@ -62,14 +67,21 @@ deps:
 demo-deps: deps
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 
-demo: demo-deps rtl
-	signoff sim signoff/lumas.toml sine --corner tt --out build/demo
-	python3 tools/plot_codes.py build/demo/spec/sine/tt build/demo/codes.png
+# the short deck (benches/demo.sp, no row: `signoff run` leaves it out), then
+# the model on its sampled inputs and the model's spectra
+demo: demo-deps rtl model layout
+	signoff sim signoff/lumas.toml demo --corner tt --out build/demo
+	python3 tools/demo.py build/demo/spec/demo/tt doc/params_tt.txt build/demo
+
+sine-demo: demo-deps rtl layout
+	signoff sim signoff/lumas.toml sine --corner tt --out build/sine-demo
+	python3 tools/plot_codes.py build/sine-demo/spec/sine/tt build/sine-demo/codes.png
 
 post-test: deps
 	python3 tests/test_post.py
 	python3 tests/test_tools.py
 	python3 tests/test_model.py
+	python3 tests/test_demo.py
 
 layout: build/layout/lumas_core.gds
 

@@ -83,6 +83,11 @@ the model on the row's coherent 65536-point record (review D2, D5).
 - `make plots RUN="CI run ..."`: the model spectrum with the shaper on and
   off, SNDR against amplitude and frequency, and the yield histogram, from
   the run in build/signoff/lumas (doc/img/model_*.png).
+- `make demo`: the model with the committed parameters doc/params_tt.txt
+  (the model bench's params.txt at tt; its first lines name the run) fed
+  the sampled inputs of a 16-conversion transistor run, from reset and
+  noise-free, its codes printed beside the transistors'; then its spectrum
+  with the shaper on and off (tools/demo.py, build/demo/).
 - `make model-vs-sine RUN="..."`: the model fed the inputs of the transistor
   sine run at the same corner, from reset and noise-free; the share of codes
   it reproduces exactly, and both error spectra (doc/img/model_vs_sine.png).

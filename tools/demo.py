@@ -9,6 +9,8 @@
 # and two 65536-code records, shaper on and off (g = 0), with its noise.
 # Writes OUT_DIR/codes.png and OUT_DIR/model_spectrum.png. A missing or
 # garbled record or parameter file exits non-zero.
+import contextlib
+import io
 import os
 import re
 import subprocess
@@ -92,11 +94,13 @@ def read_codes(folder, n_min=N_MIN):
                 raise Fail(f"{deck}: {line.strip()!r} is not a number")
     if sorted(levels) != ["vddd", "vref"]:
         raise Fail(f"{deck} sets no vddd or vref")
+    said = io.StringIO()
     try:
-        code, x, _, _ = codes.conversions(codes.read(folder, "codes.dat", codes.CODES),
-                                          levels["vddd"], levels["vref"])
+        with contextlib.redirect_stdout(said):
+            code, x, _, _ = codes.conversions(codes.read(folder, "codes.dat", codes.CODES),
+                                              levels["vddd"], levels["vref"])
     except SystemExit:
-        raise Fail(f"{os.path.join(folder, 'codes.dat')} is missing, garbled or void (above)")
+        raise Fail(said.getvalue().strip().split(": ", 1)[-1].removesuffix("; no figure"))
     if len(code) < n_min:
         raise Fail(f"only {len(code)} conversions of {n_min}")
     if code.min() < 0 or code.max() > 31:

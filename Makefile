@@ -15,7 +15,11 @@
 #   crossings   the crossed corners, outside CI (doc/crossings.md)
 #   plots       the datasheet's model curves from the last `make test` run
 #               (build/signoff/lumas; RUN names it, CORNER picks the corner)
-#   model-vs-sine  the model fed that run's transistor sine inputs, outside CI
+#   model-vs-sine  the model fed that run's transistor sine inputs at CORNER,
+#               with its error spectra (doc/img/model_vs_sine.png), outside CI
+#   sine-agreement  the model against the transistor sine run, code for
+#               code, at every corner, its state forced from the transistor
+#               codes and free (tools/model_vs_sine.py); after `signoff run`
 #   flow        the controller through ORFS on ihp-sg13g2 (doc/flow.md)
 #   logic-test  the logic bench and reset test (tests/logic.sh)
 
@@ -24,7 +28,7 @@ RTL := rtl/lumas_ctrl.sv
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps demo-deps rtl model rtl-test logic-test post-test layout layout-png crossings plots model-vs-sine flow demo test clean
+.PHONY: deps demo-deps rtl model rtl-test logic-test post-test layout layout-png crossings plots model-vs-sine sine-agreement flow demo test clean
 
 rtl: build/lumas_cosim.vvp
 
@@ -70,6 +74,7 @@ post-test: deps
 	python3 tests/test_post.py
 	python3 tests/test_tools.py
 	python3 tests/test_model.py
+	python3 tests/test_vs_sine.py
 
 layout: build/layout/lumas_core.gds
 
@@ -89,7 +94,13 @@ plots: demo-deps model
 	python3 tools/plot_model.py build/signoff/lumas $(CORNER) "$(RUN)"
 
 model-vs-sine: demo-deps model
-	python3 tools/model_vs_sine.py build/signoff/lumas $(CORNER) "$(RUN)"
+	python3 tools/model_vs_sine.py build/signoff/lumas $(CORNER) --plot "$(RUN)"
+
+# the sine bench's corners (row convert_corners); a missing or garbled
+# record at any of them fails
+SINE_CORNERS := tt ss_cold ff_hot
+sine-agreement: model
+	python3 tools/model_vs_sine.py build/signoff/lumas $(SINE_CORNERS)
 
 flow:
 	bash flow/run.sh
@@ -101,6 +112,8 @@ logic-test:
 
 test: deps rtl model rtl-test post-test layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== the model against the sine run (signoff/lumas.toml's output)"
+	@$(MAKE) --no-print-directory sine-agreement
 
 clean:
 	rm -rf build

@@ -12,6 +12,10 @@
 // Parameters come from a file, "+params=FILE", a line each:
 //   a 0.5 | g 2 | off 0 | delta 0 | sig_ktc 0 | sig_cmp 0 | seed 1
 //   D k level | T c level
+// +force=FILE: a code a frame (a transistor run's), which the share uses for
+// k in place of the model's own: the state follows those codes, the
+// decisions are still the model's. +trace=FILE: a line a decision (frame,
+// c, z, v), z = the comparator's input less T[c] (z > 0: bit 1).
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -42,6 +46,9 @@ module lumas_analog (
   real xs = 0.0;                        // sampled input
   real v = 0.0;                         // integrator
   real z;
+  integer frame = 0;                    // sampling instants so far
+  integer kf = 0;                       // the forced code of this frame
+  integer ffd = 0, tfd = 0;             // +force and +trace files
 
   // uniform draw in (0, 1): xorshift32, the same in every simulator
   logic [31:0] rng = 32'h2545_f491;
@@ -92,6 +99,14 @@ module lumas_analog (
       end
       $fclose(fd);
     end
+    if ($value$plusargs("force=%s", path)) begin
+      ffd = $fopen(path, "r");
+      if (ffd == 0) $fatal(1, "lumas_analog: cannot open %s", path);
+    end
+    if ($value$plusargs("trace=%s", path)) begin
+      tfd = $fopen(path, "w");
+      if (tfd == 0) $fatal(1, "lumas_analog: cannot open %s", path);
+    end
     rng = rng ^ seed;                   // a zero state would stay zero
     if (rng == 0) rng = 32'h2545_f491;
   end
@@ -99,20 +114,31 @@ module lumas_analog (
   initial {OUTP, OUTN} = 2'b00;
 
   // ---- sampler: the sampling instant -----------------------------------
-  always @(negedge TOPSW) xs = x + sig_ktc * gauss();
+  always @(negedge TOPSW) begin
+    xs = x + sig_ktc * gauss();
+    frame = frame + 1;
+    if (ffd != 0)
+      if ($fscanf(ffd, "%d", kf) != 1 || kf < 0 || kf > 31)
+        $fatal(1, "lumas_analog: no code 0..31 for frame %0d in the force file", frame);
+  end
 
   // ---- comparator: decides 1 ns after CLKC rises, resets 0.4 ns after it
   // falls (both low), after the falling CLK edge that captures it ----------
   always @(posedge CLKC) begin
     z = xs + g * v + off + sig_cmp * gauss() - T[DP[4:0]];
+    if (tfd != 0) $fdisplay(tfd, "%0d %0d %.6f %.6f", frame, DP[4:0], z, v);
     #1.0 if (CLKC) {OUTP, OUTN} = (z > 0.0) ? 2'b01 : 2'b10;
   end
   always @(negedge CLKC) #0.4 {OUTP, OUTN} = 2'b00;
 
   // ---- shaper: share at SHARE's fall, clear while CLEAR is high ---------
-  always @(negedge SHARE) if (!CLEAR) v = (1.0 - a) * v + a * (xs - D[DP[4:0]]) + delta;
+  // k: the final code on the P plates, or the forced one
+  always @(negedge SHARE)
+    if (!CLEAR) v = (1.0 - a) * v + a * (xs - D[(ffd != 0) ? kf[4:0] : DP[4:0]]) + delta;
   // (again at the sampling instant, for a state written while CLEAR was high)
   always @(posedge CLEAR or negedge TOPSW) if (CLEAR) v = 0.0;
+
+  final if (tfd != 0) $fclose(tfd);
 
 endmodule
 

@@ -7,6 +7,7 @@
 // +amp=A +cyc=C sine of amplitude A LSB, C cycles in 65536 conversions
 // +xfile=FILE   inputs in LSB, one a frame (in place of x0, amp, cyc)
 // +out=FILE     one code a line
+// +force=FILE, +trace=FILE  read by the model (model/lumas_analog.sv)
 
 `timescale 1ns / 1ps
 `default_nettype none

@@ -19,8 +19,10 @@
 * 3e-4 and xtrtol 7, in 408 s against 544 s.
 * The step stays capped at tstep's 1 ns: a 2.5 ns cap gave the same codes
 * at tt but stopped the sine deck at ss_cold and ff_hot with 'timestep too
-* small' (notes/failures.md).
-.options reltol=1e-3 xtrtol=20 rshunt=1e12
+* small' (notes/failures.md). Through each decision the step is held near
+* 30 ps (numerics.inc, which holds these options).
+.param tck0=12.5n
+.include numerics.inc
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc
 

@@ -11,6 +11,8 @@
 #   gmatch, share          g and offset (benches/mismatch.sp), a and delta
 #                          (benches/share.sp), at those common modes
 #   noise                  kT/C and comparator noise (.noise estimates)
+#   decide                 the comparator through a fine sweep at the
+#                          converter decks' numerics (benches/decide.sp)
 # then model/lumas_analog.sv with those parameters (build/model, `make
 # model`): the Verilator build for the 2^16-point records, the Icarus build
 # on the first 4096 codes of the row's record, which must agree code for code.
@@ -257,6 +259,65 @@ def inl_rms(D):
     return float(np.sqrt(np.mean((D - fit) ** 2)))
 
 
+# ---- the comparator at the converter decks' numerics --------------------------
+DECIDE_STEP = 0.15e-3               # V of TOP differential between decisions
+DECIDE_SPAN = 4.5e-3                # swept from -SPAN to +SPAN
+DECIDE_T0 = 1e-9                    # decide.sp: first CLKC rise
+DECIDE_READ = 10e-9                 # decisions read this long after it
+
+
+def decide_sweep():
+    """vt of each decision: -SPAN to +SPAN by STEP, 0 left out (half a step
+    either side of it)."""
+    half = np.arange(DECIDE_STEP / 2, DECIDE_SPAN + 1e-9, DECIDE_STEP)
+    return np.concatenate([-half[::-1], half])
+
+
+def decide_include(vts):
+    """VVT: vt(k) from 15 ns after CLKC's k-th rise (100 ps ramps), and .tran."""
+    pts = [(0.0, vts[0])]
+    for k in range(1, len(vts)):
+        t = DECIDE_T0 + (k - 1) * 25e-9 + 15e-9
+        pts += [(t, vts[k - 1]), (t + 100e-12, vts[k])]
+    t_end = DECIDE_T0 + len(vts) * 25e-9
+    pwl = " ".join(f"{t * 1e9:.4f}n {v * 1e3:.5f}m" for t, v in pts)
+    return f"VVT vt 0 pwl({pwl})\n.tran 1n {t_end * 1e9:.1f}n\n"
+
+
+def decisions(t, op, on, n, vdd):
+    """Bit of each of n decisions (1: OUTN, TOP low), read DECIDE_READ after
+    each CLKC rise; neither output high reads 0, as the controller reads it;
+    both high fails."""
+    bits = []
+    for k in range(n):
+        when = DECIDE_T0 + k * 25e-9 + DECIDE_READ
+        if when > t[-1]:
+            raise Fail(f"the decide run ends before decision {k + 1}")
+        p, q = np.interp(when, t, op) > vdd / 2, np.interp(when, t, on) > vdd / 2
+        if p and q:
+            raise Fail(f"decision {k + 1} of the decide run has OUTP and OUTN high")
+        bits.append(int(q))
+    return np.array(bits)
+
+
+def inverted(vts, bits):
+    """The threshold that the fewest decisions contradict (1 below it, 0
+    above): (decisions against it, threshold, the farthest of them from it)."""
+    vts, bits = np.asarray(vts, float), np.asarray(bits, int)
+    if len(vts) != len(bits) or len(vts) < 4 or np.any(np.diff(vts) <= 0):
+        raise Fail("the decide sweep must rise, one decision a value")
+    if bits[0] != 1 or bits[-1] != 0:
+        raise Fail("the decide sweep's ends do not bracket the comparator's threshold")
+    best = None
+    for j in range(1, len(vts)):                      # threshold between j-1 and j
+        wrong = np.concatenate([bits[:j] != 1, bits[j:] != 0])
+        if best is None or wrong.sum() < best[0]:
+            thr = (vts[j - 1] + vts[j]) / 2
+            far = float(np.max(np.abs(vts[wrong] - thr))) if wrong.any() else 0.0
+            best = (int(wrong.sum()), thr, far)
+    return best
+
+
 # ---- the model ----------------------------------------------------------------
 def agreement(model_codes, tran_codes, settle=2):
     """|mean of the model's codes - mean of the transistors'| after the
@@ -352,6 +413,8 @@ def main():
                   dict(cm, vt0="40m", vi0="-20m", db="64m")),
             start(top, "noise", os.path.join(bench, "noise.sp"), {"vcm_top": cm["vcm_top"]})]
     folders.update(finish(runs))
+    folders.update(finish([start(top, "decide", os.path.join(bench, "decide.sp"), cm,
+                                 extra=("decide_sweep.inc", decide_include(decide_sweep())))]))
     gm = printed(folders["gmatch"], ["g", "vos_mv"])
     sh = printed(folders["share"], ["a", "delta_mv"])
     nz = printed(folders["noise"], ["ktc_uv", "cmp_uv"])
@@ -408,6 +471,12 @@ def main():
     print(f"sndr_worst8_khz = {worst * FS / N / 1e3:.3f}")
     print(f"sndr_0p53k_db = {low:.2f}")
     print(f"sndr_plain_db = {off_db:.2f}")
+    dec = read_record(folders["decide"], "decide.dat", ["v(clk)", "v(op)", "v(on)", "v(vt)"])
+    n_inv, thr, far = inverted(decide_sweep(), decisions(dec[0], dec[2], dec[3],
+                                                         len(decide_sweep()), vddd))
+    print(f"decide_inverted = {n_inv}")
+    print(f"decide_threshold_lsb = {thr / s_in:.4f}")
+    print(f"decide_band_lsb = {far / s_in:.4f}")
     print(f"agree_lsb = {max(agree):.4f}")
     print(f"sndr_db = {sndr_db(row, BIN_ROW):.2f}")
 

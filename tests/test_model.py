@@ -169,6 +169,54 @@ check("same_codes: equal, one apart, further apart",
       model.same_codes([1, 2, 3, 4, 5], [1, 3, 3, 2, 5]) == (3, 1, 1))
 fails("same_codes: records of unequal length fail", lambda: model.same_codes([1, 2], [1]))
 
+# ---- the comparator at the converter decks' numerics (decide.sp) ---------------
+vts = model.decide_sweep()
+check("decide_sweep: 60 values, 0.15 mV apart, symmetric, 0 left out",
+      len(vts) == 60 and np.allclose(np.diff(vts), 0.15e-3) and np.allclose(vts, -vts[::-1])
+      and abs(vts[30] - 0.075e-3) < 1e-12, f"{len(vts)} {vts[:2]}")
+inc = model.decide_include(vts)
+line = [ln for ln in inc.splitlines() if ln.startswith("VVT")][0]
+reads = [model.DECIDE_T0 + k * 25e-9 + dt for k in range(len(vts)) for dt in (0.0, 2e-9, 12e-9)]
+pv = line[line.index("(") + 1:line.rindex(")")].split()
+pt = np.array([float(a.rstrip("n")) * 1e-9 for a in pv[::2]])
+pm = np.array([float(a.rstrip("m")) * 1e-3 for a in pv[1::2]])
+got = np.interp(reads, pt, pm)
+check("decide_include: vt(k) holds from before decision k to after its read",
+      np.allclose(got, np.repeat(vts, 3), atol=1e-9), got[:6])
+# decisions: OUTN high in cycles where vt < 0.2 mV, OUTP high elsewhere, both
+# from 1 ns after each CLKC rise to its fall
+tt_ = np.arange(0, model.DECIDE_T0 + len(vts) * 25e-9, 0.1e-9)
+k_ = np.floor((tt_ - model.DECIDE_T0) / 25e-9).astype(int).clip(0, len(vts) - 1)
+phase = tt_ - model.DECIDE_T0 - 25e-9 * k_
+on_ = (phase > 1e-9) & (phase < 12.5e-9) & (vts[k_] < 0.2e-3)
+op_ = (phase > 1e-9) & (phase < 12.5e-9) & (vts[k_] >= 0.2e-3)
+bits_ = model.decisions(tt_, 1.2 * op_, 1.2 * on_, len(vts), 1.2)
+check("decisions: one bit a cycle, 1 where OUTN is high", np.array_equal(bits_, (vts < 0.2e-3) * 1))
+n_, thr_, far_ = model.inverted(vts, bits_)
+check("inverted: a monotonic sweep, none; threshold between 0.075 and 0.225 mV",
+      n_ == 0 and abs(thr_ - 0.15e-3) < 1e-12 and far_ == 0, f"{n_} {thr_} {far_}")
+bad_ = bits_.copy()
+bad_[33] = 1                                          # vt = +0.525 mV reads 1
+n_, thr_, far_ = model.inverted(vts, bad_)
+check("inverted: one decision 0.375 mV above the threshold, inverted",
+      n_ == 1 and abs(thr_ - 0.15e-3) < 1e-12 and abs(far_ - 0.375e-3) < 1e-12,
+      f"{n_} {thr_} {far_}")
+bad_[27] = 0                                          # -0.375 mV reads 0
+n_, thr_, far_ = model.inverted(vts, bad_)
+check("inverted: two decisions against the threshold, the farther 0.525 mV from it",
+      n_ == 2 and abs(thr_ - 0.15e-3) < 1e-12 and abs(far_ - 0.525e-3) < 1e-12,
+      f"{n_} {thr_} {far_}")
+both_ = (phase > 1e-9) & (phase < 12.5e-9)
+fails("decisions: OUTP and OUTN both high fails",
+      lambda: model.decisions(tt_, 1.2 * both_, 1.2 * both_, len(vts), 1.2))
+check("decisions: neither high reads 0, as the controller",
+      not model.decisions(tt_, 0 * tt_, 0 * tt_, len(vts), 1.2).any())
+fails("decisions: a record that ends early fails",
+      lambda: model.decisions(tt_[:len(tt_) // 2], op_[:len(tt_) // 2], on_[:len(tt_) // 2],
+                              len(vts), 1.2))
+fails("inverted: a sweep that never crosses fails", lambda: model.inverted(vts, np.ones(60, int)))
+fails("inverted: a sweep out of order fails", lambda: model.inverted(vts[::-1], bits_))
+
 # ---- yield: levels from the capacitor weights ----------------------------------
 IDEAL = [16, 8, 4, 2, 1, 1]
 D, T = yld.levels(IDEAL, IDEAL)

@@ -33,6 +33,7 @@ corner it runs, one ngspice thread each:
 | gmatch | benches/mismatch.sp | g and the offset, from binary searches on a running 40 MHz clock, at the common modes of the agreement runs (its DAC readout is not used here) |
 | share | benches/share.sp | a and the zero-residue step delta, at those common modes |
 | noise | benches/noise.sp | .noise estimates of kT/C and of the comparator |
+| decide (after them) | benches/decide.sp | the comparator (TOP behind 10 kohm, 40 MHz) through 60 decisions from -4.5 to +4.5 mV at the converter decks' tolerances and step (benches/numerics.inc): the decisions on the wrong side of the threshold, and the farthest of them (decide_inverted, decide_band_lsb), about 12 CPU-s |
 
 The levels run reads the DAC behind the reference's 100 ohm source, with
 the sampler's gain and pedestal, so code-dependent reference droop and the
@@ -60,6 +61,12 @@ The bench prints, at every corner:
 - agree_lsb (row model_agreement): the larger of |model mean - transistor
   mean| over conversions 3 to 8 at 8.3 and 23.7, both from reset (a cleared
   integrator) and noise-free; the codes of both are printed.
+- decide_inverted, decide_threshold_lsb, decide_band_lsb (no row): the
+  decide run's decisions against its threshold. Without the step held
+  through each decision the converter decks inverted decisions within
+  0.09 LSB of a threshold, and the sine deck's codes at ff_hot with them
+  (review B4, notes/failures.md); the model is checked against transistor
+  codes only as far as this figure is 0.
 - With no row (review R3, R2): sndr_worst8_db, the worst of eight tones at
   the prime bins nearest 1 to 38 kHz; sndr_0p53k_db at bin 7 (0.534 kHz);
   sndr_plain_db, the shaper off (g = 0, a plain SAR, same parameters); g, a,
@@ -84,5 +91,24 @@ the model on the row's coherent 65536-point record (review D2, D5).
   off, SNDR against amplitude and frequency, and the yield histogram, from
   the run in build/signoff/lumas (doc/img/model_*.png).
 - `make model-vs-sine RUN="..."`: the model fed the inputs of the transistor
-  sine run at the same corner, from reset and noise-free; the share of codes
-  it reproduces exactly, and both error spectra (doc/img/model_vs_sine.png).
+  sine run at CORNER, from reset and noise-free; the share of codes it
+  reproduces exactly, and both error spectra (doc/img/model_vs_sine.png).
+
+## 6. Code for code against the sine run
+
+`make test` ends with `make sine-agreement` (tools/model_vs_sine.py): at tt,
+ss_cold and ff_hot, the model with the model bench's noise-free parameters
+converts the 137 sampled inputs of the sine bench (codes.txt) twice, from
+reset:
+
+- forced: `+force=FILE` gives the model the transistor code of each frame,
+  which its share uses for k, so v[n+1] = (1 - a) v[n] + a (x[n] - D[y[n]]) +
+  delta with y the transistor codes; code n is then the model's own search
+  on x[n] and that state;
+- free: the model's own codes feed its state.
+
+It prints the share of codes equal in each, and each miss: the index (codes.txt's
+n), the input, both codes, and z, the model's margin (xs + g v + off - T[c])
+at the first decision where the two codes part, from the model's trace
+(`+trace=FILE`, a line a decision). A missing or garbled record at any corner
+fails; tests/test_vs_sine.py checks each figure on records with known answers.

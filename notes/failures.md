@@ -252,3 +252,49 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   regenerates: row convert_corners had no value. Cause not isolated; a
   guess, not tested: the step entering a decision is then longer. Fix: the cap is back at 1 ns in
   every deck.
+
+## The model against the extracted converter (review B4)
+
+- **The model missed 16 of 137 codes of the ff_hot sine run.** Its state
+  forced from the transistor codes (`make sine-agreement`), the model with
+  its own parameters predicted 121 of 137 codes at ff_hot and 134 at tt;
+  free-running, 97 and 115. Every miss lay within 0.07 LSB of a threshold
+  (the model's margin z at the decision where the codes part).
+- **Attempt 1: droop, DAC settling, or the levels differ with the comparator
+  running.** Run: the sine deck at ff_hot again with TOP, INT and the
+  comparator's preamplifier nodes saved (the same 137 codes). TOP before
+  each decision lay within 0.008 LSB of T[c] - x from the levels run (no
+  droop, settling or level shift); INT followed the forced state within
+  0.031 LSB rms, moving by 0.0045 LSB per LSB of TOP step (the extracted
+  1.9 fF between TOP and INT; a 1% gain on the comparator's main input,
+  too small). Yet the decisions against the measured TOP and INT, with the
+  block runs' g and offset, missed 17 of 685 (16 at the LSB decision), and
+  no refit of the input's gain, g and offset left fewer than 12. Not it:
+  the comparator decided against its inputs.
+- **Attempt 2: comparator memory (hysteresis).** Run: the first 35 frames
+  again with the latch, its tail, the residue pairs' sources and the output
+  buffers saved. Before every decision each of those nodes was the same
+  within 0.01 mV, so the comparator carries nothing from one decision to the
+  next; the previous decision as a bias left 10 of 17. But against the
+  preamplifier's differential 0.5 ns into the decision the outcome was
+  inverted in a band: 15 of 15 decisions between 1.5 and 2.7 mV (0.03 to
+  0.08 LSB) wrong, none below 1.35 or above 3.6 mV. A comparator that
+  decides against its preamplifier in a band is not plausible: suspect the
+  simulation.
+- **Attempt 3: the converter decks' numerics.** Run: the comparator alone
+  (lumas_core, TOP behind 10 kohm, 40 MHz) at ff_hot through 90 decisions
+  from -4.5 to +4.5 mV. At the converter decks' tolerances (reltol 1e-3,
+  xtrtol 20, step up to 1 ns) 11 decisions within 2.1 mV (0.045 LSB) of the
+  offset came out inverted; at the block tolerances (reltol 3e-4, xtrtol 7),
+  or at the converter's with the step held near 30 ps through each decision
+  (benches/mismatch.sp's 1.5 GHz burst), none, threshold at 0.1 mV (the
+  block runs' offset, 0.08 mV). The first 35 frames of the ff_hot sine deck
+  with that burst: 14 codes changed, and the model (forced and free) then
+  equals every one of the 35, 276 CPU-s against about 270 without. Cause:
+  ngspice's step grew through the latch's regeneration and resolved close
+  decisions the wrong way. Fix: benches/numerics.inc holds the converter
+  decks' tolerances and the burst (3 ns from each CLK rise, for ss_cold's
+  1.9 ns decision); the model bench's decide run (benches/decide.sp, 60
+  decisions over +-4.5 mV, about 12 CPU-s a corner) prints the inverted
+  decisions at those numerics: 0 at tt, ss_cold and ff_hot, 7 (up to
+  0.089 LSB from the threshold) without the burst at ff_hot.

@@ -12,13 +12,15 @@
 .param tck0=1n
 .include numerics.inc
 
-XC tp tn ip in vcm 0 0 clk op on vdda 0 lumas_core
+XC tp tn ip in vcm 0 0 clkc op on vdda 0 lumas_core
 VS vdda 0 {vdd}
 VVCM vcm 0 {vref*13/18}
-* clock: 100 ps edges behind 500 ohm (bridge output) and 15 fF of wiring
-VCK ckgen 0 pulse(0 {vdd} {tck0} 100p 100p 12.4n 25n)
-RCK ckgen clk 500
-CWCK clk 0 15f
+* CLKC: 100 ps edges behind 500 ohm (bridge output) and 15 fF of wiring,
+* 0.2 ns after tck0 as in the converter (the controller's 100 ps and the
+* bridge's edge)
+VCK ckgen 0 pulse(0 {vdd} {tck0 + 0.2n} 100p 100p 12.4n 25n)
+RCK ckgen clkc 500
+CWCK clkc 0 15f
 * TOP: 350 fF a side (arrays, sampler, wiring), as benches/mismatch.sp
 BTP stp 0 V = {vcm_top} + v(vt)/2
 BTN stn 0 V = {vcm_top} - v(vt)/2
@@ -40,5 +42,5 @@ CON on 0 20f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata decide.dat v(clk) v(op) v(on) v(vt)
+wrdata decide.dat v(clkc) v(op) v(on) v(vt)
 .endc

@@ -262,8 +262,8 @@ def inl_rms(D):
 # ---- the comparator at the converter decks' numerics --------------------------
 DECIDE_STEP = 0.15e-3               # V of TOP differential between decisions
 DECIDE_SPAN = 4.5e-3                # swept from -SPAN to +SPAN
-DECIDE_T0 = 1e-9                    # decide.sp: first CLKC rise
-DECIDE_READ = 10e-9                 # decisions read this long after it
+DECIDE_T0 = 1e-9                    # decide.sp: first CLK rise (tck0)
+DECIDE_READ = 10e-9                 # decisions read this long after each
 
 
 def decide_sweep():
@@ -274,7 +274,7 @@ def decide_sweep():
 
 
 def decide_include(vts):
-    """VVT: vt(k) from 15 ns after CLKC's k-th rise (100 ps ramps), and .tran."""
+    """VVT: vt(k) from 15 ns after the k-th CLK rise (100 ps ramps), and .tran."""
     pts = [(0.0, vts[0])]
     for k in range(1, len(vts)):
         t = DECIDE_T0 + (k - 1) * 25e-9 + 15e-9
@@ -286,7 +286,7 @@ def decide_include(vts):
 
 def decisions(t, op, on, n, vdd):
     """Bit of each of n decisions (1: OUTN, TOP low), read DECIDE_READ after
-    each CLKC rise; neither output high reads 0, as the controller reads it;
+    each CLK rise; neither output high reads 0, as the controller reads it;
     both high fails."""
     bits = []
     for k in range(n):
@@ -471,7 +471,7 @@ def main():
     print(f"sndr_worst8_khz = {worst * FS / N / 1e3:.3f}")
     print(f"sndr_0p53k_db = {low:.2f}")
     print(f"sndr_plain_db = {off_db:.2f}")
-    dec = read_record(folders["decide"], "decide.dat", ["v(clk)", "v(op)", "v(on)", "v(vt)"])
+    dec = read_record(folders["decide"], "decide.dat", ["v(clkc)", "v(op)", "v(on)", "v(vt)"])
     n_inv, thr, far = inverted(decide_sweep(), decisions(dec[0], dec[2], dec[3],
                                                          len(decide_sweep()), vddd))
     print(f"decide_inverted = {n_inv}")

@@ -33,7 +33,7 @@ corner it runs, one ngspice thread each:
 | gmatch | benches/mismatch.sp | g and the offset, from binary searches on a running 40 MHz clock, at the common modes of the agreement runs (its DAC readout is not used here) |
 | share | benches/share.sp | a and the zero-residue step delta, at those common modes |
 | noise | benches/noise.sp | .noise estimates of kT/C and of the comparator |
-| decide (after them) | benches/decide.sp | the comparator (TOP behind 10 kohm, 40 MHz) through 60 decisions from -4.5 to +4.5 mV at the converter decks' tolerances and step (benches/numerics.inc): the decisions on the wrong side of the threshold, and the farthest of them (decide_inverted, decide_band_lsb), about 12 CPU-s |
+| decide (after them) | benches/decide.sp | the comparator (TOP behind 10 kohm, 40 MHz) through 60 decisions from -4.5 to +4.5 mV at the converter decks' tolerances and step (benches/numerics.inc): the decisions on the wrong side of the threshold, and the farthest of them (decide_inverted, decide_band_lsb), 10 to 14 CPU-s |
 
 The levels run reads the DAC behind the reference's 100 ohm source, with
 the sampler's gain and pedestal, so code-dependent reference droop and the

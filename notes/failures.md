@@ -290,11 +290,17 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   (benches/mismatch.sp's 1.5 GHz burst), none, threshold at 0.1 mV (the
   block runs' offset, 0.08 mV). The first 35 frames of the ff_hot sine deck
   with that burst: 14 codes changed, and the model (forced and free) then
-  equals every one of the 35, 276 CPU-s against about 270 without. Cause:
+  equals every one of the 35. Cause:
   ngspice's step grew through the latch's regeneration and resolved close
   decisions the wrong way. Fix: benches/numerics.inc holds the converter
-  decks' tolerances and the burst (3 ns from each CLK rise, for ss_cold's
-  1.9 ns decision); the model bench's decide run (benches/decide.sp, 60
-  decisions over +-4.5 mV, about 12 CPU-s a corner) prints the inverted
-  decisions at those numerics: 0 at tt, ss_cold and ff_hot, 7 (up to
-  0.089 LSB from the threshold) without the burst at ff_hot.
+  decks' tolerances and the burst, 2 ns from every CLK rise. With a 3 ns
+  burst the whole sine deck gave the model's codes, forced and free, at
+  ff_hot (137 of 137; 133 and 123 at tt, the misses within 0.014 LSB), but
+  took 56% longer than none over 7.1 us; gated by CLKC, 2 ns took 8%
+  longer but stopped the decide run at ff_hot with 'timestep too small' at a
+  CLKC edge; 2 ns in every cycle is kept: 15% longer (293 against 255
+  CPU-s), the first 35 codes at ff_hot the same as with 3 ns.
+  The model bench's decide run (benches/decide.sp, 60 decisions over
+  +-4.5 mV, 10 to 14 CPU-s a corner) prints the inverted decisions at those
+  numerics: 0 at tt, ss_cold and ff_hot; without the burst, 7 at ff_hot, up
+  to 0.089 LSB from the threshold.

@@ -298,8 +298,13 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   ff_hot (137 of 137; 133 and 123 at tt, the misses within 0.014 LSB), but
   took 56% longer than none over 7.1 us; gated by CLKC, 2 ns took 8%
   longer but stopped the decide run at ff_hot with 'timestep too small' at a
-  CLKC edge; 2 ns in every cycle is kept: 15% longer (293 against 255
-  CPU-s), the first 35 codes at ff_hot the same as with 3 ns.
+  CLKC edge; 2 ns in every cycle is kept: the sine deck's first 7.1 us at
+  ff_hot 15% longer (293 against 255 CPU-s), its first 35 codes the same
+  as with 3 ns; the agreement deck at 8.3, ff_hot, 67 against 73 CPU-s,
+  and its codes the model's (8 9 8 8 9 8 8 9, not 8 8 9 ...). The whole
+  sine deck at ff_hot with 2 ns: the same 137 codes as with 3 ns, the model
+  equal to all of them forced and free, 1296 s against 1076 s without the
+  burst (that run on a busier machine).
   The model bench's decide run (benches/decide.sp, 60 decisions over
   +-4.5 mV, 10 to 14 CPU-s a corner) prints the inverted decisions at those
   numerics: 0 at tt, ss_cold and ff_hot; without the burst, 7 at ff_hot, up

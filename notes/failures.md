@@ -283,3 +283,60 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   777 / 361 ps and bbm_enon 785 / 1384 / 486 ps (the NOR's drain load slows
   the sampling edge a little); input settling 0.143 mV at ss_cold (0.125
   before; limit 1 mV).
+
+## The model against the extracted converter (review B4)
+
+- **The model missed 16 of 137 codes of the ff_hot sine run.** Its state
+  forced from the transistor codes (`make sine-agreement`), the model with
+  its own parameters predicted 121 of 137 codes at ff_hot and 134 at tt;
+  free-running, 97 and 115. Every miss lay within 0.07 LSB of a threshold
+  (the model's margin z at the decision where the codes part).
+- **Attempt 1: droop, DAC settling, or the levels differ with the comparator
+  running.** Run: the sine deck at ff_hot again with TOP, INT and the
+  comparator's preamplifier nodes saved (the same 137 codes). TOP before
+  each decision lay within 0.008 LSB of T[c] - x from the levels run (no
+  droop, settling or level shift); INT followed the forced state within
+  0.031 LSB rms, moving by 0.0045 LSB per LSB of TOP step (the extracted
+  1.9 fF between TOP and INT; a 1% gain on the comparator's main input,
+  too small). Yet the decisions against the measured TOP and INT, with the
+  block runs' g and offset, missed 17 of 685 (16 at the LSB decision), and
+  no refit of the input's gain, g and offset left fewer than 12. Not it:
+  the comparator decided against its inputs.
+- **Attempt 2: comparator memory (hysteresis).** Run: the first 35 frames
+  again with the latch, its tail, the residue pairs' sources and the output
+  buffers saved. Before every decision each of those nodes was the same
+  within 0.01 mV, so the comparator carries nothing from one decision to the
+  next; the previous decision as a bias left 10 of 17. But against the
+  preamplifier's differential 0.5 ns into the decision the outcome was
+  inverted in a band: 15 of 15 decisions between 1.5 and 2.7 mV (0.03 to
+  0.08 LSB) wrong, none below 1.35 or above 3.6 mV. A comparator that
+  decides against its preamplifier in a band is not plausible: suspect the
+  simulation.
+- **Attempt 3: the converter decks' numerics.** Run: the comparator alone
+  (lumas_core, TOP behind 10 kohm, 40 MHz) at ff_hot through 90 decisions
+  from -4.5 to +4.5 mV. At the converter decks' tolerances (reltol 1e-3,
+  xtrtol 20, step up to 1 ns) 11 decisions within 2.1 mV (0.045 LSB) of the
+  offset came out inverted; at the block tolerances (reltol 3e-4, xtrtol 7),
+  or at the converter's with the step held near 30 ps through each decision
+  (benches/mismatch.sp's 1.5 GHz burst), none, threshold at 0.1 mV (the
+  block runs' offset, 0.08 mV). The first 35 frames of the ff_hot sine deck
+  with that burst: 14 codes changed, and the model (forced and free) then
+  equals every one of the 35. Cause:
+  ngspice's step grew through the latch's regeneration and resolved close
+  decisions the wrong way. Fix: benches/numerics.inc holds the converter
+  decks' tolerances and the burst, 2 ns from every CLK rise. With a 3 ns
+  burst the whole sine deck gave the model's codes, forced and free, at
+  ff_hot (137 of 137; 133 and 123 at tt, the misses within 0.014 LSB), but
+  took 56% longer than none over 7.1 us; gated by CLKC, 2 ns took 8%
+  longer but stopped the decide run at ff_hot with 'timestep too small' at a
+  CLKC edge; 2 ns in every cycle is kept: the sine deck's first 7.1 us at
+  ff_hot 15% longer (293 against 255 CPU-s), its first 35 codes the same
+  as with 3 ns; the agreement deck at 8.3, ff_hot, 67 against 73 CPU-s,
+  and its codes the model's (8 9 8 8 9 8 8 9, not 8 8 9 ...). The whole
+  sine deck at ff_hot with 2 ns: the same 137 codes as with 3 ns, the model
+  equal to all of them forced and free, 1296 s against 1076 s without the
+  burst (that run on a busier machine).
+  The model bench's decide run (benches/decide.sp, 60 decisions over
+  +-4.5 mV, 10 to 14 CPU-s a corner) prints the inverted decisions at those
+  numerics: 0 at tt, ss_cold and ff_hot; without the burst, 7 at ff_hot, up
+  to 0.089 LSB from the threshold.

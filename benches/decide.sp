@@ -8,7 +8,7 @@
 * a fine sweep through the offset); INT is at its common mode. Each decision
 * must fall on the side of the offset that its vt gives: an inverted one
 * means the converter decks' step does not resolve a decision that close.
-.param vcm_top=0.672 vcm_int=0.681
+.include running_cm.inc
 .param tck0=1n
 .include numerics.inc
 

@@ -274,7 +274,10 @@ def dac_levels(t, topsw, topp, topn, frames, vdd):
             trial |= b << (4 - m)
     if np.isnan(D).any():
         raise Fail("a code's level was not read")
-    T = np.array([np.mean(v) if v else D[0] - 0.5 for v in thr])
+    if any(not thr[c] for c in range(1, 32)):
+        raise Fail("a trial code's threshold was not read")
+    # no search tries code 0: T[0] only fills the table, half an LSB under D[0]
+    T = np.array([D[0] - 0.5] + [np.mean(thr[c]) for c in range(1, 32)])
     return s_in, D, T
 
 
@@ -394,12 +397,13 @@ def main():
     top = os.environ.get("SIGNOFF_DIR")
     if not top:
         raise Fail("SIGNOFF_DIR is not set")
-    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SIGNOFF_VDD", "SIGNOFF_VDDD",
+                "SIGNOFF_VREF", "SIGNOFF_SEED"):
         if not os.environ.get(var):
             raise Fail(f"{var} is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
     verilated = os.path.join(root, "build", "model", "lumas_model")
     icarus = os.path.join(root, "build", "model", "lumas_model.vvp")
     for path in (verilated, icarus):
@@ -447,7 +451,7 @@ def main():
     p = {"a": sh["a"], "g": gm["g"], "off": gm["vos_mv"] * 1e-3 / s_in,
          "delta": -sh["delta_mv"] * 1e-3 / s_in,
          "sig_ktc": nz["ktc_uv"] * 1e-6 / s_in, "sig_cmp": nz["cmp_uv"] * 1e-6 / s_in,
-         "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "D": D, "T": T}
+         "seed": int(os.environ["SIGNOFF_SEED"]), "D": D, "T": T}
 
     # 3. the model: agreement (noise-free, cleared), spectra (with noise)
     quiet, noisy = os.path.join(top, "params_quiet.txt"), os.path.join(top, "params.txt")

@@ -398,7 +398,7 @@ def main():
     if not top:
         raise Fail("SIGNOFF_DIR is not set")
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SIGNOFF_VDD", "SIGNOFF_VDDD",
-                "SIGNOFF_VREF", "SIGNOFF_SEED"):
+                "SIGNOFF_VREF"):
         if not os.environ.get(var):
             raise Fail(f"{var} is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -451,7 +451,9 @@ def main():
     p = {"a": sh["a"], "g": gm["g"], "off": gm["vos_mv"] * 1e-3 / s_in,
          "delta": -sh["delta_mv"] * 1e-3 / s_in,
          "sig_ktc": nz["ktc_uv"] * 1e-6 / s_in, "sig_cmp": nz["cmp_uv"] * 1e-6 / s_in,
-         "seed": int(os.environ["SIGNOFF_SEED"]), "D": D, "T": T}
+         # the noise draws' seed: the run's mismatch seed where it has one
+         # (signoff sets none at a nominal corner), else the fixed seed 1
+         "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "D": D, "T": T}
 
     # 3. the model: agreement (noise-free, cleared), spectra (with noise)
     quiet, noisy = os.path.join(top, "params_quiet.txt"), os.path.join(top, "params.txt")

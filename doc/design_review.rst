@@ -5,12 +5,15 @@
 LUMAS design review
 ===================
 
-One row a case, from three reviews by reading: the plan's review (R1 to R7,
+One row a case, from four reviews by reading: the plan's review (R1 to R7,
 its serious findings), the plan's second review (its cases 1 and 2, here S1
-and S2) and the plan review, drawn core and model (D1 to D5). Severity: R1 to
-R7 as graded by their review; the other two graded none, so they are graded
-here: serious where a row could pass or fail on a wrong figure, moderate where
-the check fails loudly.
+and S2), the plan review, drawn core and model (D1 to D5), and the review of
+the benches and of the modes plan (B1 to B4 and M5 here; M1 to M4 belong to
+the modes, not built yet). B5 to B9 are measurements of the same kind that
+a read of every deck and script for B1's fault found. Severity: R1 to R7 as
+graded by their review; the others graded none, so they are graded here:
+serious where a row could pass or fail on a wrong figure, moderate where the
+check fails loudly.
 
 Latest results: "CI run 54fd3f1" is ``.ci/run`` in a clean clone at commit
 54fd3f1 (``signoff run`` on signoff/core.toml and signoff/lumas.toml, both
@@ -50,18 +53,11 @@ is the first converter's, all schematic.
      - serious
      - common-mode-neutral centring (DSH shorts the two dummy plates,
        lumas_refdrv); g measured at the common modes the converter runs at
-     - ``comparator`` bench prints g at those common modes (no row); ``shaper``
-       bench prints g_op and pole_loop = 1 - a (1 + g_op) (no row); the
-       ``model`` bench takes g from the mismatch deck at the common modes of
-       its own DC runs and prints the pole; ``sine`` at every corner
-     - CI run 54fd3f1, extracted core: g by balance 1.975 / 1.988 / 1.964
-       (tt / ss_cold / ff_hot) at 0.657 / 0.663 V, row comparator_g (1.9 to
-       2.1); g_op from the shaper bench's replicas 1.983 / 1.980 / 1.954, loop
-       pole -0.446 / -0.448 / -0.429; the model bench's g at its DC runs'
-       common modes 1.996 / 1.981 / 1.973, pole -0.453 / -0.448 / -0.439;
-       sine err_rms_lsb 0.0528 / 0.0544 / 0.0553 (limit 0.15). The first drawn core read g = 1.70 to 1.79 (residue
-       source node 2.4 times the main's capacitance), mended by drawing the
-       residue pair as two copies of the main pair (notes/failures.md)
+     - ``model`` bench at every corner: g by benches/mismatch.sp at the
+       common modes of its own converter runs (row comparator_g, 1.9 to
+       2.1), pole_loop = 1 - a(1 + g); row running_cm_ss_cold (B2); ``sine``
+       at every corner
+     - {R2}
    * - R3
      - one tone hides the loop's tones: 49.4 dB at 0.53 kHz while 9.995 kHz
        gives 58.6 dB (ideal loop)
@@ -125,11 +121,10 @@ is the first converter's, all schematic.
      - serious
      - C_int alternates each frame between sharing (s14) and holding for the
        residue pair, through break-before-make switches
-     - ``shaper`` bench: the share window (the shaper's own gate drive) against
-       TOPSW, CLKC and CLEAR over the last two frames; tests/test_post.py
-       (overlap and gap on known windows)
-     - CI run b9faf45, every corner, extracted core: overlap 0 ns, smallest
-       gap 11.90 to 12.24 ns
+     - ``overrange`` bench (row pingpong_overlap): every share's gate drive
+       inside the core against TOPSW, CLKC and CLEAR over the run's 16
+       frames; tests/test_post.py (overlap and gap on known windows)
+     - {R7}
    * - S1
      - code-dependent reference droop bends the DAC (not shaped by the
        loop): a 2.8 mV third harmonic limits SNDR to about 47 dB while a
@@ -228,3 +223,117 @@ is the first converter's, all schematic.
        rectangular window, the signal in its own bin, bin 0 excluded, bins 1
        to 524; tests/test_model.py checks the figure on known records
      - CI run 54fd3f1: as in D2 and R3
+   * - B1
+     - in the comparator bench's loop over its ten copies, a copy that never
+       resets or never decides keeps the previous copy's measured times (a
+       failed .meas keeps its old value): comparator_1mv_4ns can pass, and
+       the reset time that bounds the flow's hold check can be wrong
+     - serious
+     - every time preset to 1 s and checked; a copy with an output still high
+       at 25 ns, the loser up, the winner low at the end or no rise in the
+       evaluation reads the whole evaluation (12.5 ns) and counts as a wrong
+       decision; no reset figure unless every copy decided and reset
+     - ``comparator`` bench, row comparator_1mv_4ns; planted fault
+       tests/faults/comparator_copy_never_decides.patch (one copy's clock on
+       ground), fails = spec:comparator_1mv_4ns
+     - {B1}
+   * - B2
+     - the g and g-matching benches held TOP and INT at 0.657 / 0.663 V at
+       every corner (a tt operating point), while the converter runs at 0.682
+       / 0.693 V at tt and 0.660 / 0.663 V at ss_cold: up to 0.1 in g
+     - serious
+     - row comparator_g takes the model bench's g: benches/mismatch.sp on a
+       running clock at the common modes that the same run's converter
+       measures, at every corner; the decks that hold TOP and INT from
+       sources take ss_cold's (benches/running_cm.inc, where the mismatch
+       rows run), and the model bench prints their distance from its own
+       (row running_cm_ss_cold, 3 mV); the comparator bench's decision copies
+       span 0.62 to 0.71 V and drop their balance search
+     - ``model`` bench at every corner: g, pole_loop = 1 - a(1 + g),
+       cm_top_v, cm_int_v, cm_deck_err_mv; rows comparator_g,
+       running_cm_ss_cold, gmatch_g, gmatch_g_sigma
+     - {B2}
+   * - B3
+     - frontend_bbm_track timed the drivers' enable ``ene``, not the driver
+       switches' gates: a slow gate could overlap the input gates unseen
+     - serious
+     - timed on every leg's own gates (gp up, gn down through VDDA/2); so
+       timed, the NMOS gates fell after the input TGs' PMOS gates (-18 ps at
+       tt, -57 ps at ff_hot): lumas_sampler's pre-driver became NOR(tr2,
+       tr2d), so the input gates turn on two loaded stages later at track
+       start and keep their timing at the sampling instant
+       (notes/failures.md)
+     - ``frontend`` bench, rows frontend_bbm_track, frontend_bbm_enable (also
+       on the gates), frontend_bbm_sample, frontend_input_settling
+     - {B3}
+   * - B4
+     - the model, its state forced from each transistor code of the ff_hot
+       sine run and fed its sampled inputs, mispredicted 16 of 137 codes (3
+       at tt); refits of a, g, offset and three more terms left 8 to 11
+     - serious
+     - three recorded attempts (notes/failures.md): no droop, settling or
+       level shift; no comparator memory; the converter decks' step grew to
+       1 ns through the latch's regeneration and inverted decisions within
+       about 0.08 LSB of a threshold. The decks hold the step near 30 ps for
+       2 ns from every CLK rise (benches/numerics.inc); the model needs no
+       new term
+     - ``model`` bench's decide run (benches/decide.sp: 60 decisions over
+       +-4.5 mV at the converter decks' numerics, decide_inverted printed);
+       ``make sine-agreement`` after ``signoff run`` in ``make test``
+       (tools/model_vs_sine.py: forced and free, misses listed, every corner)
+     - {B4}
+   * - B5
+     - the drawn core's bench (signoff/core.toml): a copy still high from
+       its first evaluation made its .meas fail, so the run was void rather
+       than counted as a wrong decision
+     - moderate
+     - as B1: times preset and checked, such a copy reads the whole
+       evaluation and counts as wrong
+     - ``core`` bench, row core_1mv_decision
+     - {B5}
+   * - B6
+     - the power bench: a converter that stops converting draws less and
+       passes power_typical
+     - serious
+     - the 16th DVALID after 0.5 us must fall inside the averaging window,
+       or no figure
+     - ``power`` bench, row power_typical
+     - {B6}
+   * - B7
+     - post scripts and command benches defaulted their run folder to the
+       project's root and the supplies, reference and seed to typical
+       values: a record left behind would be read as the run's
+     - moderate
+     - benches/codes.py, benches/yield.py and benches/model.py require
+       SIGNOFF_DIR and the corner's values; a missing one prints no figure
+     - tests/test_post.py, tests/test_model.py (the commands without their
+       run folder)
+     - {B7}
+   * - B8
+     - the model bench gave a trial code with no threshold reading half an
+       LSB under the lowest level, silently
+     - moderate
+     - every trial code 1 to 31 must have a reading, or the bench fails (code
+       0 is never tried)
+     - ``model`` bench (dac_levels), tests/test_model.py
+     - {B8}
+   * - B9
+     - the mismatch deck counts a read with neither output high as OUTN
+       without saying so: a slow or stopped comparator biases the searches
+       silently until they reach an edge
+     - moderate
+     - such reads counted and printed (undecided_reads)
+     - ``offset``, ``gmatch`` and ``yield`` benches, the model bench's gmatch
+       run
+     - {B9}
+   * - M5
+     - CI has no room for new transistor runs: about 11,600 CPU-s on one
+       machine and 21,000 on another against 14,400 in 30 minutes on 8
+       cores; the locked sine row fixes its 128 conversions
+     - serious
+     - the shaper bench on the short share deck (a within 0.0002 of the
+       20-share converter fit); the ping-pong read in the overrange run; the
+       comparator bench without its balance search; the ledger counts CI's
+       converter microseconds (tools/ledger.py)
+     - doc/ledger.md
+     - {M5}

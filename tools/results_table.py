@@ -19,7 +19,14 @@ SOURCE = {"model": "model (block runs: core extracted, rest schematic)",
           "logic": "RTL (Icarus)", "flow": "routed netlist (OpenROAD)"}
 
 
+# figures of the model bench that are transistor runs' own, not the model's
+FIGURE_SOURCE = {"model.g": "block run in the model bench (core extracted)",
+                 "model.cm_deck_err_mv": "converter runs in the model bench (core extracted, rest schematic)"}
+
+
 def source(row, rec):
+    if row["figure"] in FIGURE_SOURCE:
+        return FIGURE_SOURCE[row["figure"]]
     return SOURCE.get(row["figure"].split(".")[0], rec["netlist"])
 
 

@@ -223,6 +223,8 @@ def case_results_table():
         '[[spec]]\nname = "centre"\nfigure = "b.m"\nsamples = 4\nstatistic = "mean"\nmin = 0.95\n\n'
         '[[spec]]\nname = "every"\nfigure = "b.e"\nsamples = 4\nmin = 1.82\nmax = 2.18\n\n'
         '[[spec]]\nname = "later"\nfigure = "m.s"\nmin = 54\nunit = "dB"\n\n'
+        '[[spec]]\nname = "weight"\nfigure = "model.g"\nmin = 1.9\nmax = 2.1\n\n'
+        '[[spec]]\nname = "modelled"\nfigure = "model.sndr_db"\nmin = 54\nunit = "dB"\n\n'
         '[[spec]]\nname = "unrun"\nfigure = "m.t"\nmax = 1\n')
     open(os.path.join(d, "signoff", "lumas.toml"), "w").write(
         "# written by tests/cases/make_cases.py\n"
@@ -236,6 +238,8 @@ def case_results_table():
             ("centre", "tt sample 1", "0.9"), ("centre", "tt sample 2", "1.0"),
             ("centre", "tt sample 3", "1.1"), ("centre", "tt sample 4", "1.2"),
             ("later", "tt", ""), ("own", "tt", "1"), ("own", "ff_hot", "2"),
+            ("weight", "tt", "1.98"), ("weight", "ss_cold", "2.05"),
+            ("modelled", "tt", "58.3"),
             ("every", "ss_cold sample 1", "2.1"), ("every", "ss_cold sample 2", "1.85"),
             ("every", "ss_cold sample 3", "2.0"), ("every", "ss_cold sample 4", "2.16")]
     rows += [("spread", f"tt vdd=1.08 sample {k + 1}", v) for k, v in enumerate("24445579")]
@@ -260,6 +264,10 @@ def case_results_table():
                  "every": ["every", "at least 1.82, at most 2.18", "2.16",
                            "worst of 4 samples (ss_cold sample 4)", "schematic", run],
                  "later": ["later", "at least 54 dB", "no figure", "", "", "the model is not built yet"],
+                 "weight": ["weight", "at least 1.9, at most 2.1", "2.05", "ss_cold (worst of ss_cold, tt)",
+                            "block run in the model bench (core extracted)", run],
+                 "modelled": ["modelled", "at least 54 dB", "58.3 dB", "tt (worst of tt)",
+                              "model (block runs: core extracted, rest schematic)", run],
                  "unrun": ["unrun", "at most 1", "no figure", "", "",
                            "not measured in this run (see signoff/pending)"],
                  "own": ["own", "at most 2 conversions", "2 conversions", "ff_hot (worst of ff_hot, tt)",

@@ -55,6 +55,18 @@ min = 54
 unit = "dB"
 
 [[spec]]
+name = "weight"
+figure = "model.g"
+min = 1.9
+max = 2.1
+
+[[spec]]
+name = "modelled"
+figure = "model.sndr_db"
+min = 54
+unit = "dB"
+
+[[spec]]
 name = "unrun"
 figure = "m.t"
 max = 1

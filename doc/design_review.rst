@@ -15,7 +15,10 @@ graded by their review; the others graded none, so they are graded here:
 serious where a row could pass or fail on a wrong figure, moderate where the
 check fails loudly.
 
-Latest results: "CI run 54fd3f1" is ``.ci/run`` in a clean clone at commit
+Latest results: "CI run d85a80f" is ``.ci/run`` in a clean clone at commit
+d85a80f (both configurations SIGNOFF PASS, 35 of 35 rows, four planted
+faults caught; the converter decks with the step held through each
+decision, review B4). "CI run 54fd3f1" is ``.ci/run`` in a clean clone at commit
 54fd3f1 (``signoff run`` on signoff/core.toml and signoff/lumas.toml, both
 SIGNOFF PASS: transistors, the drawn core extracted in every converter,
 comparator, shaper, mismatch and model bench, the other blocks schematic,
@@ -57,7 +60,13 @@ is the first converter's, all schematic.
        common modes of its own converter runs (row comparator_g, 1.9 to
        2.1), pole_loop = 1 - a(1 + g); row running_cm_ss_cold (B2); ``sine``
        at every corner
-     - {R2}
+     - CI run d85a80f, model bench: g at the running common modes 1.996 /
+       1.981 / 1.973 (tt / ss_cold / ff_hot; TOP and INT at 0.682 / 0.693,
+       0.660 / 0.663 and 0.672 / 0.681 V), loop pole -0.453 / -0.448 /
+       -0.439; sine err_rms_lsb 0.0544 / 0.0544 / 0.0524 (limit 0.15). The
+       first drawn core read g = 1.70 to 1.79 (residue source node 2.4 times
+       the main's capacitance), mended by drawing the residue pair as two
+       copies of the main pair (notes/failures.md)
    * - R3
      - one tone hides the loop's tones: 49.4 dB at 0.53 kHz while 9.995 kHz
        gives 58.6 dB (ideal loop)
@@ -124,7 +133,8 @@ is the first converter's, all schematic.
      - ``overrange`` bench (row pingpong_overlap): every share's gate drive
        inside the core against TOPSW, CLKC and CLEAR over the run's 16
        frames; tests/test_post.py (overlap and gap on known windows)
-     - {R7}
+     - CI run d85a80f, every corner, extracted core: 16 shares, overlap 0 ns,
+       least gap 12.11 / 11.89 / 12.22 ns (tt / ss_cold / ff_hot)
    * - S1
      - code-dependent reference droop bends the DAC (not shaped by the
        loop): a 2.8 mV third harmonic limits SNDR to about 47 dB while a
@@ -236,7 +246,9 @@ is the first converter's, all schematic.
      - ``comparator`` bench, row comparator_1mv_4ns; planted fault
        tests/faults/comparator_copy_never_decides.patch (one copy's clock on
        ground), fails = spec:comparator_1mv_4ns
-     - {B1}
+     - CI run d85a80f: slowest 1 mV decision 1.191 / 1.905 / 0.987 ns (tt /
+       ss_cold / ff_hot), no wrong decision, fastest reset 0.930 / 1.418 /
+       0.690 ns; with the planted fault 12.50 ns at every corner, caught
    * - B2
      - the g and g-matching benches held TOP and INT at 0.657 / 0.663 V at
        every corner (a tt operating point), while the converter runs at 0.682
@@ -252,7 +264,12 @@ is the first converter's, all schematic.
      - ``model`` bench at every corner: g, pole_loop = 1 - a(1 + g),
        cm_top_v, cm_int_v, cm_deck_err_mv; rows comparator_g,
        running_cm_ss_cold, gmatch_g, gmatch_g_sigma
-     - {B2}
+     - CI run d85a80f: g 1.996 / 1.981 / 1.973, pole 1 - a(1 + g) -0.453 /
+       -0.448 / -0.439 (tt / ss_cold / ff_hot); running common modes 0.31 mV
+       from running_cm.inc at ss_cold (29.6 mV at tt and 18.3 mV at ff_hot,
+       where no row takes them); 30 samples at ss_cold: g 1.879 to 2.105,
+       sigma 0.054 (the fixed 0.657 / 0.663 V gave 1.887 to 2.113, 0.055 in
+       CI run 54fd3f1)
    * - B3
      - frontend_bbm_track timed the drivers' enable ``ene``, not the driver
        switches' gates: a slow gate could overlap the input gates unseen
@@ -265,7 +282,12 @@ is the first converter's, all schematic.
        (notes/failures.md)
      - ``frontend`` bench, rows frontend_bbm_track, frontend_bbm_enable (also
        on the gates), frontend_bbm_sample, frontend_input_settling
-     - {B3}
+     - CI run d85a80f: bbm_track 446 / 804 / 273 ps (tt / ss_cold / ff_hot;
+       -18 / +56 / -57 ps before the sampler's fix), bbm_enable 785 / 1384 /
+       486 ps, bbm_sample 495 / 777 / 361 ps; input settling at most 0.143 mV
+       (1 mV). Crossings ff, 1.32 V, -40 C and ff, 1.08 V, 125 C (signoff sim
+       on signoff/crossings/crossings.toml, outside CI): bbm_track 238 and
+       372 ps
    * - B4
      - the model, its state forced from each transistor code of the ff_hot
        sine run and fed its sampled inputs, mispredicted 16 of 137 codes (3
@@ -281,7 +303,13 @@ is the first converter's, all schematic.
        +-4.5 mV at the converter decks' numerics, decide_inverted printed);
        ``make sine-agreement`` after ``signoff run`` in ``make test``
        (tools/model_vs_sine.py: forced and free, misses listed, every corner)
-     - {B4}
+     - CI run d85a80f: decide_inverted 0 at every corner (7 at ff_hot without
+       the step hold, in the search's own runs); the model against the sine
+       run, forced / free: 133 / 123 of 137 codes equal at tt, 134 / 128 at
+       ss_cold, 137 / 137 at ff_hot (121 / 97 before). Every forced miss lies
+       within 0.014 LSB of a threshold, below the g search's 0.008 step times
+       the integrator's swing (a guess, not tested); the agreement runs at
+       ff_hot now equal the model code for code
    * - B5
      - the drawn core's bench (signoff/core.toml): a copy still high from
        its first evaluation made its .meas fail, so the run was void rather
@@ -290,7 +318,8 @@ is the first converter's, all schematic.
      - as B1: times preset and checked, such a copy reads the whole
        evaluation and counts as wrong
      - ``core`` bench, row core_1mv_decision
-     - {B5}
+     - CI run d85a80f: 1 mV decision met at every corner, no wrong decision
+       (signoff/core.toml, SIGNOFF PASS)
    * - B6
      - the power bench: a converter that stops converting draws less and
        passes power_typical
@@ -298,7 +327,8 @@ is the first converter's, all schematic.
      - the 16th DVALID after 0.5 us must fall inside the averaging window,
        or no figure
      - ``power`` bench, row power_typical
-     - {B6}
+     - CI run d85a80f: 16.99 uW at tt, the 16th conversion inside the
+       window
    * - B7
      - post scripts and command benches defaulted their run folder to the
        project's root and the supplies, reference and seed to typical
@@ -308,7 +338,8 @@ is the first converter's, all schematic.
        SIGNOFF_DIR and the corner's values; a missing one prints no figure
      - tests/test_post.py, tests/test_model.py (the commands without their
        run folder)
-     - {B7}
+     - CI run d85a80f: tests/test_post.py 146 passed, tests/test_model.py 62
+       passed, none failed
    * - B8
      - the model bench gave a trial code with no threshold reading half an
        LSB under the lowest level, silently
@@ -316,7 +347,8 @@ is the first converter's, all schematic.
      - every trial code 1 to 31 must have a reading, or the bench fails (code
        0 is never tried)
      - ``model`` bench (dac_levels), tests/test_model.py
-     - {B8}
+     - CI run d85a80f: every trial code read at every corner (the model bench
+       gave its figures)
    * - B9
      - the mismatch deck counts a read with neither output high as OUTN
        without saying so: a slow or stopped comparator biases the searches
@@ -325,7 +357,8 @@ is the first converter's, all schematic.
      - such reads counted and printed (undecided_reads)
      - ``offset``, ``gmatch`` and ``yield`` benches, the model bench's gmatch
        run
-     - {B9}
+     - CI run d85a80f: 0 in every one of the 60 gmatch and offset samples,
+       the 200 yield samples and the model bench's three runs
    * - M5
      - CI has no room for new transistor runs: about 11,600 CPU-s on one
        machine and 21,000 on another against 14,400 in 30 minutes on 8
@@ -336,4 +369,6 @@ is the first converter's, all schematic.
        comparator bench without its balance search; the ledger counts CI's
        converter microseconds (tools/ledger.py)
      - doc/ledger.md
-     - {M5}
+     - CI run d85a80f: 197.6 converter microseconds against 211.4; 12,622
+       CPU-s of runs, 28.0 minutes on 8 cores (48.4 minutes and 21,963 CPU-s
+       in CI run 2969dbc, much of the drop the machine's: doc/ledger.md)

@@ -19,24 +19,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import demo  # noqa: E402
 import model  # noqa: E402
 
-results = []
-
-
-def check(name, ok, why=""):
-    results.append(bool(ok))
-    print(f"{'ok  ' if ok else 'FAIL'} {name}{'' if ok else ': ' + why}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import check, finish  # noqa: E402
+import checks  # noqa: E402
 
 
 def fails(name, fn):
-    try:
-        fn()
-    except (demo.Fail, model.Fail):
-        check(name, True)
-        return
-    except Exception as e:  # a crash is not a clean failure
-        check(name, False, f"{type(e).__name__}: {e}")
-        return
-    check(name, False, "no failure raised")
+    checks.fails(name, fn, (demo.Fail, model.Fail))
 
 
 def write(folder, name, text):
@@ -186,6 +175,4 @@ with tempfile.TemporaryDirectory() as work:
     check("command: a missing input exits non-zero, no traceback",
           r.returncode != 0 and "Traceback" not in r.stderr, r.stdout + r.stderr[-300:])
 
-passed = sum(results)
-print(f"{passed} passed, {len(results) - passed} failed")
-sys.exit(0 if passed == len(results) else 1)
+finish()

@@ -18,21 +18,13 @@ import model  # noqa: E402
 import importlib  # noqa: E402
 yld = importlib.import_module("yield")
 
-results = []
-
-
-def check(name, ok, why=""):
-    results.append(bool(ok))
-    print(f"{'ok  ' if ok else 'FAIL'} {name}{'' if ok else ': ' + why}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import check, finish  # noqa: E402
+import checks  # noqa: E402
 
 
 def fails(name, fn):
-    try:
-        fn()
-    except model.Fail:
-        check(name, True)
-        return
-    check(name, False, "no failure raised")
+    checks.fails(name, fn, model.Fail)
 
 
 def tone(k, amp, n=model.N, phase=0.3):
@@ -305,5 +297,4 @@ r = subprocess.run([sys.executable, "benches/yield.py"], cwd=ROOT, env=env,
 check("yield.py without its run folder exits non-zero with no figure",
       r.returncode != 0 and " = " not in r.stdout, r.stdout)
 
-print(f"{sum(results)} passed, {len(results) - sum(results)} failed")
-sys.exit(0 if all(results) else 1)
+finish()

@@ -18,21 +18,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
 import model_vs_sine as mvs  # noqa: E402
 
-results = []
-
-
-def check(name, ok, why=""):
-    results.append(bool(ok))
-    print(f"{'ok  ' if ok else 'FAIL'} {name}{'' if ok else ': ' + str(why)}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import check, finish  # noqa: E402
+import checks  # noqa: E402
 
 
 def fails(name, fn):
-    try:
-        fn()
-    except mvs.Garbled:
-        check(name, True)
-        return
-    check(name, False, "no failure raised")
+    checks.fails(name, fn, mvs.Garbled)
 
 
 def params(path, **kw):
@@ -158,5 +150,4 @@ r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_vs_sine.p
                    capture_output=True, text=True)
 check("command: a whole corner exits 0", r.returncode == 0, r.stdout + r.stderr)
 
-print(f"{sum(results)} passed, {len(results) - sum(results)} failed")
-sys.exit(0 if all(results) else 1)
+finish()

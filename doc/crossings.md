@@ -7,7 +7,13 @@
 
 Configuration `signoff/crossings/crossings.toml` (outside CI; `make
 crossings`), schematic netlists throughout (no block is drawn yet). Each
-block's shortest bench once a corner, on 20 December 2026:
+block's shortest bench once a corner, on 20 December 2026, before reviews
+B2 to B4 (doc/design_review.rst): the comparator bench then measured g by
+balance over 0.62 to 0.68 V, break-before-make at track start was timed on
+the drivers' enable, and the converter decks' step was not held through the
+decisions. Only the frontend bench was run again since, at ff_cold_high and
+ff_hot_low (21 December 2026; the datasheet's section 9
+gives its figures):
 
 | benches | command | started |
 |---|---|---|

@@ -67,9 +67,15 @@ The bench prints, at every corner:
   0.09 LSB of a threshold, and the sine deck's codes at ff_hot with them
   (review B4, notes/failures.md); the model is checked against transistor
   codes only as far as this figure is 0.
+- g (row comparator_g, 1.9 to 2.1): the gmatch run's g at the common modes
+  that the agreement runs measured at this corner (review B2).
+- cm_top_v, cm_int_v and cm_deck_err_mv (row running_cm_ss_cold, 3 mV, at
+  ss_cold): the running common modes, and the larger distance of them from
+  benches/running_cm.inc, which the decks that hold TOP and INT from
+  sources take where no run of their own gives them (review B2).
 - With no row (review R3, R2): sndr_worst8_db, the worst of eight tones at
   the prime bins nearest 1 to 38 kHz; sndr_0p53k_db at bin 7 (0.534 kHz);
-  sndr_plain_db, the shaper off (g = 0, a plain SAR, same parameters); g, a,
+  sndr_plain_db, the shaper off (g = 0, a plain SAR, same parameters); a,
   the loop pole 1 - a(1 + g), offset, delta, the noise figures in LSB.
 
 The 65536-point records run on the Verilator build of the model (`make

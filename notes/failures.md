@@ -340,3 +340,11 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   +-4.5 mV, 10 to 14 CPU-s a corner) prints the inverted decisions at those
   numerics: 0 at tt, ss_cold and ff_hot; without the burst, 7 at ff_hot, up
   to 0.089 LSB from the threshold.
+- **The model bench stopped in CI run b337764.** Made to require every
+  corner value it reads, benches/model.py also required SIGNOFF_SEED, which
+  signoff sets only for a mismatch sample: at the three nominal corners the
+  bench printed no figure and rows sndr_model, model_agreement,
+  comparator_g and running_cm_ss_cold had none (the other 31 rows and the
+  four faults passed). Fix: the model's noise seed is the run's mismatch
+  seed where there is one, else the fixed seed 1, as before; CI run
+  d85a80f passed.

@@ -184,8 +184,8 @@ arrays as schematics; "schematic": no drawn block in the run.
 
 The share bench's a equals the a that the converter's own 20 shares gave
 in CI run 54fd3f1 (0.4848 / 0.4859 / 0.4838) within 0.0002; it moves by
-0.00016 over 60 mV of TOP's common mode (signoff sim at tt, 0.63 to 0.69
-V). The comparator bench holds its ten copies at fixed common modes from
+0.00016 over 60 mV of TOP's common mode (`signoff sim` of the shaper bench at
+tt, 0.63 to 0.69 V, 21 December 2026; core extracted, arrays schematic). The comparator bench holds its ten copies at fixed common modes from
 0.62 to 0.71 V, the centre pair at 0.671 / 0.678 V; g is no longer
 measured there (review B2). Break-before-make at track start is timed on
 the drivers' switch gates since review B3; timed so, the first sampler

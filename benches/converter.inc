@@ -39,9 +39,9 @@ VRST rst_n 0 pwl(0 0 {t_rst} 0 {t_rst + 100p} {vddd})
 RINP vinps vinp 1k
 RINN vinns vinn 1k
 
-XADC vinp vinn vref track topsw share clear clkc en dsh
+XADC vinp vinn vref track topsw share clear clkc en dsh dth
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 outp outn vdda 0 lumas_adc
-XCTL clk rst_n pd outp outn track topsw share clear clkc en dsh
+XCTL clk rst_n pd ns dither outp outn track topsw share clear clkc en dsh dth
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0
 + dout4 dout3 dout2 dout1 dout0 dvalid xseen lumas_ctrl_cosim
 

@@ -6,6 +6,9 @@
 .param code_in=8.3
 .param t_rst=40n
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 
 * input at code c: (c - 15.5) LSB differential about VREF/2, LSB = VREF/16
 VINPS vinps 0 {vref/2 + (code_in - 15.5)*vref/32}

@@ -6,6 +6,9 @@
 * benches/codes.py) and feeds those inputs to the model.
 .param t_rst=40n
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 
 * -3 dBFS: 0.637 V peak differential about VREF/2; fin = fs/16 = 312.5 kHz,
 * one period in the 16 conversions (outside the 40 kHz band: it shows the

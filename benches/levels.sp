@@ -21,14 +21,17 @@ RREF vrefs vref 100
 VCLK clk 0 pulse(0 {vddd} 12.5n 100p 100p 12.4n 25n)
 VRST rst_n 0 pwl(0 0 {t_rst} 0 {t_rst + 100p} {vddd})
 VPD pd 0 0
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 RINP vinps vinp 1k
 RINN vinns vinn 1k
 
-XADC vinp vinn vref track topsw share clear 0 en dsh
+XADC vinp vinn vref track topsw share clear 0 en dsh dth
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 coutp coutn vdda 0 lumas_adc
 CWCKC clkc 0 15f
 * the controller's decisions come from VOUTP / VOUTN (levels_bits.inc)
-XCTL clk rst_n pd outp outn track topsw share clear clkc en dsh
+XCTL clk rst_n pd ns dither outp outn track topsw share clear clkc en dsh dth
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0
 + dout4 dout3 dout2 dout1 dout0 dvalid xseen lumas_ctrl_cosim
 

@@ -6,6 +6,9 @@
 * switches' gate drive against TOPSW, CLKC and CLEAR in every frame (R7)
 .param t_rst=40n over=1
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 * frames start near 112.5 ns + 200 ns k; the input changes 50 ns before a
 * frame's sampling instant
 .param tlo={112.5n + 4*200n - 50n} tmid={112.5n + 8*200n - 50n} thi={112.5n + 12*200n - 50n}

@@ -4,6 +4,9 @@
 * row power_typical: -3 dBFS sine, 16 conversions after two; VDDD not counted
 .param t_rst=40n
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 .param apk={0.7071*vref}
 VINPS vinps 0 sin({vref/2} {apk/2} 39.0625k 0 0 0)
 VINNS vinns 0 sin({vref/2} {-apk/2} 39.0625k 0 0 0)

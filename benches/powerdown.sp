@@ -5,6 +5,9 @@
 * (PD high from t = 0); from a transient, not an operating point
 .param t_rst=40n
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 VINPS vinps 0 {vref/2}
 VINNS vinns 0 {vref/2}
 VPD pd 0 {vddd}

@@ -5,6 +5,9 @@
 * each code paired with the input at its own sampling instant
 .param t_rst=40n
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 
 * -3 dBFS: 0.637 V peak differential about VREF/2; fin = fs/128 = 39.0625 kHz,
 * starting at the first frame's sampling instant region (phase does not matter

@@ -9,6 +9,9 @@
 .param t_rst=40n
 .param t_pd1=1520n t_rel1=2512.8n t_pre2=3000n t_pd2=4795n t_rel2=5812.2n
 .include converter.inc
+* mode pins: the specified mode (NS = 1, DITHER = 0)
+VNS ns 0 {vddd}
+VDITHER dither 0 0
 .param code_pre=32.0 code_in=8.3
 .param vd_pre={(code_pre - 15.5)*vref/16} vd_in={(code_in - 15.5)*vref/16}
 .param vp_pre={vref/2 + vd_pre/2} vp_in={vref/2 + vd_in/2}

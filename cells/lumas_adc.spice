@@ -5,7 +5,7 @@
 * dummy unit, 4..0 the groups of 16, 8, 4, 2 and 1 units. Wire loads are
 * estimates (about 0.1 fF/um of routed metal plus vias); a net's load goes
 * when the block that owns it is drawn.
-.subckt lumas_adc VINP VINN VREF TRACK TOPSW SHARE CLEAR CLKC EN DSH
+.subckt lumas_adc VINP VINN VREF TRACK TOPSW SHARE CLEAR CLKC EN DSH DTH
 + DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 OUTP OUTN VDDA VSSA
 
 XSMP VINP VINN BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
@@ -49,6 +49,7 @@ CWCLR CLEAR VSSA 15f
 CWCKC CLKC  VSSA 15f
 CWEN  EN    VSSA 15f
 CWDSH DSH   VSSA 15f
+CWDTH DTH   VSSA 15f
 CWDP5 DP5 VSSA 15f
 CWDP4 DP4 VSSA 15f
 CWDP3 DP3 VSSA 15f

@@ -7,6 +7,7 @@
 // +amp=A +cyc=C sine of amplitude A LSB, C cycles in 65536 conversions
 // +xfile=FILE   inputs in LSB, one a frame (in place of x0, amp, cyc)
 // +out=FILE     one code a line
+// +ns=0|1 +dither=0|1  the mode pins (default 1, 0: the specified mode)
 // +force=FILE, +trace=FILE  read by the model (model/lumas_analog.sv)
 
 `timescale 1ns / 1ps
@@ -14,8 +15,8 @@
 
 module lumas_model_tb;
 
-  logic CLK = 1'b0, RST_N = 1'b0, PD = 1'b0;
-  wire  OUTP, OUTN, TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DVALID;
+  logic CLK = 1'b0, RST_N = 1'b0, PD = 1'b0, NS = 1'b1, DITHER = 1'b0;
+  wire  OUTP, OUTN, TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DTH, DVALID;
   wire  [5:0] DP, DN;
   wire  [4:0] DOUT;
 
@@ -24,7 +25,7 @@ module lumas_model_tb;
 
   always #12.5 CLK = ~CLK;              // 40 MHz
 
-  integer n = 1024, skip = 0, fd, fx = 0, frame = 0, got = 0;
+  integer n = 1024, skip = 0, fd, fx = 0, frame = 0, got = 0, pin;
   real    x0 = 0.0, amp = 0.0, cyc = 0.0, xf;
   string  out = "codes.txt", xfile;
 
@@ -35,6 +36,8 @@ module lumas_model_tb;
     void'($value$plusargs("amp=%f", amp));
     void'($value$plusargs("cyc=%f", cyc));
     void'($value$plusargs("out=%s", out));
+    if ($value$plusargs("ns=%d", pin))     NS = (pin != 0);
+    if ($value$plusargs("dither=%d", pin)) DITHER = (pin != 0);
     if ($value$plusargs("xfile=%s", xfile)) begin
       fx = $fopen(xfile, "r");
       if (fx == 0) $fatal(1, "lumas_model_tb: cannot open %s", xfile);

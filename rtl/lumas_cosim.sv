@@ -8,19 +8,21 @@
 `default_nettype none
 
 module lumas_cosim (
-  input  wire [4:0]  din,           // CLK RST_N PD OUTP OUTN
-  output wire [25:0] dout
+  input  wire [6:0]  din,           // CLK RST_N PD NS DITHER OUTP OUTN
+  output wire [26:0] dout
 );
 
-  wire        track, topsw, share, clear, clkc, en, dsh, dvalid;
+  wire        track, topsw, share, clear, clkc, en, dsh, dth, dvalid;
   wire [5:0]  dp, dn;
   wire [4:0]  code;
-  wire [24:0] ctrl_out;
+  wire [25:0] ctrl_out;
 
   lumas_ctrl u_ctrl (
-    .CLK   (din[4]),
-    .RST_N (din[3]),
-    .PD    (din[2]),
+    .CLK   (din[6]),
+    .RST_N (din[5]),
+    .PD    (din[4]),
+    .NS    (din[3]),
+    .DITHER(din[2]),
     .OUTP  (din[1]),
     .OUTN  (din[0]),
     .TRACK (track),
@@ -30,15 +32,16 @@ module lumas_cosim (
     .CLKC  (clkc),
     .EN    (en),
     .DSH   (dsh),
+    .DTH   (dth),
     .DP    (dp),
     .DN    (dn),
     .DOUT  (code),
     .DVALID(dvalid)
   );
 
-  // dout[25:19] TRACK TOPSW SHARE CLEAR CLKC EN DSH, [18:13] DP, [12:7] DN,
-  // [6:2] DOUT, [1] DVALID, [0] XSEEN
-  assign ctrl_out = {track, topsw, share, clear, clkc, en, dsh, dp, dn, code, dvalid};
+  // dout[26:19] TRACK TOPSW SHARE CLEAR CLKC EN DSH DTH, [18:13] DP,
+  // [12:7] DN, [6:2] DOUT, [1] DVALID, [0] XSEEN
+  assign ctrl_out = {track, topsw, share, clear, clkc, en, dsh, dth, dp, dn, code, dvalid};
   // XSEEN: 1 while any output is X or Z (the XOR of an X bit is X)
   assign dout     = {ctrl_out, ((^ctrl_out) === 1'bx)};
 

@@ -9,6 +9,8 @@ module lumas_ctrl (
   input  wire       CLK,     // 40 MHz, 50 % duty
   input  wire       RST_N,   // asynchronous, active low
   input  wire       PD,      // power-down request, asynchronous
+  input  wire       NS,      // 1: first-order shaping; 0: plain SAR (static)
+  input  wire       DITHER,  // 1: high-pass dither (static)
   input  wire       OUTP,    // comparator outputs, both low when reset
   input  wire       OUTN,
   output wire       TRACK,   // sampler on: input onto the bottom plates
@@ -18,6 +20,7 @@ module lumas_ctrl (
   output wire       CLKC,    // comparator clock
   output wire       EN,      // reference drivers on (0: plates high-Z)
   output wire       DSH,     // dummy drivers off, dummy plates shorted
+  output reg        DTH,     // dither plates: 1 = P at VREF, N at VSSA
   output reg  [5:0] DP,      // P bottom plates: [5] dummy, [4:0] groups 16..1
   output reg  [5:0] DN,      // N bottom plates, same order
   output reg  [4:0] DOUT,    // code of the last complete frame
@@ -29,6 +32,14 @@ module lumas_ctrl (
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) {pd_sync, pd_meta} <= 2'b11;
     else        {pd_sync, pd_meta} <= {pd_meta, PD};
+
+  // ---- Mode pins: read while powered down, held through a burst ----------
+  // Loaded on every rising edge while pd_sync = 1; frozen from the edge
+  // that starts the burst, so a change while running waits for the next wake.
+  logic ns_q, dith_q;
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)       {ns_q, dith_q} <= 2'b10;    // the default mode
+    else if (pd_sync) {ns_q, dith_q} <= {NS, DITHER};
 
   // ---- Frame counter (posedge) -----------------------------------------
   // run = 0: power-down state. cyc = cycle of the frame, slots 2cyc, 2cyc+1.
@@ -74,8 +85,8 @@ module lumas_ctrl (
     else
       tgt_p = { cyc_nx <= 3'd1,                      // TRACK  s0, s2
                 cyc_nx <= 3'd1,                      // TOPSW  s0, s2
-                cyc_nx == 3'd7,                      // SHARE  s14
-                first_nx & (cyc_nx <= 3'd1),         // CLEAR  s0, s2 (first)
+                ns_q & (cyc_nx == 3'd7),             // SHARE  s14
+                (first_nx & (cyc_nx <= 3'd1)) | ~ns_q, // CLEAR s0, s2 (first)
                 (cyc_nx >= 3'd2) & (cyc_nx <= 3'd6), // CLKC   s4 .. s12
                 cyc_nx >= 3'd2,                      // EN     s4 .. s14
                 cyc_nx == 3'd7 };                    // DSH    s14
@@ -89,7 +100,7 @@ module lumas_ctrl (
       tgt_n = { cyc == 3'd0,                         // TRACK  s1
                 cyc == 3'd0,                         // TOPSW  s1
                 1'b0,                                // SHARE  falls at s15
-                first & (cyc == 3'd0),               // CLEAR  s1 (first)
+                (first & (cyc == 3'd0)) | ~ns_q,     // CLEAR  s1 (first)
                 1'b0,                                // CLKC   low in odd slots
                 cyc >= 3'd1,                         // EN     s3 .. s15
                 cyc >= 3'd6 };                       // DSH    s13, s15
@@ -151,6 +162,45 @@ module lumas_ctrl (
     end else if (cyc != 3'd0 && cyc != 3'd7) begin
       DP <= {1'b0, sar_nx};              // dummy P at VSSA
       DN <= {1'b1, ~sar_nx};             // dummy N at VREF
+    end
+
+  // ---- Dither plates (negedge) -----------------------------------------
+  // u[n] is the bit of frame n. The plates hold u[n-1] through track (set
+  // at s1) and sampling, move to u[n] at s3 with EN, and return to u[n-1]
+  // at s13 with DSH, so the residue that SHARE takes is undithered. In
+  // power-down, with DITHER = 0 and through the first frame after wake,
+  // u = 0: the plates are driven, DTH = 0, and the first code is the plain
+  // SAR code. 23-bit maximal-length LFSR, x^23 + x^18 + 1, one step a
+  // dithered frame, reset by RST_N only (bursts do not repeat a sequence).
+  localparam logic [22:0] LFSR_SEED = 23'h4C_3A95;
+  logic [22:0] lfsr;
+  logic        u_cur, u_prev;            // u[n], u[n-1]
+  logic        fresh;                    // this frame takes a new bit
+
+  assign fresh = dith_q & ~first;
+
+  always_ff @(negedge CLK or negedge RST_N)
+    if (!RST_N) begin
+      lfsr  <= LFSR_SEED;
+      u_cur <= 1'b0;
+      u_prev <= 1'b0;
+      DTH   <= 1'b0;
+    end else if (!run) begin
+      u_cur <= 1'b0;
+      u_prev <= 1'b0;
+      DTH   <= 1'b0;
+    end else begin
+      case (cyc)
+        3'd0: begin                      // s1: u[n-1] in track, draw u[n]
+          DTH    <= u_cur;
+          u_prev <= u_cur;
+          u_cur  <= fresh & lfsr[22];
+          if (fresh) lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+        end
+        3'd1: DTH <= u_cur;              // s3: u[n] with EN
+        3'd6: DTH <= u_prev;             // s13: u[n-1] with DSH
+        default: ;
+      endcase
     end
 
   // ---- Result (posedge, s14) -------------------------------------------

@@ -3,7 +3,8 @@
 * ============================================================================
 * One lumas_cdac; TOP floats (10 Gohm to VCM, tau 3 ms: a charge readout).
 * Every bottom plate starts at VREF/2 behind its driver's resistance
-* (12 kohm a unit). Each group then steps by VREF/2 in turn, every 2 ns
+* (12 kohm a unit); the dither plate stays at VSSA behind its leg's 12 kohm
+* (a P array with DTH = 0). Each group then steps by VREF/2 in turn, every 2 ns
 * (16 tau), alternately down and up so that TOP stays within 0.25 V of VCM:
 * group 4 at 1 ns, 3 at 3 ns, 2 at 5 ns, 1 at 7 ns, 0 at 9 ns, dummy at 11 ns.
 * Step of group k on TOP: dV_k = (VREF/2) C_k / C_top. One LSB is a 32nd of
@@ -26,7 +27,8 @@ R2 s2 b2 3k
 R1 s1 b1 6k
 R0 s0 b0 12k
 RD sd bd 12k
-XD top b4 b3 b2 b1 b0 bd lumas_cdac
+RDT 0 dt 12k
+XD top b4 b3 b2 b1 b0 bd dt lumas_cdac
 
 .control
 tran 10p 13n

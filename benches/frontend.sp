@@ -5,13 +5,19 @@
 * point (static currents, VCM); two frames from track with the controller's
 * slot timing, the MSB test code, DSH at s13 (frame 2 counts); then a sweep
 * of seven inputs over the full scale for the sampler's transfer.
+* Dither plates as the controller moves them with DITHER = 1 (u = 0, 1, 0):
+* DTH 0 -> 1 at s3 and back at s13 in frame 1, 1 at s1, 1 -> 0 at s3 and
+* back at s13 in frame 2. Frame 1 with DTH held at 0, to its first CLKC
+* rise, gives TOP's step that the dither alone makes (a run to s14 for the
+* step down too cost 65 CPU-s at tt, a third more; dstep.sp steps both
+* ways, and each move takes one plate up and the other down).
 * input 0.55 / 0.35 V behind 1 kohm: where the input gates are weakest at
 * ss_cold. The power-down point keeps all D = 0 (the static currents hardly
 * depend on the code); the converter's own is the powerdown bench's.
 
-.param vinp=0.55 vinn=0.35 pd=0
+.param vinp=0.55 vinn=0.35 pd=0 dthon=1
 .param t2=200n slot=12.5n tr=100p
-.param s3a={3*slot} s13a={13*slot} s3b={t2+3*slot} s13b={t2+13*slot}
+.param s3a={3*slot} s13a={13*slot} s3b={t2+3*slot} s13b={t2+13*slot} s1b={t2+slot}
 
 * ---- supplies and reference ----------------------------------------------------
 VDDA vdda 0 {vdd}
@@ -31,6 +37,8 @@ VTOPSW tsw 0 PWL(0 {vdd} {s3a} {vdd} {s3a+tr} 0 {t2} 0 {t2+tr} {vdd} {s3b} {vdd}
 VEN    enx 0 PWL(0 {vdd*pd} {s3a} {vdd*pd} {s3a+tr} {vdd}
 + {t2} {vdd} {t2+tr} 0 {s3b} 0 {s3b+tr} {vdd})
 VDSH   dshx 0 PWL(0 0 {s13a} 0 {s13a+tr} {vdd} {t2} {vdd} {t2+tr} 0 {s13b} 0 {s13b+tr} {vdd})
+VDTH   dthx 0 PWL(0 0 {s3a} 0 {s3a+tr} {vdd*dthon} {s13a} {vdd*dthon} {s13a+tr} 0
++ {s1b} 0 {s1b+tr} {vdd*dthon} {s3b} {vdd*dthon} {s3b+tr} 0 {s13b} 0 {s13b+tr} {vdd*dthon})
 * the MSB test code's ones (DP4, DN3..DN0, DN5): 0 in power-down and track, 1 from s3
 VD1    d1x 0 PWL(0 0 {s3a} 0 {s3a+tr} {vdd})
 VD0    d0x 0 0
@@ -38,6 +46,7 @@ RTRK trk TRACK 100
 RTSW tsw TOPSW 100
 REN  enx EN 100
 RDSH dshx DSH 100
+RDTH dthx DTH 100
 RDP4 d1x DP4 100
 RDN3 d1x DN3 100
 RDN2 d1x DN2 100
@@ -55,9 +64,10 @@ RDN4 d0x DN4 100
 XS vinp vinn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + topp topn vcm TRACK TOPSW vref vdda 0 lumas_sampler
 XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
-+ DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH vref vdda 0 lumas_refdrv
-XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 lumas_cdac
-XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 lumas_cdac
++ db_p db_n DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
++ vref vdda 0 lumas_refdrv
+XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 db_p lumas_cdac
+XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 db_n lumas_cdac
 * estimated loads: comparator input and wiring on each top plate (20 fF, to make
 * the top plate's 350 fF), lower-plate parasitic of the MIMs (5% of each group)
 CLTP topp 0 20f
@@ -74,6 +84,9 @@ CLN2 bp_n2 0 2f
 CLN1 bp_n1 0 1f
 CLN0 bp_n0 0 0.5f
 CLN5 bp_n5 0 0.5f
+* the dither plates: lower-plate parasitic and the route (cells/lumas_adc.spice)
+CLDP db_p 0 2.25f
+CLDN db_n 0 2.25f
 
 .control
 * ---- power-down operating point: logic static ----
@@ -86,8 +99,18 @@ let vcm_pd_v = v(vcm)
 echo "iref_pd_ua = $&iref_pd_ua"
 echo "ivdda_pd_ua = $&ivdda_pd_ua"
 echo "vcm_pd_v = $&vcm_pd_v"
-* ---- two frames from track ----
+* ---- frame 1 with DTH held at 0: TOP at the first CLKC rise (s4, its port
+* crossing), kept as shell variables ----
 alterparam pd=0
+alterparam dthon=0
+reset
+tran 20p 51n
+meas tran a_tp1 find v(topp) at=50.05n
+meas tran a_tn1 find v(topn) at=50.05n
+set a_tp1 = "$&a_tp1"
+set a_tn1 = "$&a_tn1"
+* ---- two frames from track ----
+alterparam dthon=1
 reset
 tran 20p 380n
 let vh = v(vdda)[0]/2
@@ -183,7 +206,8 @@ let enon_ok = (n_on gt 0)*(n_lost eq 0)*(tinn lt 1e-3)
 let sample_ok = (ts lt 1e-3)*(tin lt 1e-3)
 * --- sampled error: top plates and bottom plates all floating, between the
 * input TGs' opening and the drivers' closing; the charge on each top net
-* (16, 8, 4, 2, 1, 1 units of 10 fF and the 20 fF load, nominal values)
+* (16, 8, 4, 2, 1, 1 units of 10 fF, the 5 fF dither capacitor and the 20 fF
+* load, nominal values)
 * against the ideal, referred to the input, differential ---
 * (ene's rise, ahead of the switch gates, bounds the floating window)
 let thold = (tinn+tenon)/2
@@ -202,10 +226,15 @@ meas tran hn1 find v(bp_n1) at=$&thold
 meas tran hn0 find v(bp_n0) at=$&thold
 meas tran htp find v(topp) at=$&thold
 meas tran htn find v(topn) at=$&thold
-let qp = 34*htp - hp5 - 16*hp4 - 8*hp3 - 4*hp2 - 2*hp1 - hp0
-let qn = 34*htn - hn5 - 16*hn4 - 8*hn3 - 4*hn2 - 2*hn1 - hn0
-let qpi = 34*vcms - 32*vinp_v
-let qni = 34*vcms - 32*vinn_v
+* the dither capacitors (half a unit) with their plates at the sampling edge
+meas tran hdp find v(db_p) at=$&thold
+meas tran hdn find v(db_n) at=$&thold
+meas tran sdp find v(db_p) at=$&tse
+meas tran sdn find v(db_n) at=$&tse
+let qp = 34.5*htp - hp5 - 16*hp4 - 8*hp3 - 4*hp2 - 2*hp1 - hp0 - 0.5*hdp
+let qn = 34.5*htn - hn5 - 16*hn4 - 8*hn3 - 4*hn2 - 2*hn1 - hn0 - 0.5*hdn
+let qpi = 34.5*vcms - 32*vinp_v - 0.5*sdp
+let qni = 34.5*vcms - 32*vinn_v - 0.5*sdn
 let sampled_err_mv = -1000*((qp-qpi)-(qn-qni))/32
 let sampled_cm_mv = -1000*((qp-qpi)+(qn-qni))/64
 * --- track start of frame 2: drivers off before the input TGs conduct ---
@@ -288,6 +317,75 @@ meas tran tdsh when dshd=-0.5m rise=1 td=162.5n
 let dsh_settle_ns = (tdsh-162.55n)*1e9
 let dsh_diff_mv = 1000*(dp5-dn5)
 let dsh_mid_v = (dp5+dn5)/2
+* --- dither plates at s3: frame 1 DTH 0 -> 1, frame 2 1 -> 0 ---
+* the move: each plate through VREF/2, against the top-plate gates' opening
+* (tsb through VDDA/2, as bbm_sample); edge times preset to 1 s
+let vdh = v(vrefs)[0]/2
+let ts1 = 1
+let tdp1 = 1
+let tdn1 = 1
+let tdp2 = 1
+let tdn2 = 1
+let ttl1 = 1
+let ttl2 = 1
+let tt31 = 1
+let tt32 = 1
+meas tran ts1 when v(xs.tsb)=$&vh rise=1 td=37n
+meas tran tdp1 when v(db_p)=$&vdh rise=1 td=37n
+meas tran tdn1 when v(db_n)=$&vdh fall=1 td=37n
+meas tran tdp2 when v(db_p)=$&vdh fall=1 td=237n
+meas tran tdn2 when v(db_n)=$&vdh rise=1 td=237n
+* the latch's margin: its clock closed (tl up) before the new state (t3) comes
+meas tran ttl1 when v(xrd.tl)=$&vh rise=1 td=37n
+meas tran tt31 when v(xrd.t3)=$&vh rise=1 td=37n
+meas tran ttl2 when v(xrd.tl)=$&vh rise=1 td=237n
+meas tran tt32 when v(xrd.t3)=$&vh fall=1 td=237n
+let dth_ok = (ts1 lt 1e-3)*(ts lt 1e-3)*(tdp1 lt 1e-3)*(tdn1 lt 1e-3)*(tdp2 lt 1e-3)*(tdn2 lt 1e-3)
+let race_ok = (ttl1 lt 1e-3)*(tt31 lt 1e-3)*(ttl2 lt 1e-3)*(tt32 lt 1e-3)
+let dd = vector(4)
+let dd[0] = tdp1 - ts1
+let dd[1] = tdn1 - ts1
+let dd[2] = tdp2 - ts
+let dd[3] = tdn2 - ts
+let dth_delay_ps = 1e12*vecmin(dd)
+let dth_delay_max_ps = 1e12*vecmax(dd)
+let dk = vector(2)
+let dk[0] = tdp1 - tdn1
+let dk[1] = tdp2 - tdn2
+let dth_skew_ps = 1e12*vecmax(abs(dk))
+let dm = vector(2)
+let dm[0] = tt31 - ttl1
+let dm[1] = tt32 - ttl2
+let dth_latch_margin_ps = 1e12*vecmin(dm)
+* settling: each plate against its rail at the first CLKC rise (s4, port
+* crossing) after the s3 move, and at s14 (SHARE) after the s13 move
+meas tran e1p find v(db_p) at=50.05n
+meas tran e1n find v(db_n) at=50.05n
+meas tran e1r find v(vref) at=50.05n
+meas tran e2p find v(db_p) at=250.05n
+meas tran e2n find v(db_n) at=250.05n
+meas tran e2r find v(vref) at=250.05n
+meas tran f1p find v(db_p) at=175.05n
+meas tran f1n find v(db_n) at=175.05n
+meas tran f1r find v(vref) at=175.05n
+meas tran f2p find v(db_p) at=375.05n
+meas tran f2n find v(db_n) at=375.05n
+meas tran f2r find v(vref) at=375.05n
+let de = vector(8)
+let de[0] = e1r - e1p
+let de[1] = e1n
+let de[2] = e2p
+let de[3] = e2r - e2n
+let de[4] = f1p
+let de[5] = f1r - f1n
+let de[6] = f2r - f2p
+let de[7] = f2n
+let dth_settle_pct = 100*vecmax(abs(de))/v(vrefs)[0]
+* TOP at s4 of frame 1 against the run with DTH held at 0: the dither's step
+meas tran b_tp1 find v(topp) at=50.05n
+meas tran b_tn1 find v(topn) at=50.05n
+let dth_top_mv = 1000*((b_tp1 - b_tn1) - ($a_tp1 - $a_tn1))
+let dth_cm_mv = abs(1000*((b_tp1 + b_tn1) - ($a_tp1 + $a_tn1))/2)
 * --- print ---
 echo "err_in_mv = $&err_in_mv"
 echo "err_in_p_mv = $&err_in_p_mv"
@@ -328,6 +426,21 @@ else
 end
 echo "dsh_diff_mv = $&dsh_diff_mv"
 echo "dsh_mid_v = $&dsh_mid_v"
+if dth_ok > 0
+  echo "dth_delay_ps = $&dth_delay_ps"
+  echo "dth_delay_max_ps = $&dth_delay_max_ps"
+  echo "dth_skew_ps = $&dth_skew_ps"
+else
+  echo "dither move: an edge of a plate or of the top-plate gates not found; no figure"
+end
+if race_ok > 0
+  echo "dth_latch_margin_ps = $&dth_latch_margin_ps"
+else
+  echo "dither latch: an edge of its clock or data not found; no figure"
+end
+echo "dth_settle_pct = $&dth_settle_pct"
+echo "dth_top_mv = $&dth_top_mv"
+echo "dth_cm_mv = $&dth_cm_mv"
 if sample_ok > 0
   echo "bbm_sample_ps = $&bbm_sample_ps"
 else
@@ -388,10 +501,14 @@ repeat 7
   meas tran w_n0 find v(bp_n0) at=$&w_th
   meas tran w_tp find v(topp) at=$&w_th
   meas tran w_tn find v(topn) at=$&w_th
-  let w_qp = 34*w_tp - w_p5 - 16*w_p4 - 8*w_p3 - 4*w_p2 - 2*w_p1 - w_p0
-  let w_qn = 34*w_tn - w_n5 - 16*w_n4 - 8*w_n3 - 4*w_n2 - 2*w_n1 - w_n0
-  let w_qpi = 34*w_vcm - 32*vpk
-  let w_qni = 34*w_vcm - 32*vnk
+  meas tran w_dp find v(db_p) at=$&w_th
+  meas tran w_dn find v(db_n) at=$&w_th
+  meas tran w_sdp find v(db_p) at=$&w_ts
+  meas tran w_sdn find v(db_n) at=$&w_ts
+  let w_qp = 34.5*w_tp - w_p5 - 16*w_p4 - 8*w_p3 - 4*w_p2 - 2*w_p1 - w_p0 - 0.5*w_dp
+  let w_qn = 34.5*w_tn - w_n5 - 16*w_n4 - 8*w_n3 - 4*w_n2 - 2*w_n1 - w_n0 - 0.5*w_dn
+  let w_qpi = 34.5*w_vcm - 32*vpk - 0.5*w_sdp
+  let w_qni = 34.5*w_vcm - 32*vnk - 0.5*w_sdn
   let sw_vd[k] = vdk
   let sw_err[k] = -1000*((w_qp - w_qpi) - (w_qn - w_qni))/32
   let ek = sw_err[k]

@@ -107,8 +107,8 @@ RND sd bnd 12k
 * tops: 10 Gohm to VCM, tau 3 ms
 RDP vcm dp 10G
 RDN vcm dn 10G
-XDP dp bp4 bp3 bp2 bp1 bp0 bpd lumas_cdac
-XDN dn bn4 bn3 bn2 bn1 bn0 bnd lumas_cdac
+XDP dp bp4 bp3 bp2 bp1 bp0 bpd 0 lumas_cdac
+XDN dn bn4 bn3 bn2 bn1 bn0 bnd 0 lumas_cdac
 
 .control
 save v(op) v(on) v(xa) v(xb) v(xx) v(xu) v(dp) v(dn)

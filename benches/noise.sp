@@ -5,7 +5,7 @@
 * transient: both figures are estimates from small-signal .noise, applied by
 * the model as seeded Gaussian draws.
 * 1. kT/C: track (TRACK = TOPSW = 1), input behind 1 kohm a side, the drivers
-*    off, the core idle (CLKC = SHARE = 0, CLEAR = 1 as in track); the noise of TOPP - TOPN
+*    off, the dither legs driven (DTH = 0), the core idle (CLKC = SHARE = 0, CLEAR = 1 as in track); the noise of TOPP - TOPN
 *    over 1 kHz to 1 THz is what opening the switches freezes.
 * 2. Comparator: the main pair's device (as in lumas_comparator) at the start
 *    of integration (drain at VDDA, gate at vcm_top, its source at the level
@@ -28,9 +28,10 @@ VOFF off 0 0
 XS vinp vinn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + topp topn vcm on on vref vdda 0 lumas_sampler
 XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
-+ off off off off off off off off off off off off off off vref vdda 0 lumas_refdrv
-XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 lumas_cdac
-XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 lumas_cdac
++ db_p db_n off off off off off off off off off off off off off off off
++ vref vdda 0 lumas_refdrv
+XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 db_p lumas_cdac
+XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 db_n lumas_cdac
 XC topp topn intp intn vcm off on off outp outn vdda 0 lumas_core
 * the arrays' plate wiring and route (cells/lumas_adc.spice)
 CWTP topp 0 25f

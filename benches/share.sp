@@ -7,7 +7,8 @@
 * 5 fF for the sampler's open top-plate switches (4.7 to 4.9 fF by an AC run
 * of lumas_sampler at tt, ss_cold, ff_hot), as cells/lumas_adc.spice; INT's
 * wiring is inside the core. The bottom plates sit at VREF/2 behind their
-* drivers' resistance (12 kohm a unit).
+* drivers' resistance (12 kohm a unit), the dither plates where the converter
+* holds them with DTH = 0 (P at VSSA, N at VREF) behind their legs' 12 kohm.
 * TOP and INT start from .ic (differential +40 mV and -20 mV about the
 * converter's running common modes: running_cm.inc's, or the model bench's
 * own). Share 1 at 1 ns; the MSB plates then step
@@ -44,8 +45,11 @@ RB2N bc bn2 3k
 RB1N bc bn1 6k
 RB0N bc bn0 12k
 RBDN bc bnd 12k
-XDP topp bp4 bp3 bp2 bp1 bp0 bpd lumas_cdac
-XDN topn bn4 bn3 bn2 bn1 bn0 bnd lumas_cdac
+VDR dr 0 {vref}
+RDTP 0 dtp 12k
+RDTN dr dtn 12k
+XDP topp bp4 bp3 bp2 bp1 bp0 bpd dtp lumas_cdac
+XDN topn bn4 bn3 bn2 bn1 bn0 bnd dtn lumas_cdac
 XC topp topn intp intn vcm share 0 0 outp outn vdda 0 lumas_core
 * estimated loads: the sampler's top-plate switches 5 fF, wiring 25 fF
 CTP topp 0 30f

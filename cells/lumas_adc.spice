@@ -10,10 +10,11 @@
 
 XSMP VINP VINN BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 + TOPP TOPN VCM TRACK TOPSW VREF VDDA VSSA lumas_sampler
-XDACP TOPP BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_P5 lumas_cdac
-XDACN TOPN BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 BP_N5 lumas_cdac
+XDACP TOPP BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_P5 DB_P lumas_cdac
+XDACN TOPN BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 BP_N5 DB_N lumas_cdac
 XREF BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
-+ DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH VREF VDDA VSSA lumas_refdrv
++ DB_P DB_N DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
++ VREF VDDA VSSA lumas_refdrv
 * comparator and shaper: the drawn core (extracted where signoff has its layout)
 XCORE TOPP TOPN INTP INTN VCM SHARE CLEAR CLKC OUTP OUTN VDDA VSSA lumas_core
 
@@ -36,6 +37,9 @@ CWBN3 BP_N3 VSSA 4f
 CWBN2 BP_N2 VSSA 3f
 CWBN1 BP_N1 VSSA 2f
 CWBN0 BP_N0 VSSA 2f
+* dither plates: the leg to its half unit, routed as the B0 group's (20 um)
+CWDBP DB_P VSSA 2f
+CWDBN DB_N VSSA 2f
 * VCM: sampler to shaper, about 100 um
 CWVCM VCM VSSA 10f
 * comparator outputs to the controller's inputs, about 150 um each

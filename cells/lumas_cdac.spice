@@ -2,11 +2,11 @@
 * lumas_cdac.spice: one side of the binary-weighted DAC
 * ============================================================================
 * 16 + 8 + 4 + 2 + 1 units and a dummy, 32 separate 10 fF cap_cmim (each
-* draws its own mismatch). PLUS on TOP: the lower plate's substrate parasitic
-* stays on the driven bottom plates.
+* draws its own mismatch), and the 5 fF dither capacitor. PLUS on TOP: the
+* lower plate's substrate parasitic stays on the driven bottom plates.
 * unit 2.53u square: 1.5 fF/um2 x area + 0.04 fF/um x perimeter = 10.0 fF;
 * kT/C of 320 fF: 185 uV rms differential at 125 C, far under the LSB
-.subckt lumas_cdac TOP B4 B3 B2 B1 B0 BD
+.subckt lumas_cdac TOP B4 B3 B2 B1 B0 BD DB
 * MSB group B4: 16 units
 XC4_0  TOP B4 cap_cmim w=2.53u l=2.53u
 XC4_1  TOP B4 cap_cmim w=2.53u l=2.53u
@@ -46,4 +46,10 @@ XC0_0  TOP B0 cap_cmim w=2.53u l=2.53u
 * dummy unit: sits opposite on the two sides during the search and is shorted
 * to the other side's dummy (DSH in lumas_refdrv) to centre the residue
 XCD    TOP BD cap_cmim w=2.53u l=2.53u
+* dither capacitor, half a unit: its plate (DB, lumas_refdrv's dither leg)
+* moves by VREF to add the high-pass dither to the decisions, 1/2 LSB a step
+* 1.775u square: 1.5 x 3.151 + 0.04 x 7.10 = 4.726 + 0.284 = 5.010 fF, 0.501
+* of the unit's 10.006 (no square gives 0.500: the perimeter halves slower);
+* C_int grows by the same 5 fF a side (lumas_shaper) to keep a at 0.50
+XCDT   TOP DB cap_cmim w=1.775u l=1.775u
 .ends lumas_cdac

@@ -5,6 +5,8 @@
 * EN rises late (after the sampler's input gates open), falls at once.
 * DSH: dummy drivers off, then a TG shorts the dummy plates (VREF/2).
 * Power-down: the controller holds the mid-scale code (plates average VREF/2).
+* Dither plates: DB_P at VREF for DTH = 1, DB_N opposite; driven in every
+* state (a floating plate drifts and steps TOP's common mode).
 * Switches per 10 fF unit: NMOS 0.15u, PMOS 0.3u (12 kohm x 10 fF = 0.12 ns a
 * unit at ss_cold, every group alike); PMOS n-well on VREF, its source.
 
@@ -34,7 +36,8 @@ XMSN BP gn VSSA VSSA sg13_lv_nmos w=wn l=0.13u
 
 .subckt lumas_refdrv BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0
 + BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
-+ DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH VREF VDDA VSSA
++ DB_P DB_N DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
++ VREF VDDA VSSA
 
 * ---- VREF decoupling ---------------------------------------------------------
 * 2.0 pF (36.5 um square): VREF comes through 100 ohm. When EN applies the
@@ -69,8 +72,8 @@ XME4N enbd e3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XME4P enbd e3 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 XCE4  enbd VSSA cap_cmim w=3.6u l=3.6u
 * ene = NOR(enb, enbd): rises only after the delayed copy, falls as soon as
-* enb rises (fast turn-off); fans out to 10 NAND inputs, the dummy gating
-* and eneb (about 15 fF)
+* enb rises (fast turn-off); fans out to 10 NAND inputs, the dummy gating,
+* the dither latch's clock and eneb (about 16 fF)
 XMENN1 ene enb  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMENN2 ene enbd VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMENP1 ene1 enbd VDDA VDDA sg13_lv_pmos w=1.8u l=0.2u
@@ -137,4 +140,54 @@ XLN2 BP_N2 DN2 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=1.2u wn=0.6u
 XLN1 BP_N1 DN1 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=0.6u wn=0.3u
 XLN0 BP_N0 DN0 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
 XLN5 BP_N5 DN5 ene5 eneb5 VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
+
+* ---- Dither leg: DTH to DB_P and DB_N --------------------------------------------
+* DTH moves at s1 (track), s3 and s13. At s3 it comes on the CLK edge on which
+* TOPSW falls and EN rises: a latch holds the old state from EN's rise until
+* ene rises, so the plates move with the drivers, after the top-plate and
+* input gates have opened, at every corner. Open while EN is low (s1) or ene
+* is high (s13, power-down).
+* input inverter on VDDA
+XMT0N tb DTH VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMT0P tb DTH VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* three delay stages, minimum inverters each loaded by a 10 fF MIM: the new
+* state reaches the latch after EN has closed it (through enb and two gates)
+XMT1N t1 tb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMT1P t1 tb VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XCT1  t1 VSSA cap_cmim w=2.53u l=2.53u
+XMT2N t2 t1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMT2P t2 t1 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XCT2  t2 VSSA cap_cmim w=2.53u l=2.53u
+XMT3N t3 t2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMT3P t3 t2 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XCT3  t3 VSSA cap_cmim w=2.53u l=2.53u
+* latch clock tl = NOR(enb, ene): high (closed) from EN's rise to ene's
+XMLN1 tl  enb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLN2 tl  ene VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLP1 tl1 ene VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
+XMLP2 tl  enb tl1  VDDA sg13_lv_pmos w=0.9u l=0.2u
+XMLIN tlo tl VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLIP tlo tl VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* latch: TG t3 -> x while open; y = NOT x; clocked keeper y -> x while closed
+XMXN t3 tlo x VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMXP t3 tl  x VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMYN y x VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMYP y x VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
+* keeper at minimum width: the TG overrides it if a glitch ever meets it open
+XMKP1 k1 y   VDDA VDDA sg13_lv_pmos w=0.15u l=0.2u
+XMKP2 x  tlo k1   VDDA sg13_lv_pmos w=0.15u l=0.2u
+XMKN1 k2 y   VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMKN2 x  tl  k2   VSSA sg13_lv_nmos w=0.15u l=0.13u
+* complementary leg inputs from y with one stage each, so that the plates
+* move together: pin = y through an always-on TG, nin = NOT y
+XMPIN y VDDA pin VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMPIP y VSSA pin VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMNIN nin y VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMNIP nin y VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* the legs: minimum NMOS (a 5 fF plate needs half a unit's 0.15u) and PMOS at
+* the groups' 2:1, so rise and fall match: 12 kohm x 5 fF, half a unit's RC
+XMBPP DB_P pin VREF VREF sg13_lv_pmos w=0.3u l=0.13u
+XMBPN DB_P pin VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMBNP DB_N nin VREF VREF sg13_lv_pmos w=0.3u l=0.13u
+XMBNN DB_N nin VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 .ends lumas_refdrv

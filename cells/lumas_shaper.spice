@@ -33,7 +33,7 @@ XCPP INTP clb VCM  VDDA sg13_lv_pmos w=1u l=0.13u
 XCNN INTN cl  VCM  VSSA sg13_lv_nmos w=1u l=0.13u
 XCNP INTN clb VCM  VDDA sg13_lv_pmos w=1u l=0.13u
 
-* ---- C_int: 32 x 10 fF a side, the array's unit: a tracks the unit ratio ----
+* ---- C_int: 32 x 10 fF and a 5 fF half unit a side, the array's units ----
 * separate instances draw their own mismatch; PLUS on INT, lower plate on VSSA
 XCIP0  INTP VSSA cap_cmim w=2.53u l=2.53u
 XCIP1  INTP VSSA cap_cmim w=2.53u l=2.53u
@@ -99,4 +99,7 @@ XCIN28 INTN VSSA cap_cmim w=2.53u l=2.53u
 XCIN29 INTN VSSA cap_cmim w=2.53u l=2.53u
 XCIN30 INTN VSSA cap_cmim w=2.53u l=2.53u
 XCIN31 INTN VSSA cap_cmim w=2.53u l=2.53u
+* the dither capacitor's twin (lumas_cdac's 5 fF on each TOP): a stays put
+XCIPD  INTP VSSA cap_cmim w=1.775u l=1.775u
+XCIND  INTN VSSA cap_cmim w=1.775u l=1.775u
 .ends lumas_shaper

@@ -10,7 +10,8 @@
 #   C_int (left): 11 x 10 cap_cmim units, 64 active; columns
 #     P P N N | dummy | N N P P, a dummy ring; a column's upper plates joined on
 #     TopMetal1, P columns up to the INTP bus, N down to INTN (TopMetal2);
-#     lower plates one Metal5 sheet on VSSA
+#     lower plates one Metal5 sheet on VSSA; a 5 fF half unit a side in the
+#     middle column's dummy rows, P at the top, N at the bottom
 #   spines: Metal3 verticals TOPP INTP INTN TOPN with VSSA between each two
 #     (and beyond each TOP spine)
 #   pairs: three units alike stacked on the axis, main (TOP) about y = 0,
@@ -118,6 +119,18 @@ UNIT, PITCH, PITCH_Y, PITCH_END = 2.53, 4.16, 3.13, 4.17   # 10 fF unit
 NX, NY = 11, 10
 P_COLS, N_COLS = {1, 2, 8, 9}, {3, 4, 6, 7}
 AX0 = 0.0                                 # array's left MIM edge
+# The dither capacitors' twins (5 fF, 1.775 um, one a side) take the middle
+# column's dummy-row places, P on the top row under the INTP bus, N on the
+# bottom row under INTN, mirrored: every active unit keeps its neighbours and
+# each twin sees what the other sees (twins in the middle of the column, next
+# to N columns, put 2.3 fF more of C_int on P than on N, extracted). x on
+# both centroids, y 0.23 um off each side's (5 fF x 15.1 um / 330 fF): a
+# 1%/100 um gradient parts them by 5e-5 of C_int, under the twins' own
+# random mismatch (8e-5). The middle column's dummies, with no dummy row left
+# to tie them, reach VSSA by a TopMetal2 strap across the array at y = 0
+# (over four P and four N columns alike) to the outer columns. Corners on the
+# 5 nm grid: each twin 2.5 nm off its place's centre, P and N mirrored.
+MID, HALF = 5, 1.775
 
 
 def unit_centre(i, j):
@@ -130,6 +143,8 @@ def draw_array():
     half = UNIT / 2
     for i in range(NX):
         for j in range(NY):
+            if i == MID and j in (0, NY - 1):
+                continue
             cx, cy = unit_centre(i, j)
             pcell("cmim", cx - half, cy - half, w="2.53u", l="2.53u")
             if i in (0, NX - 1):                            # outer dummy column: a TopVia1 a unit on the VSSA sheet
@@ -149,6 +164,8 @@ def draw_array():
     for i in range(NX):
         net = "INTP" if i in P_COLS else "INTN" if i in N_COLS else "VSSA"
         j_lo, j_hi = (1, NY - 2) if net != "VSSA" else (0, NY - 1)
+        if i == MID:                              # the twins have its dummy rows
+            j_lo, j_hi = 1, NY - 2
         cx, y_lo = unit_centre(i, j_lo)
         _, y_hi = unit_centre(i, j_hi)
         rect("tm1", cx - 1.26, y_lo - 1.26, cx + 1.26, y_hi + 1.26, net)
@@ -163,6 +180,20 @@ def draw_array():
         rect("tv2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
         _, by = unit_centre(i, NY - 1 if net == "INTP" else 0)
         rect("tm2", cx - 1.0, min(cy, by) - 1.0, cx + 1.0, max(cy, by) + 1.0, net)
+    # the twins: a TopMetal1 plate wide enough for a TopVia2 (0.5 um around
+    # it) up to its bus overhead
+    cx, _ = unit_centre(MID, 0)
+    for net, j in (("INTP", NY - 1), ("INTN", 0)):
+        _, cy = unit_centre(MID, j)
+        pcell("cmim", cx - 0.885, cy - (0.885 if j else 0.89), w="%gu" % HALF, l="%gu" % HALF)
+        rect("tm1", cx - 0.95, cy - 0.95, cx + 0.95, cy + 0.95, net)
+        rect("tv2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
+    # the strap: the middle column's TopMetal1 to the outer columns'
+    x_out, _ = unit_centre(NX - 1, 0)
+    rect("tm2", AX0 + UNIT / 2 - 1.0, -1.0, x_out + 1.0, 1.0, "VSSA")
+    for i in (0, MID, NX - 1):
+        tx, _ = unit_centre(i, 0)
+        rect("tv2", tx - 0.45, -0.45, tx + 0.45, 0.45)
     # lower plates: one Metal5 sheet on VSSA, wide enough for the dummies' TopVia1
     x0, y0 = unit_centre(0, 0)
     x1, y1 = unit_centre(NX - 1, NY - 1)

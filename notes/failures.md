@@ -348,3 +348,29 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   four faults passed). Fix: the model's noise seed is the run's mismatch
   seed where there is one, else the fixed seed 1, as before; CI run
   d85a80f passed.
+
+## Dither plates and C_int's twins
+
+- **The twins in the middle of C_int unbalanced it by 2.3 fF.** First
+  placement: the two 5 fF twins in the middle dummy column, P at y = +2 um
+  and N at -2 um, four dummies removed (TopMetal1 to another net needs
+  1.64 um), each twin's TopMetal2 strip over the column to its bus.
+  Extracted (shaper bench, tt): INTP to VSSA 35.69 fF, INTN to VSSA
+  33.36 fF (34.22 and 34.05 before), INTP to INTN 12.69 fF (11.81). Cause:
+  the middle column's neighbours are both N columns; the P twin replaced
+  their VSSA neighbour with INTP and the N twin with INTN itself, so N lost
+  2.2 fF to VSSA that P kept. Fix: the twins take the middle column's two
+  dummy-row places under their own buses (P top, N bottom): every active
+  unit keeps its neighbours and each twin sees what the other sees; the
+  column's dummies are tied by a TopMetal2 strap at y = 0 over four P and
+  four N columns alike. Extracted: 35.99 and 35.77 fF to VSSA (a P/N
+  difference of 0.22 fF, 0.17 before the twins), 11.81 fF between them,
+  unchanged. The centroids part by
+  0.23 um in y (0.03 in the first placement), worth 5e-5 of C_int under a
+  1%/100 um gradient, under the twins' own random mismatch.
+- **The first twins were off the 5 nm grid and their strips too close.**
+  A 1.775 um MIM centred on a unit's centre put its corners on 2.5 nm, and
+  the two TopMetal2 strips 1.8 um apart (TM2.b, 2.0): KLayout flagged 8
+  MIM and 8 Vmim shapes and one TopMetal2 space. Fix: each twin's corner on
+  the grid, 2.5 nm off centre, P and N mirrored (and the later placement
+  has no strips).

@@ -73,7 +73,7 @@ XME4P enbd e3 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 XCE4  enbd VSSA cap_cmim w=3.6u l=3.6u
 * ene = NOR(enb, enbd): rises only after the delayed copy, falls as soon as
 * enb rises (fast turn-off); fans out to 10 NAND inputs, the dummy gating,
-* the dither latch's clock and eneb (about 16 fF)
+* eneb and the dither latch's inverter (about 16 fF)
 XMENN1 ene enb  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMENN2 ene enbd VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMENP1 ene1 enbd VDDA VDDA sg13_lv_pmos w=1.8u l=0.2u
@@ -151,7 +151,7 @@ XLN5 BP_N5 DN5 ene5 eneb5 VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
 XMT0N tb DTH VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XMT0P tb DTH VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 * three delay stages, minimum inverters each loaded by a 10 fF MIM: the new
-* state reaches the latch after EN has closed it (through enb and two gates)
+* state reaches the latch after EN has closed it (through three light gates)
 XMT1N t1 tb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XMT1P t1 tb VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 XCT1  t1 VSSA cap_cmim w=2.53u l=2.53u
@@ -161,13 +161,23 @@ XCT2  t2 VSSA cap_cmim w=2.53u l=2.53u
 XMT3N t3 t2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XMT3P t3 t2 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 XCT3  t3 VSSA cap_cmim w=2.53u l=2.53u
-* latch clock tl = NOR(enb, ene): high (closed) from EN's rise to ene's
-XMLN1 tl  enb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XMLN2 tl  ene VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XMLP1 tl1 ene VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
-XMLP2 tl  enb tl1  VDDA sg13_lv_pmos w=0.9u l=0.2u
-XMLIN tlo tl VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XMLIP tlo tl VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* latch clock, closed (tl high, tlo low) from EN's rise to ene's. EN through
+* its own two inverters and ene through one minimum inverter, so the
+* drivers' enable nets carry one small gate (a NOR on enb and ene took the
+* track-start break-before-make from 273 to 239 ps at ff_hot; now 262)
+XMLE0N lb  EN  VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLE0P lb  EN  VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XMLE1N le  lb  VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLE1P le  lb  VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XMLDN  ldb ene VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLDP  ldb ene VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* tlo = NAND(le, ldb): low (closed) while EN is high and ene still low
+XMLN1 tlo le  tl1  VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMLN2 tl1 ldb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMLP1 tlo le  VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XMLP2 tlo ldb VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+XMLIN tl tlo VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMLIP tl tlo VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 * latch: TG t3 -> x while open; y = NOT x; clocked keeper y -> x while closed
 XMXN t3 tlo x VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMXP t3 tl  x VDDA sg13_lv_pmos w=0.3u l=0.13u

@@ -374,3 +374,10 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   MIM and 8 Vmim shapes and one TopMetal2 space. Fix: each twin's corner on
   the grid, 2.5 nm off centre, P and N mirrored (and the later placement
   has no strips).
+- **The dither latch's clock slowed the drivers' turn-off.** Its first
+  clock, a NOR on the drivers' own enb and ene, loaded both: the frontend's
+  track-start break-before-make (drivers off before the input gates close)
+  fell from 272.8 ps (CI run d85a80f) to 239.1 ps at ff_hot, and from 446
+  to 403 ps at tt. Fix: EN through the latch's own two inverters and ene
+  through one minimum inverter into a NAND: 261.9 ps at ff_hot, 432 ps at
+  tt, 782 ps at ss_cold.

@@ -12,21 +12,23 @@ module reset_tb;
   localparam int  NC   = 4;             // case i: PD = i[0] in reset, OUTP/OUTN X = i[1]
 
   logic CLK = 1'b0, RST_N = 1'b0;       // reset asserted from t = 0
-  logic [NC-1:0] PD = 4'b1010;
+  logic [NC-1:0] PD     = 4'b1010;
+  logic [NC-1:0] NS     = 4'b0101;      // each mode once: NS, DITHER = 1 0, 0 1, 1 1, 0 0
+  logic [NC-1:0] DITHER = 4'b0110;
 
   always #(SLOT) CLK = ~CLK;
 
   `include "tb_fail.svh"
 
   // ---- four controllers, each with its own model ------------------------------
-  wire [24:0] outs [NC];                // TRACK TOPSW SHARE CLEAR CLKC EN DSH DP DN DOUT DVALID
+  wire [25:0] outs [NC];                // TRACK TOPSW SHARE CLEAR CLKC EN DSH DTH DP DN DOUT DVALID
   wire [NC-1:0] dvalid;
   bit  armed = 1'b0;                    // RST_N low for a whole clock
   bit  [NC-1:0] clkc_seen = '0;
 
   for (genvar i = 0; i < NC; i++) begin : c
     wire  a_outp, a_outn, outp, outn;
-    wire  TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DVALID;
+    wire  TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DTH, DVALID;
     wire  [5:0] DP, DN;
     wire  [4:0] DOUT;
 
@@ -34,15 +36,16 @@ module reset_tb;
     assign outp = (i >= 2 && !clkc_seen[i]) ? 1'bx : a_outp;
     assign outn = (i >= 2 && !clkc_seen[i]) ? 1'bx : a_outn;
 
-    lumas_ctrl u_ctrl (.CLK, .RST_N, .PD(PD[i]), .OUTP(outp), .OUTN(outn),
-                       .TRACK, .TOPSW, .SHARE, .CLEAR, .CLKC, .EN, .DSH,
+    lumas_ctrl u_ctrl (.CLK, .RST_N, .PD(PD[i]), .NS(NS[i]), .DITHER(DITHER[i]),
+                       .OUTP(outp), .OUTN(outn),
+                       .TRACK, .TOPSW, .SHARE, .CLEAR, .CLKC, .EN, .DSH, .DTH,
                        .DP, .DN, .DOUT, .DVALID);
-    lumas_analog u_ana (.TRACK, .TOPSW, .SHARE, .CLEAR, .CLKC, .EN, .DSH,
+    lumas_analog u_ana (.TRACK, .TOPSW, .SHARE, .CLEAR, .CLKC, .EN, .DSH, .DTH,
                         .DP, .DN, .OUTP(a_outp), .OUTN(a_outn));
 
     initial u_ana.x = 3.3 - 2.9 * i;    // a different code in each case
 
-    assign outs[i]   = {TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DP, DN, DOUT, DVALID};
+    assign outs[i]   = {TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DTH, DP, DN, DOUT, DVALID};
     assign dvalid[i] = DVALID;
 
     always @(posedge CLKC) clkc_seen[i] = 1'b1;
@@ -54,8 +57,8 @@ module reset_tb;
   end
 
   // ---- every CLK edge, just after it -------------------------------------------
-  // known outputs; the power-down state while RST_N or PD is held
-  localparam logic [24:0] PDS = {7'b0101010, 6'b0_10000, 6'b1_01111, 5'd0, 1'b0};
+  // known outputs; the power-down state while RST_N or PD is held (DTH 0)
+  localparam logic [25:0] PDS = {7'b0101010, 1'b0, 6'b0_10000, 6'b1_01111, 5'd0, 1'b0};
 
   int nedge = 0;
   always @(CLK) if (armed) begin : edge_chk

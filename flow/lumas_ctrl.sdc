@@ -23,7 +23,7 @@ set_timing_derate -late 1.05
 set_max_fanout 8 [current_design]                 ;# the kit's Liberty limit
 
 # ---- Drivers and loads ----------------------------------------------------
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK RST_N PD}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK RST_N PD NS DITHER}]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {OUTP OUTN}] ;# comparator's 0.5u/1u output inverter
 set_load 0.016 [all_outputs]                      ;# 15 fF of wire + a 0.15u/0.45u input inverter
 
@@ -38,7 +38,7 @@ set_input_delay -max 4.0 -clock CLKC [get_ports {OUTP OUTN}]
 set_input_delay -min 0.39 -clock CLKC -clock_fall -add_delay [get_ports {OUTP OUTN}]
 
 # ---- Asynchronous inputs ----------------------------------------------------
-set_input_delay 0.0 -clock CLK [get_ports {PD RST_N}]  ;# start of the bounds below
+set_input_delay 0.0 -clock CLK [get_ports {PD RST_N NS DITHER}]  ;# start of the bounds below
 # PD: two-flop synchroniser; a bound of half a cycle keeps the wire short,
 # no hold check on an asynchronous input.
 set_max_delay 12.5 -ignore_clock_latency -from [get_ports PD]
@@ -48,17 +48,23 @@ set_false_path -hold -from [get_ports PD]
 # the synchroniser's first stage pd_meta. Bound of a cycle, no removal check.
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
+# NS, DITHER: static mode pins, loaded only while powered down (pd_sync = 1)
+# and read by the outputs only from the next edge on; a cycle's bound, no
+# hold check.
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports {NS DITHER}]
+set_false_path -hold -from [get_ports {NS DITHER}]
 
 # ---- Outputs to the analog blocks ---------------------------------------
 # Mixed outputs: within 2 ns of the launching edge, either edge, so each
 # 12.5 ns slot keeps the plates' 8 ns settling (frontend bench) with margin.
 set_output_delay -max [expr {$clk_period / 2 - 2.0}] -clock CLK [get_ports $mixed]
 set_output_delay -max [expr {$clk_period / 2 - 2.0}] -clock CLK -clock_fall -add_delay [get_ports $mixed]
-# DP, DN: launched on CLK's fall, settle 2 ns later, before CLKC's next rise.
-set_output_delay -max [expr {$clk_period / 2 - 2.0}] -clock CLK [get_ports {DP[*] DN[*]}]
+# DP, DN, DTH: launched on CLK's fall, settle 2 ns later, before CLKC's next
+# rise (DTH moves with EN at s3 and DSH at s13).
+set_output_delay -max [expr {$clk_period / 2 - 2.0}] -clock CLK [get_ports {DP[*] DN[*] DTH}]
 # DOUT, DVALID: launched on CLK's rise, read on the next; half a period
 # left to the reader.
 set_output_delay -max [expr {$clk_period / 2}] -clock CLK [get_ports {DOUT[*] DVALID}]
 # min: the receiving inverters have no hold time.
-set_output_delay -min 0.0 -clock CLK -add_delay [get_ports [concat $mixed {DP[*] DN[*] DOUT[*] DVALID}]]
+set_output_delay -min 0.0 -clock CLK -add_delay [get_ports [concat $mixed {DP[*] DN[*] DTH DOUT[*] DVALID}]]
 set_output_delay -min 0.0 -clock CLK -clock_fall -add_delay [get_ports $mixed]

@@ -13,9 +13,18 @@
 #   overrange  codes while saturated, recover_conv (benches/overrange.sp);
 #              the ping-pong (review R7): every SHARE window (the switches'
 #              gate drive inside the core) against TOPSW, CLKC and CLEAR
+#   ns         NS = 0 (benches/ns.sp): ns_differ = codes unequal to the plain
+#              SAR code of their own input, of the ns_codes inputs more than
+#              0.1 LSB from a threshold
+#   dither P   DITHER = 1 (benches/dither.sp): first_code_err after release;
+#              the dither plates' differential step at EN and their common
+#              mode at EN and s13, each frame less the same input's frames
+#              with d = 0; model_differ, the model (parameters P, noise-free)
+#              fed the sampled inputs and the same pins (benches/dither.sp)
 # A missing or garbled record, a run in which XSEEN rose and a run with too
 # few codes print no figure and exit non-zero.
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -25,6 +34,13 @@ CODES = ["v(code)", "v(dvalid)", "v(topsw)", "v(vinp)", "v(vinn)", "v(xseen)"]
 WAKE = CODES + ["v(pd)", "v(xadc.intp)", "v(xadc.intn)"]
 # the SHARE switches' gate drive inside the core, and what it must not overlap
 OVERRANGE = CODES + ["v(clkc)", "v(clear)", "v(xadc.xcore.xshp_sh)"]
+NS_CONVERSIONS = 12  # benches/ns.sp
+NS_MARGIN = 0.1      # LSB: inputs nearer a threshold are not judged
+DITHER = WAKE + ["v(ns)", "v(dither)", "v(dth)", "v(xadc.topp)", "v(xadc.topn)"]
+DITHER_FRAMES = 7    # conversions after release in benches/dither.sp
+SLOT = 12.5e-9
+MODEL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                     "build", "model", "lumas_model")
 
 
 def fail(why):
@@ -125,6 +141,18 @@ def pingpong(t, sh, topsw, clkc, clear, vdd, vddd):
     return len(on), overlap(on, busy), min(gaps)
 
 
+def plain_code(x):
+    """Plain SAR code of inputs given as code values (x = 15.5 at 0 V
+    differential): ideal thresholds at 0.5 .. 30.5, clipped to 0..31."""
+    return np.clip(np.floor(np.asarray(x) + 0.5), 0, 31)
+
+
+def threshold_distance(x):
+    """Distance of each input (code value) from the nearest threshold."""
+    nearest = np.clip(np.floor(np.asarray(x)) + 0.5, 0.5, 30.5)
+    return np.abs(np.asarray(x) - nearest)
+
+
 def wake(folder, vddd, vref):
     """Both wakes of benches/wake.sp: cycles to the first code equal to 8."""
     data = read(folder, "wake.dat", WAKE)
@@ -157,10 +185,146 @@ def wake(folder, vddd, vref):
     print(f"first_code_cycles = {worst:.3f}")
 
 
+def level(v, vddd, what):
+    """A logic level read as 0 or 1; anything between a quarter and three
+    quarters of VDDD is garbled."""
+    v = np.asarray(v) / vddd
+    if np.any((v > 0.25) & (v < 0.75)):
+        fail(f"{what} read between the logic levels")
+    return (v >= 0.5).astype(int)
+
+
+def steady(t, v, vddd, name):
+    """A logic output that stays between the levels (a quarter to three
+    quarters of VDDD) for longer than an edge, 0.2 ns, is garbled."""
+    grid = np.arange(t[0], t[-1], 10e-12)
+    x = np.interp(grid, t, v) / vddd
+    mid = np.concatenate(([0], ((x > 0.25) & (x < 0.75)).astype(int), [0]))
+    starts, ends = np.nonzero(np.diff(mid) == 1)[0], np.nonzero(np.diff(mid) == -1)[0]
+    longest = (ends - starts).max() * 10e-12 if len(starts) else 0.0
+    if longest > 0.2e-9:
+        fail(f"{name} stayed {longest * 1e9:.2f} ns between the logic levels")
+
+
+def pin(t, v, vddd, name):
+    """A static pin: one logic level through the whole run."""
+    bits = level(v, vddd, name)
+    if bits.min() != bits.max():
+        fail(f"{name} changed during the run")
+    return int(bits[0])
+
+
+def model_codes(folder, params, x, n, t_on, t_off, ns, dith):
+    """The model's n codes (build/model/lumas_model), noise-free: inputs x in
+    LSB one a sampling instant, PD from t_on to t_off (s), the mode pins."""
+    if not os.path.exists(MODEL):
+        fail(f"{MODEL} is missing (make model)")
+    if not os.path.exists(params):
+        fail(f"{params} is missing")
+    quiet = os.path.join(folder, "params_quiet.txt")
+    with open(params) as src, open(quiet, "w") as dst:
+        for line in src:                # '#' lines are the file's notes
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                dst.write(f"{words[0]} 0\n" if words[0] in ("sig_ktc", "sig_cmp") else line)
+    xfile, out = os.path.join(folder, "model_inputs.txt"), os.path.join(folder, "model_codes.txt")
+    np.savetxt(xfile, x, fmt="%.6f")
+    r = subprocess.run([MODEL, f"+params={quiet}", f"+xfile={xfile}", f"+n={n}", f"+out={out}",
+                        f"+ns={ns}", f"+dither={dith}", f"+pd_on={t_on * 1e9:.4f}",
+                        f"+pd_off={t_off * 1e9:.4f}"], cwd=folder, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(out):
+        fail(f"the model failed: {(r.stdout + r.stderr).strip()[-300:]}")
+    got = np.loadtxt(out, ndmin=1)
+    if len(got) != n:
+        fail(f"the model gave {len(got)} codes of {n}")
+    return got
+
+
+def dither(folder, vddd, vref, params):
+    """benches/dither.sp: the first code after release, the dither plates'
+    step and common mode at EN (s3) and s13, and the codes against the model."""
+    data = read(folder, "dither.dat", DITHER)
+    t, pd, intp, intn = data[0], data[7], data[8], data[9]
+    ns, dith = pin(t, data[10], vddd, "NS"), pin(t, data[11], vddd, "DITHER")
+    dth, topp, topn = data[12], data[13], data[14]
+    steady(t, dth, vddd, "DTH")
+    codes, x_codes, t_dv, t_s = conversions(data, vddd, vref)
+    t_on = events(t, pd, vddd / 2, True)
+    t_off = events(t, pd, vddd / 2, False)
+    if len(t_on) != 1 or len(t_off) != 1 or not t_on[0] < t_off[0]:
+        fail(f"expected one power-down window, found {len(t_on)} entries and {len(t_off)} releases")
+    lsb = vref / LSB_PER_VREF
+
+    def at(v, when):
+        return np.interp(when, t, v)
+
+    # frames after release: a sampling instant and the DVALID that follows it
+    frames = []
+    for k, ts in enumerate(t_s):
+        if ts < t_off[0]:
+            continue
+        end = t_s[k + 1] if k + 1 < len(t_s) else t[-1]
+        dv = [j for j, when in enumerate(t_dv) if ts < when < end]
+        if len(dv) != 1:
+            break                       # the run ends in this frame
+        frames.append((ts, dv[0]))
+    if len(frames) < DITHER_FRAMES:
+        fail(f"only {len(frames)} complete frames after release of {DITHER_FRAMES}")
+    ts = np.array([f[0] for f in frames])
+    first = frames[0][1]
+    first_err = abs(codes[first] - plain_code(x_codes[first]))
+    # d = DTH in s3 less DTH in track (mid-slot), in plate states
+    d = level(at(dth, ts + SLOT / 2), vddd, "DTH") - level(at(dth, ts - SLOT / 2), vddd, "DTH")
+    d13 = level(at(dth, ts + 10.5 * SLOT), vddd, "DTH") - level(at(dth, ts + 9.5 * SLOT), vddd, "DTH")
+    if d[0] != 0 or np.any(d13 != -d):
+        fail(f"the first frame is dithered or s13 does not undo s3 (d {list(d)}, at s13 {list(d13)})")
+    # TOP before EN's plate move (TOPSW still high) and settled before CLKC's
+    # rise at s4; before s13 and settled before SHARE at s14
+    diff, cm = topp - topn, (topp + topn) / 2
+    b3, a3 = ts - 0.5e-9, ts + SLOT - 0.6e-9
+    b13, a13 = ts + 10 * SLOT - 0.5e-9, ts + 11 * SLOT - 0.6e-9
+    step = at(diff, a3) - at(diff, b3)
+    cm_en = at(cm, a3) - at(cm, b3)
+    cm_13 = at(cm, a13) - at(cm, b13)
+    x = at(data[4] - data[5], ts)       # sampled differential input, V
+    if np.ptp(x) > 0.01 * lsb:
+        fail(f"the input moved by {np.ptp(x) / lsb:.3f} LSB over the frames after release: "
+             "the undithered step is that of one input")
+    ref, dthr = d == 0, d != 0
+    if ref.sum() < 2 or dthr.sum() < 2:
+        fail(f"{ref.sum()} frames with d = 0 and {dthr.sum()} with d != 0 after release: too few")
+    if abs(x.mean()) < 2 * lsb:
+        fail("the input is within 2 LSB of mid-scale: the array's gain is not measured")
+    # undithered step at EN: -G x (the MSB test code is mid-scale); half the
+    # array's LSB step at TOP: G VREF/32
+    step0 = step[ref].mean()
+    gain = -step0 / x.mean()
+    half = gain * lsb / 2
+    if not 0.5 < gain < 1.0:
+        fail(f"the array's gain at TOP reads {gain:.3f}, outside 0.5..1")
+    err_pct = np.abs(step[dthr] - step0 - d[dthr] * half) / half * 100
+    cm_err = np.maximum(np.abs(cm_en[dthr] - cm_en[ref].mean()), np.abs(cm_13[dthr] - cm_13[ref].mean()))
+    # the model on every sampled input, the same power-down window and pins
+    x_all = np.interp(t_s, t, data[4] - data[5]) / lsb
+    mod = model_codes(folder, params, x_all, len(codes), t_on[0], t_off[0], ns, dith)
+    with open(os.path.join(folder, "dither.txt"), "w") as out:
+        out.write("conversion dvalid_ns code model input_as_code\n")
+        for n, (c, m, xc, when) in enumerate(zip(codes, mod, x_codes, t_dv), 1):
+            out.write(f"{n} {when * 1e9:.3f} {int(c)} {int(m)} {xc:.4f}\n")
+    print(f"int_preload_mv = {at(intp - intn, t_on[0] - 1e-9) * 1e3:.2f}")
+    print(f"first_code_err = {first_err:.0f}")
+    print(f"dither_frames = {int(dthr.sum())}")
+    print(f"top_lsb_mv = {2 * half * 1e3:.3f}")
+    print(f"dstep_err_pct = {err_pct.max():.2f}")
+    print(f"dither_cm_mv = {cm_err.max() * 1e3:.3f}")
+    print(f"model_differ = {int(np.sum(codes != mod))}")
+
+
 def main():
-    modes = ("dc", "sine", "wake", "overrange")
-    if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        fail(f"usage: codes.py {'|'.join(modes)}")
+    modes = ("dc", "sine", "wake", "overrange", "ns", "dither")
+    args = 3 if sys.argv[1:2] == ["dither"] else 2
+    if len(sys.argv) != args or sys.argv[1] not in modes:
+        fail(f"usage: codes.py {'|'.join(m for m in modes if m != 'dither')}|dither PARAMS")
     mode = sys.argv[1]
     # no defaults: a record left in the project's root would be read as this
     # run's, and a missing level would misplace every threshold and input
@@ -169,6 +333,9 @@ def main():
     vref = env("SIGNOFF_VREF")
     if mode == "wake":
         wake(folder, vddd, vref)
+        return
+    if mode == "dither":
+        dither(folder, vddd, vref, sys.argv[2])
         return
     data = read(folder, "codes.dat", OVERRANGE if mode == "overrange" else CODES)
     codes, x_in, t_dv, _ = conversions(data, vddd, vref)
@@ -206,6 +373,15 @@ def main():
         print(f"share_windows = {n}")
         print(f"share_overlap_ns = {lap * 1e9:.4f}")
         print(f"share_gap_ns = {gap * 1e9:.3f}")
+    elif mode == "ns":
+        if len(codes) < NS_CONVERSIONS:
+            fail(f"only {len(codes)} conversions of {NS_CONVERSIONS}")
+        judged = threshold_distance(x_in) > NS_MARGIN
+        if judged.sum() < NS_CONVERSIONS // 2:
+            fail(f"only {judged.sum()} of {len(codes)} inputs more than {NS_MARGIN} LSB from a threshold")
+        differ = int(np.sum(codes[judged] != plain_code(x_in[judged])))
+        print(f"ns_differ = {differ}")
+        print(f"ns_codes = {int(judged.sum())}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,14 @@
 * rises 7.5 ns into a frame (cut: no DVALID); input at 8.3 while powered down;
 * release 0.3 ns after, then 0.3 ns before, a rising edge. cycles = first
 * code equal to 8 (the plain SAR code), unrounded (benches/codes.py wake)
+* Spans: four frames preload INT to 1 - 0.52^4 = 0.93 LSB (it needs 0.6 to
+* move the code by 2); 300 ns in power-down, where every plate is driven and
+* INT cleared within nanoseconds; the second preload starts once the first
+* wake's frame has sampled. 3.0 us in all (6.3 us before: 7 and 9 frames of
+* preload, 1 us spans).
 .param t_rst=40n
-.param t_pd1=1520n t_rel1=2512.8n t_pre2=3000n t_pd2=4795n t_rel2=5812.2n
+* frames from 112.5 ns + 200 ns k; first wake's frame from 1362.5 ns
+.param t_pd1=920n t_rel1=1287.8n t_pre2=1500n t_pd2=2370n t_rel2=2737.2n
 .include converter.inc
 * mode pins: the specified mode (NS = 1, DITHER = 0)
 VNS ns 0 {vddd}
@@ -23,7 +29,8 @@ VINNS vinns 0 pwl(0 {vn_pre} {t_pd1 + 100n} {vn_pre} {t_pd1 + 110n} {vn_in}
 VPD pd 0 pwl(0 0 {t_pd1} 0 {t_pd1 + 100p} {vddd} {t_rel1} {vddd} {t_rel1 + 100p} 0
 + {t_pd2} 0 {t_pd2 + 100p} {vddd} {t_rel2} {vddd} {t_rel2 + 100p} 0)
 
-.tran 1n 6.3u
+* the second wake's first DVALID near 2.9625 us
+.tran 1n 3.0u
 .control
 set wr_singlescale
 set wr_vecnames

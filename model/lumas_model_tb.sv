@@ -8,6 +8,8 @@
 // +xfile=FILE   inputs in LSB, one a frame (in place of x0, amp, cyc)
 // +out=FILE     one code a line
 // +ns=0|1 +dither=0|1  the mode pins (default 1, 0: the specified mode)
+// +pd_on=T +pd_off=T    one power-down span, PD high from T to T ns (both
+//               or neither; RST_N is released at 40 ns)
 // +force=FILE, +trace=FILE  read by the model (model/lumas_analog.sv)
 
 `timescale 1ns / 1ps
@@ -26,7 +28,7 @@ module lumas_model_tb;
   always #12.5 CLK = ~CLK;              // 40 MHz
 
   integer n = 1024, skip = 0, fd, fx = 0, frame = 0, got = 0, pin;
-  real    x0 = 0.0, amp = 0.0, cyc = 0.0, xf;
+  real    x0 = 0.0, amp = 0.0, cyc = 0.0, xf, pd_on = -1.0, pd_off = -1.0;
   string  out = "codes.txt", xfile;
 
   initial begin
@@ -38,12 +40,25 @@ module lumas_model_tb;
     void'($value$plusargs("out=%s", out));
     if ($value$plusargs("ns=%d", pin))     NS = (pin != 0);
     if ($value$plusargs("dither=%d", pin)) DITHER = (pin != 0);
+    void'($value$plusargs("pd_on=%f", pd_on));
+    void'($value$plusargs("pd_off=%f", pd_off));
+    if ((pd_on >= 0.0) != (pd_off >= 0.0) || (pd_on >= 0.0 && !(pd_off > pd_on && pd_on > 40.0)))
+      $fatal(1, "lumas_model_tb: +pd_on and +pd_off need 40 < pd_on < pd_off (ns)");
     if ($value$plusargs("xfile=%s", xfile)) begin
       fx = $fopen(xfile, "r");
       if (fx == 0) $fatal(1, "lumas_model_tb: cannot open %s", xfile);
     end
     fd = $fopen(out, "w");
     if (fd == 0) $fatal(1, "lumas_model_tb: cannot open %s", out);
+    // both delays are over 0 (checked above)
+    /* verilator lint_off ZERODLY */
+    if (pd_on >= 0.0) fork
+      begin
+        #(pd_on) PD = 1'b1;
+        #(pd_off - pd_on) PD = 1'b0;
+      end
+    join_none
+    /* verilator lint_on ZERODLY */
     #40 RST_N = 1'b1;
   end
 

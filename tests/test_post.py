@@ -22,6 +22,7 @@ ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2",
        "SIGNOFF_VREF": "0.9", "SIGNOFF_CODE_IN": "8.3"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 RECORD = {"codes.py": "codes.dat"}
+MODE_RECORD = {"wake": "wake.dat", "dither": "dither.dat"}
 results = []
 
 
@@ -81,6 +82,12 @@ def expect_figures(case, mutate=None, label=""):
             and abs(float(r[3]) - w[3]) <= 1e-4 for r, w in zip(rows, want))
         check(f"{name}: codes.txt (conversion, DVALID ns, code, input)", same,
               f"{len(rows)} rows, first {rows[:2]}, expected {want[:2]}")
+    if "model_codes" in case:
+        # the model's codes against the ideal loop written another way
+        path = os.path.join(work, "run", "model_codes.txt")
+        got = [int(float(v)) for v in open(path).read().split()] if os.path.exists(path) else []
+        check(f"{name}: the model's codes equal the ideal loop's", got == case["model_codes"],
+              f"model {got}, ideal loop {case['model_codes']}")
     shutil.rmtree(work)
 
 
@@ -120,7 +127,7 @@ def set_value(lines, column, value, row=None):
 
 
 def broken(case):
-    rec = "wake.dat" if case["args"] == ["wake"] else RECORD[case["script"]]
+    rec = MODE_RECORD.get(case["args"][0], RECORD[case["script"]])
     xseen = 6  # column of v(xseen): time is column 0
     yield "record missing", missing(rec)
     yield "header only", edit(rec, lambda ls: ls[:1])
@@ -137,6 +144,16 @@ def broken(case):
     yield "truncated at a line (half the run)", edit(rec, lambda ls: ls[:len(ls) // 2])
     yield "XSEEN unknown (vddd/2) at one point", edit(rec, lambda ls: set_value(ls, xseen, "0.6"))
     yield "XSEEN high (vddd) at one point", edit(rec, lambda ls: set_value(ls, xseen, "1.2", len(ls) // 3))
+    if case["args"][0] == "dither":
+        dth, vinp = 12, 4
+        yield "DTH between the logic levels", edit(rec, lambda ls: set_value(ls, dth, "0.6"))
+        yield "TOPP and TOPN swapped", edit(rec, lambda ls: [
+            ls[0].replace("v(xadc.topp)", "v(tmp)").replace("v(xadc.topn)", "v(xadc.topp)")
+            .replace("v(tmp)", "v(xadc.topn)")] + ls[1:])
+        yield "the input moved after release", edit(rec, lambda ls: ls[:len(ls) * 3 // 4] + [
+            " ".join(c if i != vinp else f"{float(c) + 0.01:.10g}" for i, c in enumerate(r.split())) + "\n"
+            for r in ls[len(ls) * 3 // 4:]])
+        yield "DITHER pin low at one point", edit(rec, lambda ls: set_value(ls, 11, "0"))
     if case["args"] == ["overrange"]:
         yield "CLKC and the SHARE gate swapped", edit(rec, lambda ls: [
             ls[0].replace("v(clkc)", "v(tmp)").replace("v(xadc.xcore.xshp_sh)", "v(clkc)")
@@ -157,7 +174,8 @@ def decks_match_scripts():
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import codes
     for deck, record, names in (("dc", "codes.dat", codes.CODES), ("sine", "codes.dat", codes.CODES),
-                                ("overrange", "codes.dat", codes.OVERRANGE), ("wake", "wake.dat", codes.WAKE)):
+                                ("overrange", "codes.dat", codes.OVERRANGE), ("wake", "wake.dat", codes.WAKE),
+                                ("ns", "codes.dat", codes.CODES), ("dither", "dither.dat", codes.DITHER)):
         lines = [s.split() for s in open(os.path.join(ROOT, "benches", deck + ".sp"))
                  if s.split()[:1] == ["wrdata"]]
         ok = len(lines) == 1 and lines[0][1] == record and lines[0][2:2 + len(names)] == names

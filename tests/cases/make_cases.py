@@ -163,6 +163,141 @@ def case_overrange():
     return out
 
 
+def case_ns():
+    # 14 conversions of benches/ns.sp's kind: inputs as code values. Three sit
+    # within 0.1 LSB of a threshold (0.05, 0.08, 0.09 away), two of them with
+    # the other code: not judged. Of the 11 judged, two codes differ from the
+    # plain SAR code: 20.7 read 20 (the code below) and 0.3 read 1 (above).
+    # 31.8 and -0.4 lie beyond full scale: their plain codes are 31 and 0.
+    x = [9.3, 28.3, 20.7, 7.55, 11.75, 4.42, 30.75, 24.25, 0.3, 10.59, 25.75, 1.25, 31.8, -0.4]
+    c = [9, 28, 20, 7, 12, 5, 31, 24, 1, 11, 26, 1, 31, 0]
+    frames = plain(c, x)
+    t_end = T0 + len(c) * FRAME
+    write("ns", "codes.dat", CODES, converter(frames, t_end), t_end)
+    out = [{"name": "ns", "folder": "ns", "script": "codes.py", "args": ["ns"],
+            "figures": {"ns_differ": [2, 0], "ns_codes": [11, 0]}}]
+    # too few conversions, and too few inputs far from a threshold: no figure
+    write("ns_short", "codes.dat", CODES, converter(frames[:11], T0 + 11 * FRAME), T0 + 11 * FRAME)
+    out.append({"name": "ns_short", "folder": "ns_short", "script": "codes.py", "args": ["ns"],
+                "fails": "11 conversions of 12: no figure"})
+    near = plain([9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20],
+                 [9.45, 9.55, 11.45, 11.55, 12.52, 14.48, 15.3, 15.7, 16.62, 17.7, 19.45, 19.7])
+    write("ns_near", "codes.dat", CODES, converter(near, T0 + 12 * FRAME), T0 + 12 * FRAME)
+    out.append({"name": "ns_near", "folder": "ns_near", "script": "codes.py", "args": ["ns"],
+                "fails": "5 of 12 inputs judged, under half: no figure"})
+    return out
+
+
+DITHER = WAKE + ["v(ns)", "v(dither)", "v(dth)", "v(xadc.topp)", "v(xadc.topn)"]
+
+
+def lfsr_bits(n):
+    """Output bits of x^23 + x^18 + 1 from the controller's seed, by the
+    recurrence b[k+23] = b[k+5] ^ b[k]."""
+    b = [(0x4C3A95 >> (22 - i)) & 1 for i in range(23)]
+    while len(b) < n:
+        b.append(b[len(b) - 23 + 5] ^ b[len(b) - 23])
+    return b[:n]
+
+
+def ideal_codes(xs, us, first, shares):
+    """Codes of the ideal loop (a 0.5, g 2, dither step 0.5 LSB a plate
+    state) for inputs xs (LSB), plate states u[n], first frames (v cleared)
+    and frames that share (not cut)."""
+    out, v, u_prev = [], 0.0, 0
+    for x, u, f, sh in zip(xs, us, first, shares):
+        if f:
+            v, u_prev = 0.0, 0
+        w = x + 2.0 * v - 0.5 * (u - u_prev)
+        k = sum(1 for c in range(1, 32) if w > c - 16.0)
+        if sh:
+            out.append(k)
+            v = 0.5 * v + 0.5 * (x - (k - 15.5))
+        u_prev = u
+    return out
+
+
+def case_dither():
+    """benches/dither.sp's timing: frames from 112.5 ns + 200 ns k, PD from
+    920 ns (frame 4 sampled, then cut) to 1087.8 ns, seven frames after
+    release from 1162.5 ns. Input 1 LSB over full scale, then 7.7. After
+    release d = 0, +1, -1, 0, 0, 0, +1 (the seed's bits). TOP: VCM in track;
+    after EN the array's gain 0.85 on the input, the dither 7% high in the
+    first dithered frame and 4% low in the second; common mode +3 mV at EN
+    and -1.2 mV at s13, off by 0.35, -0.5, 0.2 mV at EN and -0.6, 0.3, 0.1 mV
+    at s13 in the three dithered frames. The first code after release is 10
+    (the plain code 8: first_code_err 2); frame 2's code is one off the
+    model's: model_differ 2."""
+    t0, pre, t_on, t_off, t_a0 = 112.5e-9, 5, 920e-9, 1087.8e-9, 1162.5e-9
+    s0 = [t0 + k * FRAME for k in range(pre)] + [t_a0 + k * FRAME for k in range(7)]
+    x = [16.5] * pre + [7.7 - 15.5] * 7                 # LSB
+    b = lfsr_bits(16)
+    u = [0, b[0], b[1], b[2], b[3]] + [0] + b[4:10]     # frame 4 (cut) drew b[3]
+    first = [True] + [False] * 4 + [True] + [False] * 6
+    shares = [True] * 4 + [False] + [True] * 7
+    model = ideal_codes(x, u, first, shares)
+    codes = list(model)
+    codes[4] = 10                                       # A0: the preload's code
+    codes[2] = model[2] - 1
+    gain, half = 0.85, 0.85 * LSB / 2
+    code, dvalid, topsw, vin = Signal(decoy_code(0)), Signal(0.0), Signal(0.0), Signal(0.0)
+    dth, topp, topn = Signal(0.0), Signal(0.65), Signal(0.65)
+    err = {6: 0.07, 7: -0.04}                           # frames A1, A2
+    cm_en = {6: 0.35e-3, 7: -0.5e-3, 11: 0.2e-3}
+    cm_13 = {6: -0.6e-3, 7: 0.3e-3, 11: 0.1e-3}
+    j = 0
+    for k, start in enumerate(s0):
+        topsw.pulse(987.5e-9 if k == pre else start, start + 37.5e-9)
+        vin.at(start, x[k] * LSB).at(start + 175e-9, -x[k] * LSB)
+        if shares[k]:
+            dvalid.pulse(start + 175e-9, start + 200e-9)
+            code.at(start + 175e-9, codes[j]).at(start + 200e-9, decoy_code(codes[j]))
+            j += 1
+        up = 0 if first[k] else u[k - 1]
+        d = u[k] - up
+        dth.at(start + 12.5e-9, up).at(start + 37.5e-9, u[k])
+        if shares[k]:
+            dth.at(start + 162.5e-9, up)
+        step = -gain * x[k] * LSB + d * half * (1 + err.get(k, 0.0))
+        cm1 = 3e-3 + cm_en.get(k, 0.0)
+        cm2 = cm1 - 1.2e-3 + cm_13.get(k, 0.0)
+        resid = step / 7                                # any level after s13
+        # back at VCM as TOPSW next rises (power-down's at 987.5 ns)
+        back = 987.5e-9 if k + 1 == pre else start + 200e-9
+        for sig, sgn in ((topp, 1), (topn, -1)):
+            sig.at(start + 37.5e-9 + 0.5e-9, 0.65 + cm1 + sgn * step / 2)
+            if shares[k]:
+                sig.at(start + 162.5e-9 + 0.5e-9, 0.65 + cm2 + sgn * resid / 2)
+            sig.at(back, 0.65)
+    dth.at(1000e-9, 0)                                  # power-down's first falling edge
+    vinp, vinn = Signal(VREF / 2), Signal(VREF / 2)
+    for when, vd in vin.changes:
+        vinp.at(when, VREF / 2 + vd / 2)
+        vinn.at(when, VREF / 2 - vd / 2)
+    dth.changes = [(w, VDDD * lv) for w, lv in dth.changes]
+    pd = Signal(0.0).pulse(t_on, t_off)
+    intp, intn = Signal(0.65), Signal(0.65)
+    intp.at(300e-9, 0.65 - 21.8e-3).at(t_on + 62.5e-9, 0.65)
+    intn.at(300e-9, 0.65 + 21.8e-3).at(t_on + 62.5e-9, 0.65)
+    sig = [code, dvalid, topsw, vinp, vinn, Signal(0.0), pd, intp, intn,
+           Signal(VDDD), Signal(VDDD), dth, topp, topn]
+    t_end = 2550e-9
+    write("dither", "dither.dat", DITHER, sig, t_end)
+    os.makedirs(os.path.join(HERE, "dither_params"), exist_ok=True)
+    with open(os.path.join(HERE, "dither_params", "ideal.txt"), "w") as f:
+        # the model's defaults, with noise that the script must turn off
+        f.write("# written by tests/cases/make_cases.py\na 0.5\ng 2\ndth 0.5\nsig_ktc 0.3\nsig_cmp 0.3\nseed 7\n")
+    params = "tests/cases/dither_params/ideal.txt"
+    figures = {"int_preload_mv": [-43.6, 0.01], "first_code_err": [2, 0], "dither_frames": [3, 0],
+               "top_lsb_mv": [2 * half * 1e3, 1e-3], "dstep_err_pct": [7.0, 0.01],
+               "dither_cm_mv": [0.6, 1e-3], "model_differ": [2, 0]}
+    return [{"name": "dither", "folder": "dither", "script": "codes.py", "args": ["dither", params],
+             "figures": figures, "model_codes": model},
+            {"name": "dither_no_params", "folder": "dither", "script": "codes.py",
+             "args": ["dither", "tests/cases/dither_params/missing.txt"],
+             "fails": "the model's parameter file missing: no figure"}]
+
+
 def case_wake(name, first, second, no8=False):
     """Two PD windows; each wake's codes after release given as (delay, code)."""
     t_on = [T0 + 6 * FRAME + 7.5e-9, 0.0]
@@ -275,7 +410,7 @@ def case_results_table():
 
 
 def main():
-    cases = case_dc() + case_sine() + case_overrange()
+    cases = case_dc() + case_sine() + case_overrange() + case_ns() + case_dither()
     # wake_a: the first wake is the worse (code 10, then 8 at 450 ns: 18
     # cycles; then 8 at 237.5 ns: 9.5); wake_b the other way round
     cases.append(case_wake("wake_a", [(250e-9, 10), (450e-9, 8)], [(237.5e-9, 8)]))

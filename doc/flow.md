@@ -44,12 +44,13 @@ inside it, so the SDC needs no second reading after the tree is built.
 | OUTP, OUTN min | 0.39 ns after CLKC's fall | the comparator's fastest reset, ff, 1.32 V, -40 C (doc/crossings.md) |
 | PD | `set_max_delay 12.5 -ignore_clock_latency`, no hold | asynchronous, two-flop synchroniser |
 | RST_N | `set_max_delay 25 -ignore_clock_latency`, no hold | asynchronous; in reset every flop's D equals its reset value except the synchroniser's first stage, so its release may land at any edge |
+| NS, DITHER | `set_max_delay 25 -ignore_clock_latency`, no hold | static mode pins, loaded only while powered down and read from the next edge on |
 | TRACK, TOPSW, SHARE, CLEAR, EN, DSH | settle within 2 ns of either CLK edge (output delay 10.5 ns on both edges) | each 12.5 ns slot keeps the plates' 8 ns settling (frontend bench) |
-| DP, DN | settle within 2 ns of CLK's fall | before CLKC's next rise |
+| DP, DN, DTH | settle within 2 ns of CLK's fall | before CLKC's next rise; DTH moves with EN (s3) and DSH (s13) |
 | DOUT, DVALID | half a period after CLK's rise | the rest left to the reader |
 | min output delay | 0 | the receiving inverters have no hold time |
 | loads | 16 fF on every output | 15 fF of wire and a 0.15u/0.45u input inverter |
-| drivers | sg13g2_buf_4 on CLK, RST_N, PD; sg13g2_inv_1 on OUTP, OUTN | the comparator's 0.5u/1u output inverter |
+| drivers | sg13g2_buf_4 on CLK, RST_N, PD, NS, DITHER; sg13g2_inv_1 on OUTP, OUTN | the comparator's 0.5u/1u output inverter |
 | fanout | 8 | the kit's Liberty limit |
 
 CLKC takes no output delay: a clock's source port is no data endpoint. Its
@@ -86,28 +87,35 @@ reads the fast library alone, and again with the slow library alone.
 
 ## 4. Results
 
-20 December 2026, `bash flow/run.sh` from the project's root (12:40 UTC),
-and `signoff sim build/flow-dev/dev.toml flow --out build/flow-dev/sim`
-(12:36 UTC) with the same figures:
+Flow run of 21 December 2026, commit ce1c231 (the mode pins NS and DITHER
+and the dither plates' DTH in the controller): `make flow` (`bash
+flow/run.sh`) from the project's root, 07:03 UTC:
 
 | figure | value |
 |---|---|
-| setup_slack_ns | 0.691 ns (slow; TRACK's 2 ns output budget) |
-| hold_slack_ns | 0.129 ns (fast, flow's session; 0.134 ns fast alone) |
-| route_violations | 0 (35, 33, 11, 0 over the router's iterations) |
+| setup_slack_ns | 0.599 ns (slow; DSH's 2 ns output budget) |
+| hold_slack_ns | 0.111 ns (fast, flow's session, lfsr[4] to lfsr[5]; 0.113 ns fast alone) |
+| route_violations | 0 (92, 3, 4, 0 over the router's iterations) |
 | xor_outputs_single | 7 |
-| OUTP/OUTN hold slack, fast alone | 0.776 ns (CLKC's fall latency 0.37 ns) |
-| OUTP/OUTN hold slack, slow alone | 1.358 ns |
-| OUTP/OUTN setup slack, slow alone | 6.247 ns |
-| CLKC latency, slow | 1.08 ns rising, 0.87 ns falling (budget 2 ns) |
-| cells (without fill) | 226: 37 flops, 14 clock buffers, 20 clock inverters, 42 buffers from repair (port buffers included) |
-| cell area | 3571 um2 (synthesis 3108 um2) |
-| die | 16702 um2 (core 8491 um2, 17.5 um margin for the supply rings) |
+| OUTP/OUTN hold slack, fast alone | 0.794 ns (CLKC's fall latency 0.41 ns) |
+| OUTP/OUTN hold slack, slow alone | 1.396 ns |
+| OUTP/OUTN setup slack, slow alone | 6.375 ns |
+| CLKC latency, slow | 1.18 ns rising, 0.97 ns falling (budget 2 ns) |
+| cells (without fill) | 367: 65 flops, 18 clock buffers, 58 clock inverters, 54 buffers from repair (port buffers included) |
+| cell area | 5879 um2 (synthesis 5156 um2) |
+| die | 24455 um2 (core 14174 um2) |
 | antenna violations | 0 |
-| run time | 157 s wall, 160 s CPU (one thread), machine shared |
+| run time | 162 s wall, 160 s CPU (one thread), machine shared |
 
-Synthesis keeps 37 of the RTL's 39 flops: DP[5] and DN[5] never change
-(dummy plates) and become tie cells.
+Synthesis keeps 65 of the RTL's 67 flops: DP[5] and DN[5] never change
+(dummy plates) and become tie cells. The modes added 28 flops (the 23-bit
+LFSR, u[n], u[n-1], DTH, and the two mode flops) and 141 cells; the worst
+setup path is still an output budget, and the worst hold path is now a
+step of the LFSR's shift register.
+
+The last run before the mode pins (20 December 2026): setup slack
+0.691 ns, hold slack 0.129 ns, no route violation, 226 cells, 3571 um2,
+die 16702 um2, 157 s wall.
 
 ## 5. Not done
 

@@ -18,6 +18,8 @@ format has comments (TOML, `pending`), and `values.csv` has none.
 | `dc` | `codes.dat` | 36 conversions, codes 3..34 with mean 8.3125; run at code_in 8.3 and 8.5 |
 | `sine` | `codes.dat` | 138 conversions, one sine period of codes; every 8-sample input average 0.2 LSB under the codes' |
 | `overrange_a`, `overrange_b` | `codes.dat` | 17 conversions; the worse recovery first (2 against 1), then second (3 against 1); SHARE's gate drive clear of TOPSW, CLKC and CLEAR in a (least gap 13.5 ns), overlapping CLKC and CLEAR by 1.3 ns in b |
+| `ns` | `codes.dat` | 14 conversions with NS = 0: three inputs within 0.1 LSB of a threshold (not judged), two of the 11 judged codes one off the plain SAR code (ns_differ 2); `ns_short` (11 conversions) and `ns_near` (5 of 12 judged) must fail |
+| `dither` | `dither.dat` | benches/dither.sp's timing: four preload frames, a cut frame, power-down, seven frames after release with d = 0, +1, -1, 0, 0, 0, +1; TOP's dither step 7% high and 4% low in the first two dithered frames, its common mode off by at most 0.5 mV at EN and 0.6 mV at s13; first code 10 against the plain 8; one more code off the model's (the ideal loop's codes, computed in the generator, are checked against the model's); `dither_params/ideal.txt` the model's ideal parameters with noise that the script must turn off |
 | `results_table` | `signoff/*`, `run/spec/values.csv` | rows with each bound, sample statistics, nan, pending and missing rows |
 
 Each signal is piecewise linear with 0.1 ns edges centred on the instant

@@ -18,9 +18,9 @@
 #              0.1 LSB from a threshold
 #   dither P   DITHER = 1 (benches/dither.sp): first_code_err after release;
 #              the dither plates' differential step at EN and their common
-#              mode at EN and s13, each frame less the same input's frames
-#              with d = 0; model_differ, the model (parameters P, noise-free)
-#              fed the sampled inputs and the same pins (benches/dither.sp)
+#              mode at EN and s13, each frame less the same input's later
+#              frames with d = 0; model_differ, the model (parameters P,
+#              noise-free) fed the sampled inputs and the same pins
 # A missing or garbled record, a run in which XSEEN rose and a run with too
 # few codes print no figure and exit non-zero.
 import os
@@ -290,9 +290,12 @@ def dither(folder, vddd, vref, params):
     if np.ptp(x) > 0.01 * lsb:
         fail(f"the input moved by {np.ptp(x) / lsb:.3f} LSB over the frames after release: "
              "the undithered step is that of one input")
-    ref, dthr = d == 0, d != 0
+    # references: the later frames with d = 0 (the first after release holds
+    # CLEAR through its track and starts from power-down's VCM)
+    later = np.arange(len(d)) > 0
+    ref, dthr = (d == 0) & later, d != 0
     if ref.sum() < 2 or dthr.sum() < 2:
-        fail(f"{ref.sum()} frames with d = 0 and {dthr.sum()} with d != 0 after release: too few")
+        fail(f"{ref.sum()} later frames with d = 0 and {dthr.sum()} with d != 0 after release: too few")
     if abs(x.mean()) < 2 * lsb:
         fail("the input is within 2 LSB of mid-scale: the array's gain is not measured")
     # undithered step at EN: -G x (the MSB test code is mid-scale); half the

@@ -11,6 +11,9 @@
 * the second frame after wake: d = DTH(s3) - DTH(track) is 0, +1, -1, 0, 0,
 * 0, +1 in the seven, so the frames with d = 0 give the undithered step at
 * EN for the same input. RST_N is released at 40 ns, as in the model's tb.
+* VCM still settles from the decks' start through these frames (666 to 652
+* mV at tt, notes/failures.md): the first frame after release is no
+* reference for the step and the common mode (benches/codes.py dither).
 .param t_rst=40n
 * frames from 112.5 ns + 200 ns k; the first after wake from 1162.5 ns
 .param t_pd=920n t_rel=1087.8n

@@ -10,7 +10,8 @@
 * move the code by 2); 300 ns in power-down, where every plate is driven and
 * INT cleared within nanoseconds; the second preload starts once the first
 * wake's frame has sampled. 3.0 us in all (6.3 us before: 7 and 9 frames of
-* preload, 1 us spans).
+* preload, 1 us spans). VCM is still settling from the decks' start at the
+* first release (663 mV against 651 mV at the second, tt; notes/failures.md).
 .param t_rst=40n
 * frames from 112.5 ns + 200 ns k; first wake's frame from 1362.5 ns
 .param t_pd1=920n t_rel1=1287.8n t_pre2=1500n t_pd2=2370n t_rel2=2737.2n

@@ -225,7 +225,8 @@ def case_dither():
     after EN the array's gain 0.85 on the input, the dither 7% high in the
     first dithered frame and 4% low in the second; common mode +3 mV at EN
     and -1.2 mV at s13, off by 0.35, -0.5, 0.2 mV at EN and -0.6, 0.3, 0.1 mV
-    at s13 in the three dithered frames. The first code after release is 10
+    at s13 in the three dithered frames. The first frame after release, no
+    reference, steps 1 mV more and its common mode 0.8 mV more. The first code after release is 10
     (the plain code 8: first_code_err 2); frame 2's code is one off the
     model's: model_differ 2."""
     t0, pre, t_on, t_off, t_a0 = 112.5e-9, 5, 920e-9, 1087.8e-9, 1162.5e-9
@@ -243,7 +244,8 @@ def case_dither():
     code, dvalid, topsw, vin = Signal(decoy_code(0)), Signal(0.0), Signal(0.0), Signal(0.0)
     dth, topp, topn = Signal(0.0), Signal(0.65), Signal(0.65)
     err = {6: 0.07, 7: -0.04}                           # frames A1, A2
-    cm_en = {6: 0.35e-3, 7: -0.5e-3, 11: 0.2e-3}
+    c0 = {5: 1.0e-3}                                    # A0 (no reference): its own step
+    cm_en = {5: 0.8e-3, 6: 0.35e-3, 7: -0.5e-3, 11: 0.2e-3}
     cm_13 = {6: -0.6e-3, 7: 0.3e-3, 11: 0.1e-3}
     j = 0
     for k, start in enumerate(s0):
@@ -258,7 +260,7 @@ def case_dither():
         dth.at(start + 12.5e-9, up).at(start + 37.5e-9, u[k])
         if shares[k]:
             dth.at(start + 162.5e-9, up)
-        step = -gain * x[k] * LSB + d * half * (1 + err.get(k, 0.0))
+        step = -gain * x[k] * LSB + d * half * (1 + err.get(k, 0.0)) + c0.get(k, 0.0)
         cm1 = 3e-3 + cm_en.get(k, 0.0)
         cm2 = cm1 - 1.2e-3 + cm_13.get(k, 0.0)
         resid = step / 7                                # any level after s13

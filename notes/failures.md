@@ -348,3 +348,33 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   four faults passed). Fix: the model's noise seed is the run's mismatch
   seed where there is one, else the fixed seed 1, as before; CI run
   d85a80f passed.
+
+## Mode pins: logic bench, flow and short runs
+
+- **The model failed to start in Icarus once it read H lines.** vvp
+  stopped at elaboration ("$fscanf argument 3 is not assignable"), so the
+  logic bench and the model's .vvp could not run at all; Verilator built
+  it. Cause: model/lumas_analog.sv read the H line's two values straight
+  into Hv[nh % 16] and Hh[nh % 16], array words with an expression index,
+  which Icarus' $fscanf cannot write. Fix: read into two reals, then store;
+  the model's codes are the same in both simulators (ideal and with H
+  lines).
+- **The converter decks start with VCM 110 mV high.** At the operating
+  point every controller output is 0, so EN = 0 leaves the bottom plates
+  where the solver puts them; the power-down state 0.15 ns later drives
+  them to the mid-scale code, the step couples through both arrays into TOP
+  and INT, held at VCM by TOPSW and CLEAR, and VCM reads 760 mV at 5 ns and
+  settles through the divider with about 0.27 us (733 mV at 0.1 us, 663 mV
+  at 1.3 us, 651 mV at 2.5 us, tt). The shortened wake deck's first release
+  (1.29 us) and the dither deck's (1.09 us) meet it: the first code was
+  still the plain one at tt and ss_cold, and the dither deck takes no
+  reference from its first frame after release. Not mended here (every
+  row's deck includes benches/converter.inc): .ic on the bottom plates at
+  the mid-scale code's levels would start VCM where it settles.
+- **A dither run without the dither plates reads 100%.** benches/dither.sp
+  run at tt on the blocks of this branch (DTH drives only its wire load):
+  every code after release the plain one for the first, dstep_err_pct
+  100.0, the common-mode figure 0.19 mV (the method's floor: the reference
+  frames' own spread) and 4 of 11 codes unequal to the model's, which
+  dithers. The row waits for the dither plates (lumas_refdrv's legs and
+  lumas_cdac's dither capacitor).

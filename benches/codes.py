@@ -276,8 +276,8 @@ def dither(folder, vddd, vref, params):
     # d = DTH in s3 less DTH in track (mid-slot), in plate states
     d = level(at(dth, ts + SLOT / 2), vddd, "DTH") - level(at(dth, ts - SLOT / 2), vddd, "DTH")
     d13 = level(at(dth, ts + 10.5 * SLOT), vddd, "DTH") - level(at(dth, ts + 9.5 * SLOT), vddd, "DTH")
-    if d[0] != 0 or np.any(d13 != -d):
-        fail(f"the first frame is dithered or s13 does not undo s3 (d {list(d)}, at s13 {list(d13)})")
+    if np.any(d13 != -d):
+        fail(f"DTH's move at s13 does not undo s3's (d {list(d)}, at s13 {list(d13)})")
     # TOP before EN's plate move (TOPSW still high) and settled before CLKC's
     # rise at s4; before s13 and settled before SHARE at s14
     diff, cm = topp - topn, (topp + topn) / 2

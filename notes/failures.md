@@ -373,7 +373,7 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   the mid-scale code's levels would start VCM where it settles.
 - **A dither run without the dither plates reads 100%.** benches/dither.sp
   run at tt on the blocks of this branch (DTH drives only its wire load):
-  every code after release the plain one for the first, dstep_err_pct
+  the first code after release the plain one, dstep_err_pct
   100.0, the common-mode figure 0.19 mV (the method's floor: the reference
   frames' own spread) and 4 of 11 codes unequal to the model's, which
   dithers. The row waits for the dither plates (lumas_refdrv's legs and

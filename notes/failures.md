@@ -402,5 +402,7 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   the first code after release the plain one, dstep_err_pct
   100.0, the common-mode figure 0.19 mV (the method's floor: the reference
   frames' own spread) and 4 of 11 codes unequal to the model's, which
-  dithers. The row waits for the dither plates (lumas_refdrv's legs and
-  lumas_cdac's dither capacitor).
+  dithers. Fix: the dither plates (branch h-circuits, merged): at tt the
+  first code the plain one, the dither's step 0.14% from half the array's
+  LSB step at TOP (23.40 against 23.37 mV, both signs), its common mode
+  within 0.19 mV, and 11 of 11 codes equal to the model's.

@@ -14,8 +14,11 @@
 * through 10 kohm (XA, XB) or not at all (XS). CLKC (XA, XB) and SHARE (XS):
 * 100 ps edges behind 500 ohm (bridge output) and 15 fF of wiring; the idle
 * SHARE and CLEAR inputs at 0 V. Outputs: 20 fF (controller input and wiring).
-* Common modes: TOP 0.657 V, INT 0.663 V (the tt converter's, shaper bench).
-.param vcm_top=0.657 vcm_int=0.663 vdiff=1m vshare=100m
+* Common modes: the converter's running ones, TOP and INT 2 ns before each
+* decision (benches/running_cm.inc, as the other decks that hold TOP and INT
+* from sources; review C1).
+.include running_cm.inc
+.param vdiff=1m vshare=100m
 
 VS vdda 0 {vdd}
 VVCM vcm 0 {vref*13/18}

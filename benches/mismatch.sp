@@ -6,12 +6,17 @@
 * follows a 12.5 ns reset (trials started from an operating point, the
 * tails' sources at 0.65 V against 0.51 V, read g up to 0.02 lower and |vos|
 * 3.6% higher: notes/failures.md). Each cycle is one trial of a binary search on the TOP
-* differential vt (OUTP wins for (vt - vos) + g vi > 0):
-*   A, cycles 0-10, INT at +5 mV: vta = vos - 5 mV g, over -10 +- 64 mV
-*   B, cycles 11-18, INT at -5 mV: vtb = vos + 5 mV g, over vta + 12.5..32.5
-* g = (vtb - vta)/10 mV, vos = (vta + vtb)/2 (the TOP flip at INT = 0).
-* Resolution: vos 0.04 mV, g 0.008. A search at its range's edge, or OUTP and
-* OUTN both high at a read, prints "error:" and no figure: the run is void.
+* differential vt (OUTP wins for (vt - vos) + g vi > 0), INT at +-vi0:
+*   A, cycles 0-10, INT at +vi0: vta = vos - vi0 g, over -2 vi0 +- 64 mV
+*   B, cycles 11-18, INT at -vi0: vtb = vos + vi0 g, over vta + (4.5 +- 2) vi0
+* g = (vtb - vta)/(2 vi0), vos = (vta + vtb)/2 (the TOP flip at INT = 0).
+* vi0 = 5 mV (rows gmatch_*, the offset, comparator_g): -10 +- 64 mV and
+* vta + 12.5..32.5 mV, resolution vos 0.04 mV, g 0.008. Larger |vi0| (the
+* model bench's trip characteristic, review C5) scale B's range and step
+* with it (g's resolution stays 0.008); a negative vi0 mirrors both
+* searches, so A, the finer (0.03 mV), reads the trip at INT = -|vi0|.
+* A search at its range's edge, or OUTP and OUTN both high at a read,
+* prints "error:" and no figure: the run is void.
 * undecided_reads: reads with neither output high (taken as OUTN), printed.
 * DAC: both arrays after the searches, charge readout as in dacratio.sp.
 * TOP and INT at running_cm.inc's common modes (ss_cold's, where the gmatch
@@ -57,7 +62,7 @@ VRD rd 0 pulse(0 1 3.8n 10p 10p 90p 25n)
 * search registers: 1 pF each, a read moves one by dec x step (V = TOP
 * differential); 1e15 ohm only gives the operating point a DC path
 BXA 0 xa I = 1p/100p*v(rd)*dec()*(ncyc() < 11 ? 32m*pwr(2, -ncyc()) : 0)
-BXB 0 xb I = 1p/100p*v(rd)*dec()*(ncyc() >= 11 ? 5m*pwr(2, 11 - ncyc()) : 0)
+BXB 0 xb I = 1p/100p*v(rd)*dec()*(ncyc() >= 11 ? {abs(vi0)}*pwr(2, 11 - ncyc()) : 0)
 BXX 0 xx I = 1p/100p*v(rd)*u(v(op) - vdd/2)*u(v(on) - vdd/2)
 * reads with neither output high (counted as OUTN by dec()): a count, 1 V each
 BXU 0 xu I = 1p/100p*v(rd)*u(vdd/2 - v(op))*u(vdd/2 - v(on))
@@ -71,7 +76,7 @@ RXX xx 0 1e15
 RXU xu 0 1e15
 * A to B after A's last read (cycle 10), 100 ps ramp
 VAB ab 0 pwl(0 0 254n 0 254.1n 1)
-BVT vt 0 V = -10m + v(xa) + v(ab)*(22.5m + v(xb))
+BVT vt 0 V = {-2*vi0} + v(xa) + v(ab)*({4.5*vi0} + v(xb))
 BVI vi 0 V = {vi0}*(1 - 2*v(ab))
 * step control: a 1.5 GHz burst on a dummy 1 pF holds the step near 30 ps
 * from CLKC's rise to the decision, tmax 1 ns elsewhere. A sample read
@@ -111,18 +116,20 @@ XDP dp bp4 bp3 bp2 bp1 bp0 bpd lumas_cdac
 XDN dn bn4 bn3 bn2 bn1 bn0 bnd lumas_cdac
 
 .control
-save v(op) v(on) v(xa) v(xb) v(xx) v(xu) v(dp) v(dn)
+save v(op) v(on) v(xa) v(xb) v(xx) v(xu) v(dp) v(dn) v(vi)
 tran 1n 467n 0 1n
 set void = 0
 let n = length(time) - 1
 * ---- searches ----
+* vi0 as the deck holds it: INT's differential before A to B
+let vi0 = v(vi)[0]
 let ea = abs(v(xa)[n])
 let eb = abs(v(xb)[n])
 if ea gt 63.9m
   echo "error: offset search (A) ended at its edge"
   set void = 1
 end
-if eb gt 9.9m
+if eb gt 1.98*abs(vi0)
   echo "error: weight search (B) ended at its edge"
   set void = 1
 end
@@ -130,10 +137,13 @@ if v(xx)[n] gt 0.5
   echo "error: OUTP and OUTN both high at a read"
   set void = 1
 end
-let vta = -10m + v(xa)[n]
-let vtb = vta + 22.5m + v(xb)[n]
+let vta = -2*vi0 + v(xa)[n]
+let vtb = vta + 4.5*vi0 + v(xb)[n]
 let vos_mv = 1e3*(vta + vtb)/2
-let g = (vtb - vta)/10m
+let g = (vtb - vta)/(2*vi0)
+let vi0_mv = 1e3*vi0
+let vta_mv = 1e3*vta
+let vtb_mv = 1e3*vtb
 let undecided_reads = floor(v(xu)[n] + 0.5)
 * ---- DAC: top read at each step's start (a breakpoint) and at the end ----
 let rp = vector(7)
@@ -171,6 +181,7 @@ let dac_step_p_mv = 1e3*sp
 let dac_step_n_mv = 1e3*sn
 if $void = 0
   print vos_mv g undecided_reads
+  print vi0_mv vta_mv vtb_mv
   print dacp_w4 dacp_w3 dacp_w2 dacp_w1 dacp_w0 dacp_wd
   print dacn_w4 dacn_w3 dacn_w2 dacn_w1 dacn_w0 dacn_wd
   print dac_step_p_mv dac_step_n_mv

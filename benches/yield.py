@@ -20,7 +20,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model  # noqa: E402
-from model import Fail  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+from model_blocks import Fail  # noqa: E402
 
 GROUPS = ["w4", "w3", "w2", "w1", "w0", "wd"]
 A_DESIGN = 0.5
@@ -53,11 +54,11 @@ def main():
     verilated = os.path.join(root, "build", "model", "lumas_model")
     if not os.path.exists(verilated):
         raise Fail(f"{verilated} is missing (make model)")
-    run = model.start(top, "mismatch", os.path.join(root, "benches", "mismatch.sp"))
-    folder = model.finish([run])["mismatch"]
+    run = blocks.start(top, "mismatch", os.path.join(root, "benches", "mismatch.sp"))
+    folder = blocks.finish([run])["mismatch"]
     names = ["vos_mv", "g", "dac_step_p_mv", "dac_step_n_mv"] + \
         [f"dac{s}_{w}" for s in "pn" for w in GROUPS]
-    got = model.printed(folder, names)
+    got = blocks.printed(folder, names)
     wp = [got[f"dacp_{w}"] for w in GROUPS]
     wn = [got[f"dacn_{w}"] for w in GROUPS]
     if min(wp + wn) <= 0:
@@ -79,10 +80,10 @@ def main():
     print(f"offset_lsb = {p['off']:.4f}")
     print(f"g = {p['g']:.4f}")
     print(f"pole_loop = {1 - A_DESIGN * (1 + p['g']):.4f}")
-    print(f"dac_inl_rms_lsb = {model.inl_rms(D):.4f}")
+    print(f"dac_inl_rms_lsb = {blocks.inl_rms(D):.4f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"pass = {int(sndr >= SNDR_MIN)}")
 
 
 if __name__ == "__main__":
-    model.command(main, "yield.py")
+    blocks.command(main, "yield.py")

@@ -93,7 +93,7 @@ module lumas_analog (
   initial begin : load
     string path, name;
     integer fd, k, n;
-    real val;
+    real val, hval;
     for (k = 0; k < 32; k++) begin
       D[k] = k - 15.5;                  // code k's centre
       T[k] = k - 16.0;                  // threshold below code k
@@ -113,8 +113,10 @@ module lumas_analog (
           else if (name == "seed")    n = $fscanf(fd, "%d", seed);
           else if (name == "dth")     n = $fscanf(fd, "%f", dth);
           else if (name == "H") begin
-            n = $fscanf(fd, "%f %f", Hv[nh % 16], Hh[nh % 16]);
+            n = $fscanf(fd, "%f %f", val, hval);   // Icarus: no array word here
             if (n != 2 || nh >= 16) $fatal(1, "lumas_analog: bad H line");
+            Hv[nh] = val;
+            Hh[nh] = hval;
             if (nh > 0 && Hv[nh] <= Hv[nh - 1]) $fatal(1, "lumas_analog: H lines must rise in v");
             if (Hv[nh] == 0.0 && Hh[nh] != 0.0) $fatal(1, "lumas_analog: H at v = 0 must be 0");
             nh = nh + 1;

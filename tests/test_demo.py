@@ -61,6 +61,20 @@ with tempfile.TemporaryDirectory() as work:
     check("params: quiet copy has no noise, all else equal",
           q["sig_ktc"] == 0 and q["sig_cmp"] == 0 and q["a"] == P["a"] and np.allclose(q["D"], P["D"]))
 
+    # the model bench's file now: dth and the trip characteristic
+    hv, hh = np.array([-1.0, 0.0, 1.0, 2.0]), np.array([-2.1, 0.0, 2.0, 4.3])
+    model.write_params(body, dict(P, dth=0.48, H=(hv, hh)))
+    withh = write(work, "withh.txt", HEAD + open(body).read())
+    ph, _ = demo.read_params(withh)
+    check("params: dth and the H lines read, v and h in order",
+          ph["dth"] == 0.48 and np.array_equal(ph["H"][0], hv) and np.array_equal(ph["H"][1], hh),
+          str(ph.get("H")))
+    hl = open(withh).read()
+    fails("params: H lines out of order fail",
+          lambda: demo.read_params(write(work, "bh.txt", hl.replace("H 2 4.3\n", "H 0.5 4.3\n"))))
+    fails("params: an H line cut short fails",
+          lambda: demo.read_params(write(work, "bh.txt", hl.replace("H 2 4.3\n", "H 2\n"))))
+
     lines = text.splitlines(keepends=True)
     d5 = next(n for n, s in enumerate(lines) if s.startswith("D 5 "))
     for what, bad in (

@@ -37,11 +37,12 @@ class Fail(Exception):
 
 def read_params(path):
     """The committed parameter file: '#' lines, then one of each scalar and
-    D 0..31, T 0..31, as benches/model.py writes them. Also the '#' lines'
-    text, rules left out."""
+    D 0..31, T 0..31, as benches/model.py writes them, with dth and the trip
+    characteristic's H lines where it has them. Also the '#' lines' text,
+    rules left out."""
     if not os.path.exists(path):
         raise Fail(f"{path} is missing")
-    p, D, T, notes = {}, {}, {}, []
+    p, D, T, H, notes = {}, {}, {}, [], []
     for n, line in enumerate(open(path), 1):
         words = line.split()
         if words and words[0].startswith("#"):
@@ -55,6 +56,10 @@ def read_params(path):
         try:
             if key in SCALARS and len(words) == 2 and key not in p:
                 p[key] = SCALARS[key](words[1])
+            elif key == "dth" and len(words) == 2 and key not in p:
+                p[key] = float(words[1])
+            elif key == "H" and len(words) == 3:
+                H.append((float(words[1]), float(words[2])))
             elif key in ("D", "T") and len(words) == 3:
                 k, val = int(words[1]), float(words[2])
                 table = D if key == "D" else T
@@ -74,6 +79,11 @@ def read_params(path):
     if not all(np.isfinite(p[k]) for k in SCALARS) or not np.all(np.isfinite(p["D"])) \
             or not np.all(np.isfinite(p["T"])):
         raise Fail(f"{path} holds a value that is not a finite number")
+    if H:
+        hv, hh = np.array(H).T
+        if len(H) < 2 or np.any(np.diff(hv) <= 0) or not np.all(np.isfinite(H)):
+            raise Fail(f"{path}: its H lines must be two or more, rising in v")
+        p["H"] = (hv, hh)
     return p, notes
 
 
@@ -145,7 +155,8 @@ def main():
                            ("params_quiet.txt", "params.txt", "params_plain.txt"))
     model.write_params(quiet, p, noise=False)
     model.write_params(noisy, p)
-    model.write_params(plain, dict(p, g=0.0))
+    # shaper off: g = 0 and no trip characteristic
+    model.write_params(plain, {k: v for k, v in p.items() if k != "H"} | {"g": 0.0})
     print(f"The model's parameters come from the committed file {params_path},")
     print("not from this run:")
     print("\n".join("    " + t for t in notes))

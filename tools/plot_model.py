@@ -6,7 +6,10 @@
 # SIGNOFF_OUT: a signoff output folder (build/signoff/lumas) holding the
 # model bench's run at CORNER (its records and params.txt) and, for the
 # histogram, the yield bench's samples. The curves against amplitude and
-# frequency run build/model/lumas_model again with that run's params.txt.
+# frequency run build/model/lumas_model again with that run's params.txt,
+# in each mode (NS = 0, the default, DITHER = 1): SNDR against level and
+# against frequency, the maximum stable level (benches/model_modes.py), and
+# the DC transfer over three LSB with and without dither.
 import glob
 import os
 import re
@@ -19,6 +22,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
+import model_modes as modes  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "model", "lumas_model")
 
@@ -41,6 +45,79 @@ def sweep(params, work):
     by_bin = [model.sndr_db(model.model_run(MODEL, work, f"bin{b}", params, model.N,
                                             amp=amp, cyc=b), b) for b in bins]
     return amps, by_amp, np.array(bins) * model.FS / model.N, by_bin
+
+
+MODES = (("NS = 0 (plain SAR)", {"ns": 0}, "C1"), ("default", {}, "C0"),
+         ("DITHER = 1", {"dither": 1}, "C2"))
+LEVELS = np.concatenate([np.arange(-40, -6, 2.0), np.arange(-6, 2.01, 0.25)])
+DC_SPAN = (14.5, 17.5)              # code units, three LSB about code 16
+
+
+def mode_sweeps(params, work):
+    """Each mode: SNDR at LEVELS (9.995 kHz) and at 24 tones (-3 dBFS)."""
+    bins = [model.prime_bin(f) for f in np.linspace(0.5e3, 39e3, 24)]
+    amp = 16 * 10 ** (model.AMP_DBFS / 20)
+    got = {}
+    for name, mode, _ in MODES:
+        by_level = [model.sndr_db(model.model_run(MODEL, work, "lev", params, model.N,
+                                                  amp=16 * 10 ** (a / 20), cyc=model.BIN_ROW,
+                                                  **mode), model.BIN_ROW) for a in LEVELS]
+        by_bin = [model.sndr_db(model.model_run(MODEL, work, "bin", params, model.N, amp=amp,
+                                                cyc=b, **mode), b) for b in bins]
+        got[name] = (np.array(by_level), np.array(by_bin))
+    return np.array(bins) * model.FS / model.N, got
+
+
+def dc_transfer(params, work):
+    """Mean code (4032 after 64) against input over DC_SPAN by 0.01 LSB,
+    without and with dither."""
+    x = np.arange(DC_SPAN[0], DC_SPAN[1] + 1e-9, modes.DC_STEP)
+    return x, model.dc_sweep(MODEL, work, "dc0", params, inputs=x), \
+        model.dc_sweep(MODEL, work, "dc1", params, inputs=x, dither=1)
+
+
+def plot_modes(params, img, tag):
+    import matplotlib.pyplot as plt
+    with tempfile.TemporaryDirectory() as work:
+        freqs, got = mode_sweeps(params, work)
+        x, m0, m1 = dc_transfer(params, work)
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100)
+    for name, _, c in MODES:
+        by_level, by_bin = got[name]
+        msl = modes.max_stable_level(LEVELS, by_level)
+        a1.plot(LEVELS, by_level, "-", lw=1, color=c, label=f"{name}: stable to {msl:+.2f} dBFS")
+        a1.axvline(msl, color=c, lw=0.5, ls=":")
+        a2.plot(freqs / 1e3, by_bin, "o-", ms=2, lw=1, color=c, label=name)
+        print(f"{name}: SNDR at -3 dBFS {by_level[LEVELS == -3][0]:.2f} dB, worst of 24 tones "
+              f"{by_bin.min():.2f} dB at {freqs[np.argmin(by_bin)] / 1e3:.3f} kHz, "
+              f"maximum stable level {msl:+.2f} dBFS")
+    for a, where in ((a1, "upper left"), (a2, "lower right")):
+        a.axhline(54, color="k", lw=0.6, ls="--")
+        a.legend(fontsize=6, loc=where)
+    a1.set_xlabel("input level (dBFS), 9.995 kHz")
+    a1.set_ylabel("SNDR in 40 kHz (dB)")
+    a2.set_xlabel("input frequency (kHz), -3 dBFS")
+    fig.suptitle(f"modes; {tag}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(img, "model_modes_sndr.png"))
+
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100)
+    for m, name, c in ((m0, "default (DITHER = 0)", "C0"), (m1, "DITHER = 1", "C2")):
+        a1.plot(x, m, lw=1, color=c, label=name)
+        a2.plot(x, m - x, lw=1, color=c, label=f"{name}: worst {np.max(np.abs(m - x)):.3f} LSB")
+        print(f"DC transfer, {name}: worst |mean code - input| {np.max(np.abs(m - x)):.4f} LSB "
+              f"over {DC_SPAN[0]} to {DC_SPAN[1]}")
+    a1.plot(x, x, "k:", lw=0.6)
+    a1.set_xlabel("input (code units)")
+    a1.set_ylabel("mean of 4032 codes")
+    a2.axhline(0.05, color="k", lw=0.6, ls="--")
+    a2.axhline(-0.05, color="k", lw=0.6, ls="--")
+    a2.set_xlabel("input (code units)")
+    a2.set_ylabel("mean code - input (LSB)")
+    a2.legend(fontsize=6)
+    fig.suptitle(f"DC transfer, 0.01-LSB steps; {tag}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(img, "model_modes_dc.png"))
 
 
 def yields(out):
@@ -100,6 +177,8 @@ def main():
         print(f"amp {a:+.0f} dBFS: {s:.2f} dB")
     for f, s in zip(freqs, by_freq):
         print(f"fin {f / 1e3:.3f} kHz: {s:.2f} dB")
+
+    plot_modes(os.path.join(folder, "params.txt"), img, tag)
 
     ys = yields(out)
     if len(ys):

@@ -21,9 +21,9 @@ and along the outer points' chords beyond them (section 2). dth is the
 levels' step for the dither plates' DTH 0 -> 1 (0.5 ideal). The
 controller's RTL (rtl/lumas_ctrl.sv) runs the search and the modes (NS = 0:
 SHARE low and CLEAR high in every frame; DITHER = 1: DTH from its LFSR), so
-the model's codes pass through the same SAR register as the transistors'. n_ktc and n_cmp are
-seeded Gaussian draws (xorshift32 with Box-Muller, the same in Icarus and
-Verilator). The comparator decides 1 ns after CLKC rises and resets 0.4 ns
+the model's codes pass through the same SAR register as the transistors'.
+n_ktc and n_cmp are seeded Gaussian draws (xorshift32 with Box-Muller, the
+same in Icarus and Verilator). The comparator decides 1 ns after CLKC rises and resets 0.4 ns
 after it falls.
 
 ## 2. Parameters: block runs at the corner
@@ -171,7 +171,12 @@ reset:
 - free: the model's own codes feed its state.
 
 It prints the share of codes equal in each, and each miss: the index (codes.txt's
-n), the input, both codes, and z, the model's margin (xs + g v + off - T[c])
+n), the input, both codes, and z, the model's margin (xs + h(v) + off - T[c])
 at the first decision where the two codes part, from the model's trace
 (`+trace=FILE`, a line a decision). A missing or garbled record at any corner
 fails; tests/test_vs_sine.py checks each figure on records with known answers.
+
+Not in the model (review C4, notes/failures.md): in the converter INT
+floats between shares and follows TOP's differential at about 0.4% (tt,
+the agreement runs), so a close decision weighs the state by g/(1 + 0.004 g)
+rather than g; at tt that accounts for two of the four forced misses.

@@ -374,3 +374,46 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   MIM and 8 Vmim shapes and one TopMetal2 space. Fix: each twin's corner on
   the grid, 2.5 nm off centre, P and N mirrored (and the later placement
   has no strips).
+
+## The model bench: the trip characteristic and the modes
+
+- **The model's Icarus build stopped on the trip characteristic's reader.**
+  With H lines in the model (commit a19c3a5), every Icarus run of
+  build/model/lumas_model.vvp stopped before its first frame ("$fscanf
+  argument 3 (a vpiConstant) is not assignable"), with or without H lines,
+  and tests/test_model.py failed. Cause: Icarus takes no array word as a
+  $fscanf target. Fix: the pair is read into two plain reals and stored
+  (the same hunk as the logic branch's); the tests now run both builds on
+  a dithered record with a compressing table and require equal codes.
+- **Queued block runs read as CPU time.** The model bench first wrote
+  every block run's deck, then ran them three at a time; tools/ledger.py
+  times a run from its run.sp, so the last of the ten trip runs read 47 s
+  against 8 s of its own and the bench 1070 CPU-s at tt. Fix: run.sp's
+  time is set as its run starts; 641 CPU-s at ss_cold.
+- **Review C4, one attempt: 4 of 137 forced codes at tt.** Records: the
+  sine bench at tt (this branch, signoff sim, 1 thread) and the model
+  bench's noise-free parameters at tt. The four misses come in mirror
+  pairs about mid-scale (n 44 and 108, inputs 15.5 +- 9.48, parting at the
+  fifth decision, trial codes 25 and 7; n 56 and 120, 15.5 +- 4.46, third
+  decision, trial codes 20 and 12), with margins of opposite sign
+  (-0.0042, +0.0051; -0.0136, +0.0144 LSB) and the state at v = -0.24 or
+  +0.24 LSB: each needs a smaller weight on the state, 0.017, 0.021, 0.057
+  and 0.061 below g, not an offset (even) or an input gain (the two pairs
+  need 0.00045 and 0.003). Finer g: two 16-trial A searches (0.001 mV) at
+  INT = +-5 mV and tt's running common modes read g = 1.9917 against the
+  bench's 1.9961 (its 0.008 step); the model with it still misses the same
+  4 (margins -0.0018, -0.0113, +0.0030, +0.0124). So the search step is
+  not the cause. INT in the converter: in the model bench's two agreement
+  runs INT does not hold through a frame as the model's v does; it follows
+  TOP's differential at 0.397% (70 decisions, 0.088 mV rms left), about
+  1.3 fF from TOP to INT across C_int's 330 fF (the SHARE gates' off
+  capacitance and wiring, a guess). The gmatch run holds INT from a source
+  through 10 kohm, so that kick has gone before each read; in the
+  converter INT floats and the comparator sees INT - 0.00397 TOP, a weight
+  g/(1 + 0.00397 g) = 1.976 at a close decision. With it, 135 of 137:
+  n 44 and 108 agree, n 56 and 120 still need 0.032 and 0.037 less. A
+  constant g from 1.876 to 1.936 reproduces all 137, which no run
+  supports. Outcome: half explained (the coupling); not carried in the
+  model yet. Next: the coupling measured at every corner from the
+  agreement runs and carried in the model (INT = -s_in v + k TOP at each
+  decision), and the third-decision pair looked at on its own.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model_modes.py: the DC sweep and the level sweep of the modes
+# model_modes.py: the modes' DC and level sweeps
 # ============================================================================
 # DC: code 16's LSB, inputs 15.5 to 16.5 in code units (x = 0 to 1 LSB, 0 to
 # 56.25 mV differential) in 0.01-LSB steps, 101 inputs, each the mean of

@@ -94,6 +94,7 @@ def plot_modes(params, img, tag):
     for a, where in ((a1, "upper left"), (a2, "lower right")):
         a.axhline(54, color="k", lw=0.6, ls="--")
         a.legend(fontsize=6, loc=where)
+    a1.set_ylim(0, 78)                  # room for the legend above the curves
     a1.set_xlabel("input level (dBFS), 9.995 kHz")
     a1.set_ylabel("SNDR in 40 kHz (dB)")
     a2.set_xlabel("input frequency (kHz), -3 dBFS")

@@ -8,7 +8,7 @@
 *   XS: no clock; TOP preloaded 100 mV differential on the array's load,
 *       INT preloaded at zero, one SHARE pulse: a = dVI / (VT - VI)
 * TOP: the array's 32 cap_cmim units (one instance, m = 32: no mismatch
-* here) and 20 fF (top-plate switches and wiring outside the core,
+* here), its 5 fF dither capacitor and 20 fF (top-plate switches and wiring outside the core,
 * estimated), fed from the bench's source through 10 kohm (XA, XB) or
 * preloaded (XS). INT: C_int is inside the core; the source reaches it
 * through 10 kohm (XA, XB) or not at all (XS). CLKC (XA, XB) and SHARE (XS):
@@ -38,8 +38,10 @@ VIA sia 0 {vcm_int}
 RTPA stpa tpa 10k
 RTNA stna tna 10k
 XCTPA tpa 0 cap_cmim w=2.53u l=2.53u m=32
+XCDPA tpa 0 cap_cmim w=1.775u l=1.775u
 CWTPA tpa 0 20f
 XCTNA tna 0 cap_cmim w=2.53u l=2.53u m=32
+XCDNA tna 0 cap_cmim w=1.775u l=1.775u
 CWTNA tna 0 20f
 RIPA sia ipa 10k
 RINA sia ina 10k
@@ -54,8 +56,10 @@ VIB sib 0 {vcm_int}
 RTPB stpb tpb 10k
 RTNB stnb tnb 10k
 XCTPB tpb 0 cap_cmim w=2.53u l=2.53u m=32
+XCDPB tpb 0 cap_cmim w=1.775u l=1.775u
 CWTPB tpb 0 20f
 XCTNB tnb 0 cap_cmim w=2.53u l=2.53u m=32
+XCDNB tnb 0 cap_cmim w=1.775u l=1.775u
 CWTNB tnb 0 20f
 RIPB sib ipb 10k
 RINB sib inb 10k
@@ -68,8 +72,10 @@ VSH shgen 0 pulse(0 {vdd} 5n 100p 100p 10n 100n)
 RSH shgen shs 500
 CSH shs 0 15f
 XCTPS tps 0 cap_cmim w=2.53u l=2.53u m=32
+XCDPS tps 0 cap_cmim w=1.775u l=1.775u
 CWTPS tps 0 20f
 XCTNS tns 0 cap_cmim w=2.53u l=2.53u m=32
+XCDNS tns 0 cap_cmim w=1.775u l=1.775u
 CWTNS tns 0 20f
 XS tps tns ips ins vcm shs lo lo ops ons vdda 0 lumas_core
 COPS ops 0 20f

@@ -32,15 +32,15 @@ VVCM vcm 0 {vref*13/18}
 VCK ckgen 0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
 RCK ckgen clk 500
 CWCK clk 0 15f
-* TOP: behind 10 kohm into 350 fF (array 320 fF, the sampler's open
-* switches 5 fF, the arrays' plate wiring and route 25 fF, as
+* TOP: behind 10 kohm into 355 fF (array 320 fF, the dither capacitor
+* 5 fF, the sampler's open switches 5 fF, the arrays' plate wiring and route 25 fF, as
 * cells/lumas_adc.spice)
 BTP stp 0 V = {vcm_top} + v(vt)/2
 BTN stn 0 V = {vcm_top} - v(vt)/2
 RTP stp tp 10k
 RTN stn tn 10k
-CTP tp 0 350f
-CTN tn 0 350f
+CTP tp 0 355f
+CTN tn 0 355f
 * INT: C_int and its wiring are inside lumas_core
 BIP sip 0 V = {vcm_int} + v(vi)/2
 BIN sin 0 V = {vcm_int} - v(vi)/2
@@ -57,7 +57,7 @@ CON on 0 20f
 * decision: -1 when OUTP won (TOP too high), else +1 (undecided counts as OUTN)
 .func dec() {1 - 2*u(v(op) - vdd/2)}
 * read 2.8 ns after CLKC rises (a 40 uV decision takes 1.8 ns at tt): 100 ps
-* window; vt then settles 22 ns, 6.3 tau of 10 kohm x 350 fF
+* window; vt then settles 22 ns, 6.2 tau of 10 kohm x 355 fF
 VRD rd 0 pulse(0 1 3.8n 10p 10p 90p 25n)
 * search registers: 1 pF each, a read moves one by dec x step (V = TOP
 * differential); 1e15 ohm only gives the operating point a DC path

@@ -97,7 +97,7 @@ build/layout/lumas_core.gds: layout/lumas_core.py
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py build/layout/lumas_core.gds doc/img/lumas_core_layout.png
 
-crossings: rtl
+crossings: rtl layout
 	signoff run signoff/crossings/crossings.toml
 
 RUN ?= the last make test run

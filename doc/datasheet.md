@@ -41,12 +41,16 @@ runs), "schematic" (no drawn block in the run), "RTL" or "routed".
 | CLK | in | CMOS, VDDD | 40 MHz |
 | RST_N | in | CMOS, VDDD | asynchronous reset, active low; hold low from power-up until VDDA and VDDD are up |
 | PD | in | CMOS, VDDD | power-down request, asynchronous (two-flop synchroniser) |
+| NS | in | CMOS, VDDD, static | 1: first-order shaping (the specified mode); 0: plain SAR (SHARE low, CLEAR high in every frame). Read while powered down, held through a burst (section 15) |
+| DITHER | in | CMOS, VDDD, static | 0: no dither (the specified mode); 1: high-pass dither in every frame's decisions but the first after wake. Read like NS |
 | DOUT[4:0] | out | CMOS, VDDD | code of the last complete frame |
 | DVALID | out | CMOS, VDDD | high for slots s14 and s15 of a complete frame (one CLK cycle) |
 
 Inside the macro the controller drives the blocks' own input inverters
-(TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DP/DN[5:0]); the comparator
-drives the controller's OUTP and OUTN.
+(TRACK, TOPSW, SHARE, CLEAR, CLKC, EN, DSH, DTH, DP/DN[5:0]); the comparator
+drives the controller's OUTP and OUTN. NS and DITHER must be stable from
+two CLK cycles before PD falls until the burst ends; a change while running
+takes effect at the next wake.
 
 ## 4. Loop and blocks
 
@@ -59,9 +63,9 @@ NTF = (1 - (1 - a) z^-1)/(1 - (1 - a(1 + g)) z^-1): with a = 0.5 and g = 2,
 | block | cell | what |
 |---|---|---|
 | sampler | lumas_sampler | input TGs per group (0.6u + 0.6u a unit), top-plate TGs to VCM, VCM = 13/18 VREF from an rhigh divider |
-| DAC | lumas_cdac (x2) | 16 8 4 2 1 + dummy units of 10 fF cap_cmim a side |
-| drivers | lumas_refdrv | a leg per group per side, high-Z while EN = 0, DSH short of the dummy plates |
-| shaper | lumas_shaper, in lumas_core | C_int = 32 x 10 fF a side, SHARE and CLEAR gates |
+| DAC | lumas_cdac (x2) | 16 8 4 2 1 + dummy units of 10 fF cap_cmim a side, and a 5 fF dither capacitor (DB) |
+| drivers | lumas_refdrv | a leg per group per side, high-Z while EN = 0, DSH short of the dummy plates; the dither legs, driven in every state, P and N complementary, latched from EN's rise until the drivers' delayed enable |
+| shaper | lumas_shaper, in lumas_core | C_int = 32 x 10 fF + 5 fF a side (the 5 fF matches the dither capacitor on TOP), SHARE and CLEAR gates |
 | comparator | lumas_comparator, in lumas_core | double tail; main pair and a residue pair of two copies of it (g = 2), each with its own tail |
 | controller | rtl/lumas_ctrl.sv | frame, SAR register, power-down, wake |
 
@@ -84,9 +88,15 @@ TOPSW    1  1  1 |  0                                 (sampling instant: TOPSW f
 EN       0  0  0 |  1  ...............................................  1   1
 CLKC             |    |  1  0 |  1  0 |  1  0 |  1   0  |  1   0  |
 bit              |    | b4    | b3    | b2    | b1      | b0  DSH |  DSH DSH
+DTH      p  q  q |  r |.......|.......|.......|.........|.. r   q |   q   q
 SHARE                                                                   1   0
 DVALID                                                                  1   1
 ```
+
+DTH (the dither plates' state, DITHER = 1; p = u[n-2], q = u[n-1], r = u[n],
+u being one LFSR bit a frame) moves at the starts of s1, s3 and s13; with
+DITHER = 0, in power-down and through the first frame after wake it stays 0
+(section 15).
 
 SHARE (C_int sharing with the array) and the hold (C_int read by the
 comparator's residue pair while CLKC is high) never overlap (overrange

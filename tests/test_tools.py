@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# test_tools.py: tests of tools/ledger.py on made-up run folders
+# test_tools.py: tests of the ledger and the plots' readers on made-up folders
 # ============================================================================
 import os
 import subprocess
@@ -136,6 +136,41 @@ class Ledger(unittest.TestCase):
             os.makedirs(os.path.join(out, "spec", "dc", "tt"))
             code, text = ledger(out)
             self.assertNotEqual(code, 0)
+
+
+class DcPoints(unittest.TestCase):
+    """tools/plot_model.py's reader of the dc rows' transistor means."""
+
+    def setUp(self):
+        sys.path.insert(0, os.path.join(ROOT, "tools"))
+        import plot_model
+        self.read = plot_model.dc_points
+
+    def write(self, out, c, text):
+        folder = os.path.join(out, "spec", "dc", f"tt_code_in_{c}")
+        os.makedirs(folder)
+        with open(os.path.join(folder, "post.log"), "w") as f:
+            f.write(text)
+
+    def test_signed_errors(self):
+        with tempfile.TemporaryDirectory() as out:
+            self.write(out, 8.3, "mean_code = 8.1875\nerr_lsb = 0.1125\n")
+            self.write(out, 23.7, "mean_code = 23.75\n")
+            got = self.read(out, "tt")
+            self.assertEqual([c for c, _ in got], [8.3, 23.7])
+            self.assertAlmostEqual(got[0][1], -0.1125, places=9)    # below: negative
+            self.assertAlmostEqual(got[1][1], 0.05, places=9)
+
+    def test_garbled_or_missing_fails(self):
+        with tempfile.TemporaryDirectory() as out:
+            self.write(out, 8.3, "mean_code = eight\n")
+            self.write(out, 23.7, "mean_code = 23.75\n")
+            with self.assertRaises(SystemExit):
+                self.read(out, "tt")
+        with tempfile.TemporaryDirectory() as out:
+            self.write(out, 8.3, "mean_code = 8.3\n")
+            with self.assertRaises(SystemExit):
+                self.read(out, "tt")
 
 
 if __name__ == "__main__":

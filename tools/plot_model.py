@@ -76,7 +76,23 @@ def dc_transfer(params, work):
         model.dc_sweep(MODEL, work, "dc1", params, inputs=x, dither=1)
 
 
-def plot_modes(params, img, tag):
+def dc_points(out, corner):
+    """The dc rows' transistor runs at corner: (code_in, mean code - code_in)
+    for 8.3 and 23.7, from each run's post.log ('mean_code = X'); a run or
+    a line missing fails."""
+    got = []
+    for c in model.CODES_IN:
+        path = os.path.join(out, "spec", "dc", f"{corner}_code_in_{c}", "post.log")
+        if not os.path.exists(path):
+            sys.exit(f"plot_model.py: {path} is missing: the dc bench did not run at {corner}")
+        m = re.search(r"^mean_code = ([-+0-9.eE]+)\s*$", open(path).read(), re.M)
+        if not m:
+            sys.exit(f"plot_model.py: {path} gives no mean_code")
+        got.append((c, float(m.group(1)) - c))
+    return got
+
+
+def plot_modes(params, img, tag, points=()):
     import matplotlib.pyplot as plt
     with tempfile.TemporaryDirectory() as work:
         freqs, got = mode_sweeps(params, work)
@@ -108,6 +124,11 @@ def plot_modes(params, img, tag):
         a2.plot(x, m - x, lw=1, color=c, label=f"{name}: worst {np.max(np.abs(m - x)):.3f} LSB")
         print(f"DC transfer, {name}: worst |mean code - input| {np.max(np.abs(m - x)):.4f} LSB "
               f"over {DC_SPAN[0]} to {DC_SPAN[1]}")
+    # the dc rows' transistor points, shown at the same place in code 16's
+    # neighbourhood as in their own LSB (8.3 at 16.3, 23.7 at 15.7)
+    for k, (c, err) in enumerate(points):
+        shown = c - np.floor(c) + (16 if c - np.floor(c) < 0.5 else 15)
+        a2.plot(shown, err, "ks", ms=4, label="transistors (dc rows 8.3, 23.7)" if not k else None)
     a1.plot(x, x, "k:", lw=0.6)
     a1.set_xlabel("input (code units)")
     a1.set_ylabel("mean of 4032 codes")
@@ -179,7 +200,7 @@ def main():
     for f, s in zip(freqs, by_freq):
         print(f"fin {f / 1e3:.3f} kHz: {s:.2f} dB")
 
-    plot_modes(os.path.join(folder, "params.txt"), img, tag)
+    plot_modes(os.path.join(folder, "params.txt"), img, tag, dc_points(out, corner))
 
     ys = yields(out)
     if len(ys):

@@ -8,7 +8,8 @@
 * input inverter: one small gate on the bridge
 XMC1N ckb CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMC1P ckb CLKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-* drives CK (tails and precharge gates, ~15 fF); its PMOS sets CK's rise
+* drives CK (tails and precharge gates, ~50 fF since the 1 um2 tails: +52 fJ
+* a decision at tt); its PMOS sets CK's rise
 XMC2N ck ckb VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 XMC2P ck ckb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=2
 * ---- stage 1: integrating preamplifier ----
@@ -18,17 +19,20 @@ XMPN fn ck VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 * main pair x1: 2 um2 a device, 2.8 mV Vt sigma; L = 0.5u for matching
 XM1P fp TOPP sm VSSA sg13_lv_nmos w=4u l=0.5u ng=4
 XM1N fn TOPN sm VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-* main tail: weak, FP/FN fall over ~1 ns so the latch sees preamp gain
-XMT1 sm ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
-* residue pair x2: two copies of the main pair, each with its own tail and
-* source node, so every parasitic scales by two: g = 2 (one shared source
-* node carried 2.4x the main's capacitance when drawn: g = 1.76 extracted)
+* main tail: weak, FP/FN fall over ~1 ns so the latch sees preamp gain;
+* 1 um2 for current matching (each tail's current sets its pair's weight in
+* g; 0.25 um2 gave sigma(g) 0.0645 extracted), W/L = 1 kept for the same current
+XMT1 sm ck VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1
+* residue pair x2: two copies of the main pair, each with its own tail (as
+* XMT1) and source node, so every parasitic scales by two: g = 2 (one shared
+* source node carried 2.4x the main's capacitance when drawn: g = 1.76
+* extracted)
 XM2PA fp INTP sra VSSA sg13_lv_nmos w=4u l=0.5u ng=4
 XM2NA fn INTN sra VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-XMT2A sra ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMT2A sra ck VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1
 XM2PB fp INTP srb VSSA sg13_lv_nmos w=4u l=0.5u ng=4
 XM2NB fn INTN srb VSSA sg13_lv_nmos w=4u l=0.5u ng=4
-XMT2B srb ck VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMT2B srb ck VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1
 * ---- stage 2: latch ----
 * latch tail: as wide as the latch PMOS that carries the current once tipped
 XMTL sl ckb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=2

@@ -24,10 +24,11 @@
 #     Metal3 spines between channels; P/N pairs of nets with equal lengths;
 #     a Metal2 strip on every tap rail shields one channel from the next
 # Symmetry, extracted netlist, benches/core.sp: the +1 mV and -1 mV decisions
-# differ by 16 ps (tt), 50 ps (ss_cold), 7 ps (ff_hot); the earlier core
-# with one 8-finger residue row, 153 ps at tt (a 0.03 fF clock-to-FN excess
-# had given 150 ps, about 0.5 mV of offset).
-# Sources (signoff extract): sm, sra, srb 2.13 to 2.15 fF of wiring each,
+# differ by 7 ps (tt), 6 ps (ss_cold), 12 ps (ff_hot) with the main tail's
+# dummy ck pad (37, 94, 24 ps without it: 0.018 fF more ck on fp than on fn);
+# the earlier core with one 8-finger residue row, 153 ps at tt (a 0.03 fF
+# clock-to-FN excess had given 150 ps, about 0.5 mV of offset).
+# Sources (signoff extract): sm, sra, srb 2.15 to 2.16 fF of wiring each,
 # the same junctions, 0.734 fF each to fp and to fn; one shared source node
 # had carried 15.8 fF against sm's 6.7 fF and g fell from 1.96 to 1.76.
 # Matching: each pair row is one diffusion of 1u/0.5u fingers in P N N P order
@@ -273,7 +274,9 @@ PITCH_T = 0.44                             # Metal2 tracks: 0.2 wide, 0.24 apart
 # coupling on one side lowers the residue weight g
 SPINE_X = {net: SHEET_X + dx for net, dx in (("TOPP", 2.9), ("VSSA_L1", 3.7), ("INTP", 4.5), ("VSSA", 5.5),
                                              ("INTN", 6.5), ("VSSA_L2", 7.3), ("TOPN", 8.1))}
-X_QUAD = SHEET_X + 10.6                    # room for the tails and their two spines
+TAIL_W, TAIL_L = 1.0, 1.0                  # XMT1, XMT2A, XMT2B: 1 um2 for current matching (g)
+TAIL_PITCH = TAIL_L + 0.38                 # VSSA strip to source strip
+X_QUAD = SHEET_X + 9.72 + TAIL_PITCH       # room for the tails and their two spines
 
 
 # pair units: three alike (main on TOP, copies A and B on INT), each two rows
@@ -285,8 +288,8 @@ def pair_row(gp, gn, src):                 # P side row: XM*P outer, XM*N inner
 MAIN = pair_row("TOPP", "TOPN", "sm")      # XM1P, XM1N (half of each)
 X_PAIR_END = X_QUAD + MAIN.width
 # each tail left of its unit on the unit's axis: VSSA strip, gate, source strip
-X_TAIL = X_QUAD - 1.68                     # tail's VSSA strip
-SPINE_X["VSSA_T"], SPINE_X["ck_T"] = X_TAIL, X_TAIL + 0.44
+X_TAIL = X_QUAD - 0.8 - TAIL_PITCH         # tail's VSSA strip; its source strip 0.8 left of the rows
+SPINE_X["VSSA_T"], SPINE_X["ck_T"] = X_TAIL, X_TAIL + TAIL_PITCH / 2
 # VSSA_T lies 0.82 right of TOPN (0.37 fF); its mirror left of TOPP matches it
 SPINE_X["VSSA_L0"] = SPINE_X["TOPP"] - (SPINE_X["VSSA_T"] - SPINE_X["TOPN"])
 # fp and fn between two VSSA spines, 1 um from each: equal coupling to the
@@ -373,10 +376,10 @@ def tail(src, ch, y_axis, up):
     """A pair unit's tail (XMT1, XMT2A, XMT2B) on the unit's axis, left of its rows:
     VSSA strip down to the VSSA_T spine, gate up to ck_T, source strip on the
     unit's source track (channel ch) at the axis."""
-    ya = y_axis - 0.25
-    place(N(0.5, 0.5, ["ck"], ["VSSA", src]), X_TAIL - 0.15, ya, up, None, None, route=False)
-    pins.append((ch, src, X_TAIL + 0.88, y_axis - 0.2))
-    tails.append((y_axis, (ya + 0.5 + 0.33) if up else (ya - 0.33)))
+    ya = y_axis - TAIL_W / 2
+    place(N(TAIL_W, TAIL_L, ["ck"], ["VSSA", src]), X_TAIL - 0.15, ya, up, None, None, route=False)
+    pins.append((ch, src, X_TAIL + TAIL_PITCH, y_axis - 0.2))
+    tails.append((y_axis, (ya + TAIL_W + 0.33) if up else (ya - 0.33)))
 
 
 # INT's gate tracks 1 um apart (TOP's 0.44): four channels at 0.44 had put
@@ -510,6 +513,12 @@ for ya, gy in tails:
     rect("m1", gx - 0.105, gy - o * 0.13, gx + 0.105, gy + o * 0.32, "ck")      # pads of minimum area,
     rect("m2", gx - 0.145, gy - o * 0.1, gx + 0.145, gy + o * 0.45, "ck")       # away from the tail
     spine_y["ck_T"].append(gy)
+    if ya == 0.0:                           # the main tail's head is on the P side: a dummy
+        via12(gx, -gy, "ck")                # ck pad mirrored below, so that ck sees fp and fn alike
+        via23(gx, -gy, "ck")
+        rect("m1", gx - 0.105, -gy + o * 0.13, gx + 0.105, -gy - o * 0.32, "ck")
+        rect("m2", gx - 0.145, -gy + o * 0.1, gx + 0.145, -gy - o * 0.45, "ck")
+        spine_y["ck_T"].append(-gy)
     via12(vx, ya, "VSSA")
     via23(vx, ya, "VSSA")
     rect("m2", vx - 0.5, ya - 0.12, vx + 0.145, ya + 0.12, "VSSA")

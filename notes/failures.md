@@ -456,3 +456,24 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   model yet. Next: the coupling measured at every corner from the
   agreement runs and carried in the model (INT = -s_in v + k TOP at each
   decision), and the third-decision pair looked at on its own.
+- **Sigma of g over the row's 30 mismatch samples: 0.0645 at ss_cold,
+  against at most 0.06** (CI run of 2a98f0e; 0.0535 in d85a80f before C_int's
+  two 5 fF capacitors moved the draws; g 1.902 to 2.137). Cause: each pair
+  copy's clocked tail (XMT1, XMT2A, XMT2B) was 0.5u/0.5u, 0.25 um2, 7.8 mV
+  of Vt sigma (3.9 mV um); its current sets its copy's weight, and g =
+  (A + B)/main carries about 1.2 times one tail's current sigma. Schematic
+  core, the same 30 draws at ss_cold: sigma(g) 0.042 with those tails, 0.030
+  with 1u/1u and 0.030 with 2u/2u (the rest is the pairs'), mean g 1.956,
+  1.961, 1.968. Fix: 1u/1u tails (1 um2, W/L kept for the same current),
+  drawn alike in the three units (layout/lumas_core.py, TAIL_W and TAIL_L;
+  the pair block 0.5 um further right). Extracted, ss_cold: sigma(g)
+  0.0258, g 1.949 to 2.059, mean 2.005. Cost: CK carries about 35 fF more
+  gate, +52 fJ a decision at tt (410 to 462), ss_cold 305 to 338, ff_hot
+  578 (datasheet) to 656; 1 mV decision at ss_cold 1.904 to 1.930 ns.
+- **The larger main tail unbalanced ck on fp and fn.** Its gate head and
+  ck pad, on the P side of the axis (the main tail is the one unit not
+  mirrored), reached 0.25 um further up, over the P side's fp track: ck to
+  fp 0.018 fF above ck to fn (0.010 before), and the core's +1 mV and
+  -1 mV decisions parted by 37, 94, 24 ps (tt, ss_cold, ff_hot) against
+  16, 50, 7 ps. Fix: a dummy ck pad (Metal1, Metal2, vias to the ck_T
+  spine) mirrored below the axis: 0.003 fF, 7, 6, 12 ps.

@@ -9,7 +9,7 @@
 *    over 1 kHz to 1 THz is what opening the switches freezes.
 * 2. Comparator: the main pair's device (as in lumas_comparator) at the start
 *    of integration (drain at VDDA, gate at vcm_top, its source at the level
-*    that a clocked tail of 0.5u/0.5u sets for two devices); input-referred
+*    that a clocked tail of 1u/1u sets for two devices); input-referred
 *    over 1 kHz to 500 MHz, the noise bandwidth of a 1 ns integration. Main
 *    pair (2 devices) and residue pair (4, each of the same gm) referred to
 *    TOP: sqrt(6) times one device.
@@ -42,7 +42,7 @@ VG g1 0 dc {vcm_top} ac 1
 XM1 d1 g1 sm 0 sg13_lv_nmos w=4u l=0.5u ng=4
 XM2 vdda g2 sm 0 sg13_lv_nmos w=4u l=0.5u ng=4
 VG2 g2 0 {vcm_top}
-XMT sm vdda 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMT sm vdda 0 0 sg13_lv_nmos w=1u l=1u ng=1
 * drain current read by a 0 V source (a noiseless sense)
 VSNS vdda d1 0
 HSNS isns 0 VSNS 1

@@ -8,14 +8,17 @@ LUMAS design review
 One row a case, from four reviews by reading: the plan's review (R1 to R7,
 its serious findings), the plan's second review (its cases 1 and 2, here S1
 and S2), the plan review, drawn core and model (D1 to D5), and the review of
-the benches and of the modes plan (B1 to B4 and M5 here; M1 to M4 belong to
-the modes, not built yet). B5 to B9 are measurements of the same kind that
+the benches and of the modes plan (B1 to B4, M1 to M5), and the review of
+the repairs (C1 to C5). B5 to B9 are measurements of the same kind that
 a read of every deck and script for B1's fault found. Severity: R1 to R7 as
 graded by their review; the others graded none, so they are graded here:
 serious where a row could pass or fail on a wrong figure, moderate where the
 check fails loudly.
 
-Latest results: "CI run d85a80f" is ``.ci/run`` in a clean clone at commit
+Latest results: "CI run e94f736" is ``.ci/run`` in a clean clone at commit
+e94f736 (both configurations SIGNOFF PASS, 45 of 45 items, four planted
+faults caught; the mode pins, the dither plates and the comparator's
+larger tails in place). "CI run d85a80f" is ``.ci/run`` in a clean clone at commit
 d85a80f (both configurations SIGNOFF PASS, 35 of 35 rows, four planted
 faults caught; the converter decks with the step held through each
 decision, review B4). "CI run 54fd3f1" is ``.ci/run`` in a clean clone at commit
@@ -372,3 +375,122 @@ is the first converter's, all schematic.
      - CI run d85a80f: 197.6 converter microseconds against 211.4; 12,622
        CPU-s of runs, 28.0 minutes on 8 cores (48.4 minutes and 21,963 CPU-s
        in CI run 2969dbc, much of the drop the machine's: doc/ledger.md)
+
+   * - M1
+     - dither broke the defined first code after wake: wake at 8.3 with
+       DITHER = 1 and a dither of -1/2 LSB in the first frame reads 7.8 and
+       gives code 7; an LFSR reset at every wake repeats one sequence a burst
+     - serious
+     - no dither in the first frame after wake (DTH held at 0 through it,
+       in power-down and with DITHER = 0); the 23-bit LFSR reset by RST_N
+       only (rtl/lumas_ctrl.sv)
+     - ``dither`` bench (benches/dither.sp: DITHER = 1, INT preloaded, PD,
+       release, input 7.7 where a dithered first frame gives 7), row
+       dither_first_code; logic bench (tests/logic_tb.sv: four dithered
+       wakes, 4894 LFSR bits against b[n+23] = b[n+5] xor b[n] across wakes
+       and a reset)
+     - CI run e94f736: first code after release the plain SAR code (error 0);
+       logic bench 0 failures
+   * - M2
+     - the planned white 4-level dither of +-3/8 LSB misses 54 dB (53.3 dB
+       at 9.995 kHz, 52.9 dB at the worst tone, ideal loop) and no row
+       judged it
+     - serious
+     - high-pass dither d[n] = u[n] - u[n-1], u = +-1/4 LSB, one LFSR bit a
+       frame; a 5 fF plate a side driven rail to rail
+     - ``model`` bench at every corner with DITHER = 1 and the comparator's
+       trip characteristic (C5): rows sndr_dither_db, sndr_dither_worst8_db
+       (54 dB), dc_dither_err_lsb (0.05 LSB, sweep over one LSB in 0.01-LSB
+       steps)
+     - CI run e94f736, worst of tt, ss_cold, ff_hot: 56.62 dB at 9.995 kHz,
+       56.05 dB at the worst of eight tones, DC error 0.0153 LSB (0.150
+       without dither); ideal loop 56.3 dB, 56.0 dB, 0.016 LSB
+   * - M3
+     - the dither capacitors raise a (7.5 fF more on TOP: a 0.5055, pole
+       -0.517), and the plan said they lower it
+     - moderate
+     - one 5 fF capacitor a side (5.01 fF, half a unit) and C_int grown by
+       the same 5 fF in the drawn core (two twins in C_int's middle column,
+       P and N mirrored); a and g measured with the plates in place
+     - ``shaper`` bench (row shaper_pole) on the drawn core with the
+       plates in place (benches/share.sp), every corner; share_pole over 30
+       samples
+     - CI run e94f736: pole -0.4486 (worst, ff_hot); a 0.4839 / 0.4849 /
+       0.4829 at tt / ss_cold / ff_hot (0.4848 / 0.4857 / 0.4839 before:
+       the twins' wiring adds about 1.7 fF to C_int)
+   * - M4
+     - a floating dither plate drifts and the first dithered EN steps TOP's
+       common mode by about 10 mV, the mechanism of R2 that moves g
+     - serious
+     - the dither legs are driven in every state, P and N from one latch
+       node one stage each, so they move together
+     - logic bench (DTH = 0 in power-down, with DITHER = 0, through the
+       first frame); ``dither`` bench, row dither_cm (TOP's common mode
+       across EN's and s13's plate moves); ``frontend`` bench, rows
+       frontend_dither_delay, frontend_dither_settling, frontend_dither_cm
+     - CI run e94f736: TOP's common mode moves 0.196 mV (limit 1; the
+       method's floor, the reference frames' own spread); frontend: the
+       plates move 1.2 ns or more after the top-plate gates open, settle
+       to 0.0015% and step TOP's common mode by under 0.001 mV
+   * - C1
+     - benches/core.sp (row core_1mv_decision) held TOP and INT at 0.657 /
+       0.663 V, a tt operating point, at every corner
+     - moderate
+     - the deck takes benches/running_cm.inc (ss_cold's running common
+       modes), as the other source-held decks
+     - ``core`` bench (signoff/core.toml), decision time printed at each
+       corner
+     - CI run e94f736: 1 mV decision 1.228 / 1.905 / 1.041 ns at tt /
+       ss_cold / ff_hot (1.180 / 1.880 / 0.975 with the old common modes
+       and the old tails; 1.179 / 1.880 / 0.975 with the running common
+       modes and the old tails, signoff sim runs of commit 380d8a1)
+   * - C2
+     - the crossed corners predated the sampler's break-before-make repair
+       (B3) and the converter decks' numerics (B4)
+     - moderate
+     - ``make crossings`` run again whole, with the drawn core extracted
+     - doc/crossings.md
+     - ``make crossings`` on the design of commit e94f736, 21 December
+       2026 (powerdown again alone: four of its runs, starved beside the
+       CI run, passed signoff's 30 minutes): every row at every one of the
+       nine crossings, no miss (doc/crossings.md)
+   * - C3
+     - the offset and yield at tt, 1.08 V ran at ss_cold's common modes;
+       none was measured at tt, 1.08 V
+     - moderate
+     - measured once: TOP 0.6823 V and INT 0.6933 V at tt, 1.08 V (the
+       model bench's agreement runs at that supply)
+     - datasheet section 10, both offsets named by run
+     - offset sigma at those common modes 12.07 mV against 11.62 mV at
+       ss_cold's (signoff sim runs of the offset bench, 21 December 2026,
+       commit 380d8a1); the rows keep ss_cold's common modes
+   * - C4
+     - 4 forced codes at tt and 3 at ss_cold still differ from the model,
+       within 0.014 LSB of a threshold
+     - minor
+     - one attempt (notes/failures.md): g searched 100 times finer reads
+       1.9917 and leaves the same 4 misses, so the search step is not the
+       cause; in the converter INT floats between shares and follows TOP's
+       differential at 0.397%, which lowers the effective g at a close
+       decision to 1.976 and explains 2 of the 4; not carried in the model
+     - ``make sine-agreement`` after ``signoff run`` in ``make test``
+     - CI run e94f736: forced / free 133 / 123 of 137 codes equal at tt and
+       ss_cold, 135 / 126 at ff_hot; every forced miss within 0.018 LSB of
+       a threshold
+   * - C5
+     - with high-pass dither the filter output |g v + d| reaches 2.2 LSB,
+       where the comparator's main pair compresses (chord g 2.362 at 2.6
+       LSB, ss_cold): a model with a constant g cannot judge the dithered
+       rows
+     - serious
+     - the comparator's trip characteristic measured at every corner (the
+       mismatch deck's searches at INT = +-vi0, out to 2.6 LSB of filter
+       output), taken by the model as its H table in place of g; the
+       dithered rows judged with it
+     - ``model`` bench: g_chord_2p2 and tanh_scale_lsb printed at every
+       corner; rows sndr_dither_db, sndr_dither_worst8_db,
+       dc_dither_err_lsb with the characteristic
+     - CI run e94f736: chord g at 2.2 LSB 2.105 / 2.165 / 2.039, tanh scale
+       5.7 / 4.2 / 7.4 input LSB at tt / ss_cold / ff_hot (above the 2.4
+       where the dithered ideal loop collapses); the dithered rows met, so the comparator was not
+       linearised

@@ -1,25 +1,26 @@
 <!-- ==========================================================================
      crossings.md: crossed corners, results
      ========================================================================== -->
-# LUMAS crossed corners (schematic)
+# LUMAS crossed corners
 
 ## 1. Runs
 
 Configuration `signoff/crossings/crossings.toml` (outside CI; `make
-crossings`), schematic netlists throughout (no block is drawn yet). Each
-block's shortest bench once a corner, on 20 December 2026, before reviews
-B2 to B4 (doc/design_review.rst): the comparator bench then measured g by
-balance over 0.62 to 0.68 V, break-before-make at track start was timed on
-the drivers' enable, and the converter decks' step was not held through the
-decisions. Only the frontend bench was run again since, at ff_cold_high and
-ff_hot_low (21 December 2026; the datasheet's section 9
-gives its figures):
+crossings`), the drawn core (comparator and shaper) extracted as in
+signoff/lumas.toml, the sampler, drivers and arrays as schematics. Each
+block's shortest bench once a corner, run again whole for review C2 on the
+design of commit e94f736 (the mode pins, the dither plates, C_int's twins
+and the comparator's 1u/1u tails; the sampler's break-before-make repair
+and the converter decks' numerics of reviews B3 and B4), 21 December 2026:
 
-| benches | command | started |
+| benches | command | result |
 |---|---|---|
-| comparator, share | `signoff sim signoff/crossings/crossings.toml comparator share -j 2` | 08:13 UTC |
-| frontend | the same configuration with `benches/frontend.sp` as committed at 5bedec4 (the working copy of that day stopped on an `alterparam` of its new input sweep) | 07:59 UTC |
-| powerdown | `signoff sim signoff/crossings/crossings.toml powerdown -j 3` | 08:35 UTC |
+| comparator, share, frontend, powerdown | `make crossings` (signoff run, commit e94f736's tree with this page's configuration), 09:33 UTC, beside CI run e94f736 at nice 19 | 12 of 13 rows at all nine crossings; powerdown_current had no value at four crossings: their runs, starved by CI's eight workers, passed signoff's 30 minutes |
+| powerdown | `signoff sim signoff/crossings/crossings.toml powerdown` on the same tree, alone, 10:21 UTC | met at all nine crossings |
+
+The earlier tables (20 December 2026, schematic core, before reviews B3 and
+B4) are replaced by these; the comparator bench no longer measures g
+(review B2: g comes from the model bench at the running common modes).
 
 ## 2. Corners
 
@@ -37,48 +38,55 @@ these parts of the specification's ranges untried:
 ## 3. Results
 
 Limits are those of the rows in `signoff/lumas.toml`. t_res is the slowest
-1 mV decision of either sign over the common modes 0.62 to 0.68 V (limit
-4 ns). g is at the converter's common modes (TOP 0.657 V, INT 0.663 V);
-g span covers TOP and INT each at 0.62 and 0.68 V. t_rst is the fastest
-output reset after CLKC falls. a and the pole come from the share bench
+1 mV decision of either sign over the common modes 0.62 to 0.71 V (limit
+4 ns); t_rst the slowest output reset after CLKC falls and E the energy a
+decision (comparator bench). a and the pole come from the share bench
 (limits -0.59 to -0.41). bbm: sample / enable / track, at least 0 ps. in
-(at most 1 mV), smp (at most 2.8 mV) and plate (at most 2.8 mV) are the input
-settling, the sampled-charge error and the plate settling. I_vcm is the
-VREF current of the VCM divider in power-down (at most 2 uA). I_pd is the
-VDDA current in power-down (at most 1 uA).
+(at most 1 mV), smp (at most 2.8 mV) and plate (at most 2.8 mV) are the
+input settling, the sampled-charge error and the plate settling. dth: the
+dither plates' move after the top-plate gates open (at least 0 ps), their
+settling (at most 1%) and TOP's common-mode step (at most 1 mV). I_vcm is
+the VREF current of the VCM divider in power-down (at most 2 uA), from the
+frontend bench. I_pd is the VDDA current in power-down (at most 1 uA).
 
-| corner | conditions | t_res ns | g | g span | t_rst ns | a | pole | bbm ps | in mV | smp mV | plate mV | I_vcm uA | I_pd uA |
+| corner | conditions | t_res ns | t_rst ns | E fJ | a | pole | bbm ps | in mV | smp mV | plate mV | dth ps / % / mV | I_vcm uA | I_pd uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `sf_cold` | sf, 1.08 V, -40 C | 0.89 | 1.959 | 1.69 to 2.22 | 0.67 | 0.4982 | -0.495 | 501 / 940 / 440 | 0.030 | 0.84 | 0.0000 | 0.79 | 0.000 |
-| `fs_cold` | fs, 1.08 V, -40 C | 0.91 | 1.954 | 1.72 to 2.17 | 0.80 | 0.4979 | -0.494 | 485 / 923 / 419 | 0.036 | 0.74 | 0.0001 | 0.79 | 0.001 |
-| `sf_hot` | sf, 1.08 V, 125 C | 0.99 | 1.968 | 1.79 to 2.13 | 0.75 | 0.4980 | -0.494 | 538 / 996 / 457 | 0.011 | 0.71 | 0.0030 | 1.15 | 0.129 |
-| `fs_hot` | fs, 1.08 V, 125 C | 1.02 | 1.965 | 1.83 to 2.08 | 0.90 | 0.4977 | -0.493 | 528 / 1004 / 444 | 0.041 | 0.52 | 0.0202 | 1.15 | 0.105 |
-| `ss_hot` | ss, 1.08 V, 125 C, R/C wcs | 1.20 | 1.976 | 1.78 to 2.16 | 0.98 | 0.4981 | -0.494 | 715 / 1459 / 629 | 0.034 | 0.29 | 0.0014 | 0.92 | 0.024 |
-| `ff_hot_low` | ff, 1.08 V, 125 C, R/C bcs | 0.85 | 1.957 | 1.84 to 2.06 | 0.67 | 0.4974 | -0.492 | 397 / 671 / 321 | 0.031 | 0.99 | 0.0333 | 1.54 | 0.406 |
-| `ff_cold_high` | ff, 1.32 V, -40 C, R/C bcs | 0.51 | 1.932 | 1.70 to 2.15 | 0.39 | 0.4970 | -0.491 | 251 / 438 / 205 | 0.014 | 1.09 | 0.0001 | 1.04 | 0.007 |
-| `ss_cold_pbcs` | ss, 1.08 V, -40 C, R/C bcs | 1.15 | 1.951 | 1.65 to 2.24 | 0.87 | 0.4978 | -0.494 | 578 / 1092 / 511 | 0.076 | 1.34 | 0.0000 | 1.04 | 0.000 |
-| `ff_hot_pwcs` | ff, 1.32 V, 125 C, R/C wcs | 0.67 | 1.968 | 1.81 to 2.11 | 0.47 | 0.4979 | -0.494 | 338 / 634 / 276 | 0.015 | 0.29 | 0.0315 | 0.92 | 0.458 |
+| `sf_cold` | sf, 1.08 V, -40 C | 1.47 | 1.20 | 355 | 0.4841 | -0.452 | 592 / 969 / 523 | 0.029 | 0.75 | 0.0000 | 2143 / 1e-7 / 0.0001 | 0.79 | 0.001 |
+| `fs_cold` | fs, 1.08 V, -40 C | 1.48 | 1.36 | 356 | 0.4839 | -0.452 | 578 / 931 / 514 | 0.035 | 0.67 | 0.0001 | 2061 / 1e-7 / 0.0006 | 0.79 | 0.002 |
+| `sf_hot` | sf, 1.08 V, 125 C | 1.62 | 1.29 | 400 | 0.4840 | -0.452 | 639 / 1016 / 552 | 0.010 | 0.66 | 0.0030 | 2267 / 8e-5 / 0.0002 | 1.15 | 0.147 |
+| `fs_hot` | fs, 1.08 V, 125 C | 1.66 | 1.47 | 401 | 0.4839 | -0.452 | 632 / 993 / 550 | 0.040 | 0.49 | 0.0203 | 2211 / 8e-4 / 0.0002 | 1.15 | 0.135 |
+| `ss_hot` | ss, 1.08 V, 125 C, R/C wcs | 2.01 | 1.69 | 377 | 0.4851 | -0.455 | 835 / 1480 / 827 | 0.033 | 0.25 | 0.0014 | 3053 / 2e-5 / 0.0001 | 0.92 | 0.030 |
+| `ff_hot_low` | ff, 1.08 V, 125 C, R/C bcs | 1.35 | 1.11 | 430 | 0.4826 | -0.448 | 483 / 666 / 358 | 0.031 | 0.93 | 0.0333 | 1635 / 0.0015 / 0.0007 | 1.54 | 0.466 |
+| `ff_cold_high` | ff, 1.32 V, -40 C, R/C bcs | 0.81 | 0.67 | 576 | 0.4828 | -0.448 | 305 / 436 / 228 | 0.014 | 1.02 | 0.0001 | 1055 / 1e-5 / 0.0000 | 1.04 | 0.007 |
+| `ss_cold_pbcs` | ss, 1.08 V, -40 C, R/C bcs | 1.93 | 1.56 | 338 | 0.4826 | -0.448 | 688 / 1122 / 600 | 0.131 | 1.20 | 0.0000 | 2498 / 3e-8 / 0.0005 | 1.04 | 0.001 |
+| `ff_hot_pwcs` | ff, 1.32 V, 125 C, R/C wcs | 1.05 | 0.79 | 656 | 0.4854 | -0.456 | 404 / 624 / 347 | 0.014 | 0.27 | 0.0316 | 1391 / 0.0015 / 0.0002 | 0.92 | 0.522 |
 
 Every row holds at every crossing, and no comparator copy decided wrongly.
 No block had to be mended.
 
 ## 4. Findings
 
-1. The slowest decision is 1.20 ns, at ss with 1.08 V and 125 C. That is
-   slower than ss_cold (1.15 ns), and 3.3 times inside the limit.
-2. The fastest output reset is 0.39 ns, at ff with 1.32 V and -40 C. This
-   is the figure for the flow's OUTP/OUTN hold constraint from CLKC's fall.
-3. g at the converter's common modes stays within 1.93 to 1.98 (budget
-   2.0 +- 0.1). Over the span, g follows the difference of the two common
-   modes and not their level: INT 60 mV above TOP gives up to 2.24, and INT
-   60 mV below TOP gives down to 1.65. Equal pairs at 0.62 V and at 0.68 V
-   agree within 0.006. The slope is about 5 per volt. The converter keeps
-   INT within 6 mV of TOP (shaper bench), which is worth about +-0.03 of g.
-4. The shaper's a stays between 0.4970 and 0.4982, and the pole between
-   -0.491 and -0.495. The corners move a by 0.001, far inside +-0.03.
-5. The power-down current is at most 0.46 uA, at ff with 1.32 V, 125 C and
-   res/cap wcs. That matches ff_hot (0.458 uA). Leakage follows the MOS
-   corner and temperature, and the passives do not move it.
-6. Break-before-make is at least 205 ps, at ff with 1.32 V and -40 C. The
-   sampled-charge error is largest, 1.34 mV (limit 2.8 mV), at ss MOS with
-   bcs passives, where slow switches meet the smaller capacitors.
+1. The slowest decision is 2.01 ns, at ss with 1.08 V and 125 C, slower
+   than ss_cold (1.93 ns) and twice inside the limit. The extracted core
+   is slower than the schematic one that the first crossings ran (1.20 ns
+   there).
+2. The fastest output reset is 0.67 ns, at ff with 1.32 V and -40 C (0.39
+   ns on the schematic core with the old tails). The flow's OUTP/OUTN hold
+   constraint still assumes 0.39 ns from CLKC's fall: it holds with more
+   margin than it claims.
+3. The shaper's a stays between 0.4826 and 0.4854, the pole between -0.448
+   and -0.456: the corners move a by 0.003, far inside +-0.03. The
+   schematic core reads a of about 0.514 (pole about -0.54; a run of this
+   configuration without the core's layout, commit 7448465, the same day)
+   because C_int's wiring is only in the extraction; the first crossings
+   read 0.498 on the schematic core with the share deck of that time.
+4. The power-down current is at most 0.522 uA, at ff with 1.32 V, 125 C and
+   res/cap wcs, as at ff_hot (0.521 uA, CI run e94f736). Leakage follows
+   the MOS corner and temperature; the passives do not move it.
+5. Break-before-make is at least 228 ps, at ff with 1.32 V and -40 C. The
+   sampled-charge error is largest, 1.20 mV (limit 2.8 mV), at ss MOS with
+   bcs passives, where slow switches meet the smaller capacitors; there the
+   input settling is also largest, 0.131 mV (limit 1 mV).
+6. The dither plates move at least 1055 ps after the top-plate gates open
+   (ff, 1.32 V, -40 C), settle to 0.0015% at worst and step TOP's common
+   mode by under 0.001 mV at every crossing.

@@ -477,3 +477,15 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   -1 mV decisions parted by 37, 94, 24 ps (tt, ss_cold, ff_hot) against
   16, 50, 7 ps. Fix: a dummy ck pad (Metal1, Metal2, vias to the ck_T
   spine) mirrored below the axis: 0.003 fF, 7, 6, 12 ps.
+- **The sine deck at ff_hot stopped at 16.46 us in the CI run of
+  2a98f0e** ('Timestep too small', step 1.25e-21, cause unrecorded; row
+  convert_corners without a value at ff_hot). The instant is about 0.6 ns
+  after CLKC's rise in s12, the LSB decision, where the latch regenerates
+  and the comparator's outputs cross the controller's input bridges. The
+  deck rerun alone from that run's netlist (16.6 us) stopped at the same
+  instant: deterministic. With itl4 = 40 (Newton iterations before a step
+  is cut; default 10) it stopped at the same instant, so it is not a
+  convergence limit; with reltol 8e-4 (1e-3 in benches/numerics.inc) it
+  ran through. Not mended in the decks: the comparator's tails changed
+  since (1u/1u, above), which moves every trajectory, and a tighter
+  reltol costs every converter deck time. CI run e94f736 (the tails at 1u/1u) ran the deck through at every corner (ff_hot 0.0534 LSB).

@@ -116,13 +116,13 @@ column.
 Figures with no row, from the same run (doc/datasheet.md): the model's SNDR
 with NS = 0 (a plain SAR, same parameters) 46.6 to 46.7 dB; the worst of
 eight tones from 1 to 38 kHz 55.1 to 55.3 dB in the default mode (at 0.99
-kHz) and 56.1 to 56.2 dB with dither; the DC mean error over one LSB 0.15
+kHz) and 56.05 to 56.16 dB with dither; the DC mean error over one LSB 0.15
 LSB without dither (the loop's dead band) and at most 0.015 with it; g at
 the converter's own common modes 2.004 / 1.988 / 1.981 and the loop pole
 1 - a(1 + g) -0.454 / -0.449 / -0.439 at tt / ss_cold / ff_hot; the chord
 g at 2.2 LSB of filter output 2.105 / 2.165 / 2.039 (the main pair's tanh
 scale 5.7 / 4.2 / 7.4 LSB, review C5); the dither plates' step 0.500 to
-0.502 of half an LSB's; the model's codes at 8.3 and 23.7 equal to the
+0.502 LSB (0.5 ideal); the model's codes at 8.3 and 23.7 equal to the
 transistors' code for code at every corner. The model against the
 transistor sine run (`make sine-agreement`), fed its sampled inputs, state
 forced from the transistor codes / free: 133 / 123 of 137 codes equal at tt
@@ -142,6 +142,7 @@ from CI run e94f736's sine bench at tt (extracted core, the other blocks
 schematic); the layout from layout/lumas_core.py's GDS.
 
 ![model spectrum, shaper on and off](doc/img/model_spectrum.png)
+![SNDR against level and frequency, each mode (model)](doc/img/model_modes_sndr.png)
 ![codes against input, -3 dBFS sine, tt](doc/img/sine_tt.png)
 ![lumas_core layout](doc/img/lumas_core_layout.png)
 

@@ -117,7 +117,7 @@ Figures with no row, from the same run (doc/datasheet.md): the model's SNDR
 with NS = 0 (a plain SAR, same parameters) 46.6 to 46.7 dB; the worst of
 eight tones from 1 to 38 kHz 55.1 to 55.3 dB in the default mode (at 0.99
 kHz) and 56.05 to 56.16 dB with dither; the DC mean error over one LSB 0.15
-LSB without dither (the loop's dead band) and at most 0.015 with it; g at
+LSB without dither (the loop's dead band) and at most 0.0153 with it; g at
 the converter's own common modes 2.004 / 1.988 / 1.981 and the loop pole
 1 - a(1 + g) -0.454 / -0.449 / -0.439 at tt / ss_cold / ff_hot; the chord
 g at 2.2 LSB of filter output 2.105 / 2.165 / 2.039 (the main pair's tanh

@@ -491,6 +491,6 @@ is the first converter's, all schematic.
        corner; rows sndr_dither_db, sndr_dither_worst8_db,
        dc_dither_err_lsb with the characteristic
      - CI run e94f736: chord g at 2.2 LSB 2.105 / 2.165 / 2.039, tanh scale
-       5.7 / 4.2 / 7.4 input LSB at tt / ss_cold / ff_hot (above the 2.4
-       where the dithered ideal loop collapses); the dithered rows met, so the comparator was not
+       5.7 / 4.2 / 7.4 input LSB at tt / ss_cold / ff_hot (a fit with the
+       residue pairs linear, not the review's convention); the dithered rows met, so the comparator was not
        linearised

@@ -506,11 +506,14 @@ after 64):
 | main pair's fitted tanh scale | 5.69 LSB | 4.23 LSB | 7.45 LSB | |
 
 The ideal loop (a = 0.5, g = 2, constant) gives 56.3 dB, 56.0 dB and
-0.016 LSB with dither and 0.16 LSB without; the trip characteristic raises
-g at large filter outputs (chord 2.17 at 2.2 LSB at ss_cold) but the
-fitted scale, 4.2 LSB at its lowest, stays above the 2.4 LSB where the
-dithered loop collapses in the ideal tanh loop (review C5), and the
-dithered rows hold at every corner, so the comparator was not linearised.
+0.016 LSB with dither and 0.16 LSB without. The trip characteristic raises
+g at large filter outputs (chord 2.17 at 2.2 LSB at ss_cold); the rows are
+judged by the model with the measured characteristic itself, and they hold
+at every corner, so the comparator was not linearised. The tanh scale is a
+summary: it fits the main pair as a tanh with the residue pairs linear
+(benches/model_trip.py), so it reads 4.2 LSB at ss_cold where the review's
+estimate, from three chords, was about 3; it is not compared with the
+review's 2.4 LSB collapse point, which assumed another convention.
 
 ![SNDR against level and frequency, each mode](img/model_modes_sndr.png)
 

@@ -56,8 +56,8 @@ XS vinp vinn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 b
 XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
 + vref vdda 0 lumas_refdrv
-XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 db_p lumas_cdac
-XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 db_n lumas_cdac
+XDAC topp topn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
++ db_p db_n 0 lumas_cdac
 * estimated loads as cells/lumas_adc.spice: the arrays' wiring and route
 * (25 fF), the comparator's input (20 fF); bottom plates' routes
 CLTP topp 0 45f

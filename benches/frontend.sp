@@ -66,8 +66,8 @@ XS vinp vinn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 b
 XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
 + vref vdda 0 lumas_refdrv
-XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 db_p lumas_cdac
-XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 db_n lumas_cdac
+XDAC topp topn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
++ db_p db_n 0 lumas_cdac
 * estimated loads: comparator input and wiring on each top plate (20 fF, to make
 * the top plate's 350 fF), lower-plate parasitic of the MIMs (5% of each group)
 CLTP topp 0 20f

@@ -112,8 +112,7 @@ RND sd bnd 12k
 * tops: 10 Gohm to VCM, tau 3 ms
 RDP vcm dp 10G
 RDN vcm dn 10G
-XDP dp bp4 bp3 bp2 bp1 bp0 bpd 0 lumas_cdac
-XDN dn bn4 bn3 bn2 bn1 bn0 bnd 0 lumas_cdac
+XDAC dp dn bpd bp4 bp3 bp2 bp1 bp0 bnd bn4 bn3 bn2 bn1 bn0 0 0 0 lumas_cdac
 
 .control
 save v(op) v(on) v(xa) v(xb) v(xx) v(xu) v(dp) v(dn) v(vi)

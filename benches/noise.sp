@@ -30,8 +30,8 @@ XS vinp vinn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 b
 XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n off off off off off off off off off off off off off off off
 + vref vdda 0 lumas_refdrv
-XCP topp bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_p5 db_p lumas_cdac
-XCN topn bp_n4 bp_n3 bp_n2 bp_n1 bp_n0 bp_n5 db_n lumas_cdac
+XDAC topp topn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
++ db_p db_n 0 lumas_cdac
 XC topp topn intp intn vcm off on off outp outn vdda 0 lumas_core
 * the arrays' plate wiring and route (cells/lumas_adc.spice)
 CWTP topp 0 25f

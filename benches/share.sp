@@ -48,8 +48,7 @@ RBDN bc bnd 12k
 VDR dr 0 {vref}
 RDTP 0 dtp 12k
 RDTN dr dtn 12k
-XDP topp bp4 bp3 bp2 bp1 bp0 bpd dtp lumas_cdac
-XDN topn bn4 bn3 bn2 bn1 bn0 bnd dtn lumas_cdac
+XDAC topp topn bpd bp4 bp3 bp2 bp1 bp0 bnd bn4 bn3 bn2 bn1 bn0 dtp dtn 0 lumas_cdac
 XC topp topn intp intn vcm share 0 0 outp outn vdda 0 lumas_core
 * estimated loads: the sampler's top-plate switches 5 fF, wiring 25 fF
 CTP topp 0 30f

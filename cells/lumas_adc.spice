@@ -10,8 +10,8 @@
 
 XSMP VINP VINN BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 + TOPP TOPN VCM TRACK TOPSW VREF VDDA VSSA lumas_sampler
-XDACP TOPP BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_P5 DB_P lumas_cdac
-XDACN TOPN BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 BP_N5 DB_N lumas_cdac
+XDAC TOPP TOPN BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
++ DB_P DB_N VSSA lumas_cdac
 XREF BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 + DB_P DB_N DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
 + VREF VDDA VSSA lumas_refdrv

@@ -15,7 +15,7 @@
 #               lumas_model (Verilator, long records) and lumas_model.vvp
 #               (Icarus), for benches/model.py
 #   post-test   tests of the post scripts and tools
-#   layout      build/layout/lumas_core.gds (the drawn core; never committed)
+#   layout      build/layout/lumas_*.gds, one a drawn block (never committed)
 #   layout-png  doc/img/lumas_core_layout.png from that GDS
 #   crossings   the crossed corners, outside CI (doc/crossings.md)
 #   plots       the datasheet's model curves from the last `make test` run
@@ -88,11 +88,14 @@ post-test: deps
 	python3 tests/test_demo.py
 	python3 tests/test_vs_sine.py
 
-layout: build/layout/lumas_core.gds
+# one script a drawn block (layout/lumas_*.py), layout/draw.py's primitives
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/lumas_*.py))
 
-build/layout/lumas_core.gds: layout/lumas_core.py
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/layout
-	$(PYTHON_EXE) layout/lumas_core.py build/layout/lumas_core.gds
+	$(PYTHON_EXE) layout/$*.py $@
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py build/layout/lumas_core.gds doc/img/lumas_core_layout.png

@@ -2,8 +2,7 @@
 # lumas_core.py: drawn core, comparator with the shaper
 # ============================================================================
 # Run: $PYTHON_EXE layout/lumas_core.py OUT.gds  (exit 1, no GDS, if two nets come too close)
-# KLayout's Python module with the kit's PCell library (SG13_dev), loaded from
-# $PDK_ROOT as the kit's autorun macro does; no klayout application needed.
+# The kit's layers, PCells and drawing primitives: layout/draw.py.
 # Schematic: cells/lumas_core.spice (lumas_shaper, lumas_comparator).
 #
 # Floorplan, um; y = 0 is the P/N mirror axis, P side above:
@@ -36,47 +35,13 @@
 # on the left as on the right), poly dummies at the ends; all six rows share
 # the columns, each unit's two rows mirror about its axis, and A and B mirror
 # about y = 0: the residue pair's centroid is the main pair's.
-import os
 import sys
 
-KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KLAYOUT, os.path.join(KLAYOUT, "pycell4klayout-api/source/python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+from draw import Sheet
 
-L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-     "tv2": (133, 0), "tm2": (134, 0), "sub": (40, 0)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "tm2": (134, 25)}
-
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("lumas_core")
-drawn = {}                        # (layer, net) -> Region, for the short check
-
-
-def nm(v):
-    return int(round(v * 1000))
-
-
-def rect(layer, x1, y1, x2, y2, net=None):
-    box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    top.shapes(ly.layer(*L[layer])).insert(box)
-    if net is not None:
-        drawn.setdefault((layer, net), pya.Region()).insert(box)
-
-
-def label(layer, x, y, text):
-    top.shapes(ly.layer(*TEXT[layer])).insert(pya.Text(text, nm(x), nm(y)))
-
-
-def via(cut, lo, hi, x, y, net, size=0.19, enc=(0.01, 0.05), enc_hi=(0.005, 0.05)):
-    """One via with its landing pads (endcaps along x on both metals)."""
-    h = size / 2
-    rect(cut, x - h, y - h, x + h, y + h)
-    rect(lo, x - h - enc[1], y - h - enc[0], x + h + enc[1], y + h + enc[0], net)
-    rect(hi, x - h - enc_hi[1], y - h - enc_hi[0], x + h + enc_hi[1], y + h + enc_hi[0], net)
+sheet = Sheet("lumas_core")
+ly, top, drawn = sheet.ly, sheet.top, sheet.drawn
+rect, label, via, pcell = sheet.rect, sheet.label, sheet.via, sheet.pcell
 
 
 def via12(x, y, net):
@@ -88,22 +53,7 @@ def via23(x, y, net):
 
 
 def stack(x, y, net, lo="m3", hi="m5"):
-    """Via stack between Metal3 and a higher metal, pads of 0.48 um (min area)."""
-    order = ["m1", "m2", "m3", "m4", "m5"]
-    cuts = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
-    for a, b in zip(order[order.index(lo):order.index(hi)], order[order.index(lo) + 1:order.index(hi) + 1]):
-        rect(cuts[a], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        rect(a, x - 0.24, y - 0.24, x + 0.24, y + 0.24, net)
-        rect(b, x - 0.24, y - 0.24, x + 0.24, y + 0.24, net)
-
-
-def pcell(name, x, y, **params):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    index = ly.convert_cell_to_static(cell.cell_index())
-    static = ly.cell(index)
-    static.shapes(ly.layer(*L["sub"])).clear()    # the PMOS's bulk pin shape: Magic reads 40/0 as a substrate cut
-    top.insert(pya.CellInstArray(index, pya.Trans(nm(x), nm(y))))
-    return static
+    sheet.stack(x, y, net, lo, hi)
 
 
 # ---- C_int: common-centroid array with a dummy ring ------------------------
@@ -579,32 +529,5 @@ for net in ("CLKC", "SHARE", "CLEAR"):
     label("m2", px, track_y[(ch, net)], net)
 
 
-# ---- shorts and spacing between nets on the routing metals ------------------------
-def check():
-    space = {"m1": 0.18, "m2": 0.21, "m3": 0.21}
-    bad = []
-    for layer, gap in space.items():
-        nets = {net: region.merged() for (lay, net), region in drawn.items() if lay == layer}
-        names = sorted(nets)
-        for a in range(len(names)):
-            grown = nets[names[a]].sized(nm(gap) - 1)
-            for b in range(a + 1, len(names)):
-                hit = grown & nets[names[b]]
-                if not hit.is_empty():
-                    box = hit.bbox()
-                    bad.append("%s: %s and %s near (%.2f, %.2f)" % (layer, names[a], names[b],
-                               box.center().x / 1000, box.center().y / 1000))
-    return bad
-
-
 if __name__ == "__main__":
-    problems = check()
-    for line in problems:
-        print("too close:", line)
-    if problems:
-        sys.exit(1)
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lumas_core.gds"
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    bbox = top.dbbox()
-    ly.write(out)
-    print("lumas_core: %.1f x %.1f um, %.0f um2 -> %s" % (bbox.width(), bbox.height(), bbox.width() * bbox.height(), out))
+    sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/lumas_core.gds")

@@ -16,7 +16,7 @@
 #               (Icarus), for benches/model.py
 #   post-test   tests of the post scripts and tools
 #   layout      build/layout/lumas_*.gds, one a drawn block (never committed)
-#   layout-png  doc/img/lumas_core_layout.png from that GDS
+#   layout-png  doc/img/CELL_layout.png from each block's GDS
 #   crossings   the crossed corners, outside CI (doc/crossings.md)
 #   plots       the datasheet's model curves from the last `make test` run
 #               (build/signoff/lumas; RUN names it, CORNER picks the corner)
@@ -98,7 +98,7 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	$(PYTHON_EXE) layout/$*.py $@
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_core.py build/layout/lumas_core.gds doc/img/lumas_core_layout.png
+	for c in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; done
 
 crossings: rtl layout
 	signoff run signoff/crossings/crossings.toml

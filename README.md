@@ -207,7 +207,7 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy (matplotlib for
 | `cells/lumas_comparator.spice` | double-tail comparator, main pair and two copies as the residue pair |
 | `cells/lumas_core.spice` | the drawn core's schematic: the shaper and the comparator |
 | `cells/lumas_adc.spice` | the analog core: the blocks and estimated wire loads |
-| `layout/lumas_core.py`, `layout/plot_core.py` | the drawn core's layout script and its picture |
+| `layout/lumas_core.py`, `layout/plot_layout.py` | the drawn core's layout script; a drawn block's picture |
 | `rtl/lumas_ctrl.sv` | the controller: 16-slot frame, SAR register, power-down and wake, the mode pins NS and DITHER, the dither LFSR |
 | `rtl/lumas_cosim.sv`, `benches/ctrl_cosim.inc` | the controller in ngspice through d_cosim (Icarus), with XSEEN |
 | `benches/*.sp`, `benches/*.py` | the transistor benches and their post scripts; `benches/model.py` (with its steps `model_blocks.py`, `model_trip.py`, `model_modes.py`) and `benches/yield.py`, the model's command benches; `benches/ns.sp` and `benches/dither.sp`, the modes' short runs at tt; `benches/dstep.sp`, the dither plates' step for the model; `benches/demo.sp`, `make demo`'s short run (no row) |

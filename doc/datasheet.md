@@ -393,7 +393,7 @@ plate wiring, taken from the drawn C_int array of the same 32 units
 
 ![lumas_core layout](img/lumas_core_layout.png)
 
-(layout/plot_core.py from the GDS that layout/lumas_core.py writes.)
+(layout/plot_layout.py from the GDS that layout/lumas_core.py writes.)
 
 ## 12. Controller: logic bench and flow
 

@@ -46,6 +46,7 @@
 #           the row (P, N), mirror images: equal lengths and like neighbours
 #   ports   south edge, west to east: BP_P5 BP_P4 .. BP_P0 DB_P, the same
 #           mirrored for N; VSSA on the sheet at the south
+import math
 import os
 import sys
 
@@ -99,6 +100,10 @@ def box(x1, y1, x2, y2):
     return pya.Box(nm(x1), nm(y1), nm(x2), nm(y2))
 
 
+def on_grid(v):
+    return math.ceil(round(v / 0.005, 6)) * 0.005
+
+
 def plate(x, y):
     return box(x - PLATE / 2, y - PLATE / 2, x + PLATE / 2, y + PLATE / 2)
 
@@ -132,7 +137,9 @@ for c in range(1, NC - 1):
 for side, (c, r) in DITHER.items():
     x, y = xc(c), yc(r)
     h = HALF_DT / 2
-    s.pcell("cmim", x - h, y - h, w="1.775u", l="1.775u")
+    xp, y0 = on_grid(xc(DITHER["P"][0]) - h), on_grid(y - h)    # the 5 nm grid: 2.5 nm off the
+    x0 = xp if side == "P" else -xp - HALF_DT                        # place's centre, P and N mirrored
+    s.pcell("cmim", x0, y0, w="1.775u", l="1.775u")
     s.rect("tm1", x - 0.95, y - 0.95, x + 0.95, y + 0.95, "TOP" + side)
     s.rect("tv2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
     s.rect("m5", x - PLATE / 2, y - PLATE / 2, x + PLATE / 2, y + PLATE / 2, "DB_" + side)

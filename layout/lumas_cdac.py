@@ -62,9 +62,10 @@ PITCH = PLATE + 2 * GAP + 0.22   # 4.45: a 0.22 um VSSA strip between every two 
 TM1_U = 1.26                     # half of the unit's TopMetal1 plate (the PCell's)
 NC, NR = 10, 10                  # columns and rows, ring included
 COLS = "DPNNPNPPND"              # column sides; D: ring
-# P side's groups, rows 1 to 8 of each P column (5: the dummy unit, BP_P5);
-# N's column 9 - c holds the same
-P_GROUPS = {1: "42344403", 4: "43441432", 6: "34421344", 7: "54324344"}
+# each active column's groups, rows 1 to 8 (5: the dummy unit, BP_x5); N's
+# column 9 - c holds what P's column c holds
+GROUPS = {1: "42344403", 2: "54324344", 3: "34421344", 4: "43441432",
+          5: "43441432", 6: "34421344", 7: "54324344", 8: "42344403"}
 DITHER = {"P": (0, 0), "N": (NC - 1, 0)}                   # the south corners of the ring
 PORT_ORDER = ["5", "4", "3", "2", "1", "0", "DB"]        # west to east on the P side
 
@@ -78,10 +79,8 @@ def yc(r):
 
 
 def group(c, r):
-    """(side, group) of an active cell, side 'P' or 'N'; N mirrors P."""
-    side = COLS[c]
-    pc = c if side == "P" else NC - 1 - c
-    return side, int(P_GROUPS[pc][r - 1])
+    """(side, group) of an active cell, side 'P' or 'N'."""
+    return COLS[c], int(GROUPS[c][r - 1])
 
 
 def bp_net(side, g):
@@ -216,12 +215,13 @@ def net_key(net):
 # per row, each group present gets a track pair: P then N (mirror images)
 chan_top = {}
 for r in range(NR - 1):
-    nets = sorted({net for (rr, net) in tracks if rr == r and net.split("_")[1][0] == "P"},
-                  key=lambda n: PORT_ORDER.index(net_key(n)))
-    n_pairs = len(nets)
-    for i, pnet in enumerate(nets):
+    keys = sorted({net_key(net) for (rr, net) in tracks if rr == r}, key=PORT_ORDER.index)
+    n_pairs = len(keys)
+    for i, key in enumerate(keys):
         for j, side in enumerate("PN"):
-            net = pnet.replace("_P", "_" + side)
+            net = "DB_" + side if key == "DB" else "BP_%s%s" % (side, key)
+            if (r, net) not in tracks:
+                continue
             t = 2 * i + j
             ty = yc(r) + (t - (2 * n_pairs - 1) / 2) * T_PITCH
             xs = tracks[(r, net)]

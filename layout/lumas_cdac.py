@@ -12,7 +12,8 @@
 #           0.22 um VSSA Metal5 strip between every two plates, 0.25 clear
 #           (Mn.e), which shields each plate's rim from its neighbours' TOP
 #           (with 0.3 um gaps and no strip, a neighbour's TOP moved a unit's
-#           coupling by 0.037 fF against 0.026 now: signoff extract, one net a plate)
+#           coupling by 0.037 fF against 0.026 now; signoff extract of a
+#           diagnostic copy with one net a plate, not kept)
 #   grid    8 x 8 active units in a ring of dummy units (both plates on VSSA:
 #           the sheet); every active unit has the same geometry around it
 #   columns P N N P N P P N: each side's column positions sum to zero (its
@@ -44,8 +45,6 @@
 #           N's to the east, down by Via3 onto Metal3 channels outside the
 #           ring, south to the ports; a group's P and N tracks are one pair in
 #           the row (P, N), mirror images: equal lengths and like neighbours
-#   ports   south edge, west to east: BP_P5 BP_P4 .. BP_P0 DB_P, the same
-#           mirrored for N; VSSA on the sheet at the south
 import math
 import os
 import sys
@@ -67,7 +66,7 @@ COLS = "DPNNPNPPND"              # column sides; D: ring
 GROUPS = {1: "42344403", 2: "54324344", 3: "34421344", 4: "43441432",
           5: "43441432", 6: "34421344", 7: "54324344", 8: "42344403"}
 DITHER = {"P": (0, 0), "N": (NC - 1, 0)}                   # the south corners of the ring
-PORT_ORDER = ["5", "4", "3", "2", "1", "0", "DB"]        # west to east on the P side
+PORT_ORDER = ["5", "4", "3", "2", "1", "0", "DB"]        # south edge, west to east (N mirrored)
 
 
 def xc(c):
@@ -172,7 +171,7 @@ ext = UNIT / 2 + 1.8
 SX1, SY1, SX2, SY2 = xc(0) - ext, yc(0) - ext, xc(NC - 1) + ext, yc(NR - 1) + ext
 sheet = pya.Region(box(SX1, SY1, SX2, SY2)) - holes.sized(nm(GAP))
 region_insert("m5", sheet, "VSSA")
-s.label("m5", 0.0, SY1 + 0.5, "VSSA")
+s.label("m5", 0.0, SY1 + 0.5, "VSSA")                     # on the array edge, between the sides
 
 # ---- TOP: TopMetal2 buses over the columns, collectors to the north ----------
 # TOPN's collector on TopMetal1 1.64 um north of the ring's tabs; TOPP's on

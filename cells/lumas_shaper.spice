@@ -33,7 +33,7 @@ XCPP INTP clb VCM  VDDA sg13_lv_pmos w=1u l=0.13u
 XCNN INTN cl  VCM  VSSA sg13_lv_nmos w=1u l=0.13u
 XCNP INTN clb VCM  VDDA sg13_lv_pmos w=1u l=0.13u
 
-* ---- C_int: 32 x 10 fF and a 5 fF half unit a side, the array's units ----
+* ---- C_int: 32 x 10 fF, a 5 fF half unit and a trim a side, the array's units ----
 * separate instances draw their own mismatch; PLUS on INT, lower plate on VSSA
 XCIP0  INTP VSSA cap_cmim w=2.53u l=2.53u
 XCIP1  INTP VSSA cap_cmim w=2.53u l=2.53u
@@ -99,6 +99,13 @@ XCIN28 INTN VSSA cap_cmim w=2.53u l=2.53u
 XCIN29 INTN VSSA cap_cmim w=2.53u l=2.53u
 XCIN30 INTN VSSA cap_cmim w=2.53u l=2.53u
 XCIN31 INTN VSSA cap_cmim w=2.53u l=2.53u
+* trim, two units a side: the drawn arrays' TOP load (TOPP-TOPN 21 fF,
+* counted twice in the differential share) took a from 0.484 to 0.511 at tt;
+* 20 fF more a side bring it back to 0.50 (layout: dummy-row places)
+XCIPT0 INTP VSSA cap_cmim w=2.53u l=2.53u
+XCIPT1 INTP VSSA cap_cmim w=2.53u l=2.53u
+XCINT0 INTN VSSA cap_cmim w=2.53u l=2.53u
+XCINT1 INTN VSSA cap_cmim w=2.53u l=2.53u
 * the dither capacitor's twin (lumas_cdac's 5 fF on each TOP): a stays put
 XCIPD  INTP VSSA cap_cmim w=1.775u l=1.775u
 XCIND  INTN VSSA cap_cmim w=1.775u l=1.775u

@@ -82,6 +82,13 @@ AX0 = 0.0                                 # array's left MIM edge
 # (over four P and four N columns alike) to the outer columns. Corners on the
 # 5 nm grid: each twin 2.5 nm off its place's centre, P and N mirrored.
 MID, HALF = 5, 1.775
+# C_int's trim, two units a side in dummy-row places under their own buses:
+# the drawn arrays' TOP load (TOPP-TOPN 21 fF, counted twice) took a from
+# 0.484 to 0.511 at tt (share bench); 20 fF more of C_int a side bring it
+# back to 0.50. P over P columns 2 and 8 on the top row, N under N columns 3
+# and 7 on the bottom row: x on both centroids, each unit beside two dummies
+# and over (under) a unit of its own net.
+TRIM = {(2, NY - 1): "INTP", (8, NY - 1): "INTP", (3, 0): "INTN", (7, 0): "INTN"}
 
 
 def unit_centre(i, j):
@@ -102,6 +109,9 @@ def draw_array():
                 s = -1 if i == 0 else 1
                 tx = cx + s * (half + 1.2)
                 rect("tv1", tx - 0.21, cy - 0.21, tx + 0.21, cy + 0.21)
+            elif (i, j) in TRIM:                            # trim unit: TopVia2 up to its bus overhead
+                rect("tm1", cx - half + 0.005, cy - half + 0.005, cx + half - 0.005, cy + half - 0.005, TRIM[(i, j)])
+                rect("tv2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
             elif j in (0, NY - 1):                          # dummy row: a TopMetal1 tab out to its TopVia1
                 s = -1 if j == 0 else 1
                 y1, y2 = cy + s * (half - 0.1), cy + s * (half + 2.0)

@@ -20,8 +20,8 @@
 .param vcm_top=0.671 vcm_int=0.678 vdiff=1m
 
 * fixture: TOP from its source behind 10 kohm into 355 fF (array 320 fF, the
-* dither capacitor 5 fF, the sampler's open switches 5 fF, the arrays' plate wiring and route 25 fF,
-* as cells/lumas_adc.spice); INT behind
+* dither capacitor 5 fF, the sampler's open switches 5 fF, the drawn arrays' wiring to ground and to their held plates about 22 fF, the route 3 fF)
+* and the arrays' TOPP-TOPN coupling, 21 fF; INT behind
 * 10 kohm (C_int and INT's wiring are inside lumas_core); outputs 20 fF
 * (controller input and 15 fF of wiring)
 .subckt cmpfix stp stn sip sin clk op on vdda vcm
@@ -29,6 +29,7 @@ RTP stp tp 10k
 RTN stn tn 10k
 CTP tp 0 355f
 CTN tn 0 355f
+CTPN tp tn 21f
 RIP sip ip 10k
 RIN sin in 10k
 XC tp tn ip in vcm 0 0 clk op on vdda 0 lumas_core

@@ -8,10 +8,12 @@
 *   XS: no clock; TOP preloaded 100 mV differential on the array's load,
 *       INT preloaded at zero, one SHARE pulse: a = dVI / (VT - VI)
 * TOP: the array's 32 cap_cmim units (one instance, m = 32: no mismatch
-* here), its 5 fF dither capacitor and 20 fF (top-plate switches and wiring outside the core,
-* estimated), fed from the bench's source through 10 kohm (XA, XB) or
-* preloaded (XS). INT: C_int is inside the core; the source reaches it
-* through 10 kohm (XA, XB) or not at all (XS). CLKC (XA, XB) and SHARE (XS):
+* here), its 5 fF dither capacitor and 30 fF (the sampler's top-plate
+* switches 5 fF, the drawn arrays' wiring to ground and to their held plates
+* about 22 fF, the route 3 fF) with the arrays' 21 fF from TOPP to TOPN;
+* fed from the bench's source through 10 kohm (XA, XB) or preloaded (XS).
+* INT: C_int is inside the core; the source reaches it through 10 kohm
+* (XA, XB) or not at all (XS). CLKC (XA, XB) and SHARE (XS):
 * 100 ps edges behind 500 ohm (bridge output) and 15 fF of wiring; the idle
 * SHARE and CLEAR inputs at 0 V. Outputs: 20 fF (controller input and wiring).
 * Common modes: the converter's running ones, TOP and INT 2 ns before each
@@ -39,10 +41,11 @@ RTPA stpa tpa 10k
 RTNA stna tna 10k
 XCTPA tpa 0 cap_cmim w=2.53u l=2.53u m=32
 XCDPA tpa 0 cap_cmim w=1.775u l=1.775u
-CWTPA tpa 0 20f
+CWTPA tpa 0 30f
 XCTNA tna 0 cap_cmim w=2.53u l=2.53u m=32
 XCDNA tna 0 cap_cmim w=1.775u l=1.775u
-CWTNA tna 0 20f
+CWTNA tna 0 30f
+CTPNA tpa tna 21f
 RIPA sia ipa 10k
 RINA sia ina 10k
 XA tpa tna ipa ina vcm lo lo clka opa ona vdda 0 lumas_core
@@ -57,10 +60,11 @@ RTPB stpb tpb 10k
 RTNB stnb tnb 10k
 XCTPB tpb 0 cap_cmim w=2.53u l=2.53u m=32
 XCDPB tpb 0 cap_cmim w=1.775u l=1.775u
-CWTPB tpb 0 20f
+CWTPB tpb 0 30f
 XCTNB tnb 0 cap_cmim w=2.53u l=2.53u m=32
 XCDNB tnb 0 cap_cmim w=1.775u l=1.775u
-CWTNB tnb 0 20f
+CWTNB tnb 0 30f
+CTPNB tpb tnb 21f
 RIPB sib ipb 10k
 RINB sib inb 10k
 XB tpb tnb ipb inb vcm lo lo clkb opb onb vdda 0 lumas_core
@@ -73,10 +77,11 @@ RSH shgen shs 500
 CSH shs 0 15f
 XCTPS tps 0 cap_cmim w=2.53u l=2.53u m=32
 XCDPS tps 0 cap_cmim w=1.775u l=1.775u
-CWTPS tps 0 20f
+CWTPS tps 0 30f
 XCTNS tns 0 cap_cmim w=2.53u l=2.53u m=32
 XCDNS tns 0 cap_cmim w=1.775u l=1.775u
-CWTNS tns 0 20f
+CWTNS tns 0 30f
+CTPNS tps tns 21f
 XS tps tns ips ins vcm shs lo lo ops ons vdda 0 lumas_core
 COPS ops 0 20f
 CONS ons 0 20f

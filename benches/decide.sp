@@ -21,14 +21,15 @@ VVCM vcm 0 {vref*13/18}
 VCK ckgen 0 pulse(0 {vdd} {tck0 + 0.2n} 100p 100p 12.4n 25n)
 RCK ckgen clkc 500
 CWCK clkc 0 15f
-* TOP: 355 fF a side (array, dither capacitor, sampler, wiring), as
-* benches/mismatch.sp
+* TOP: 355 fF a side (array, dither capacitor, sampler, wiring) and the
+* arrays' 21 fF from TOPP to TOPN, as benches/mismatch.sp
 BTP stp 0 V = {vcm_top} + v(vt)/2
 BTN stn 0 V = {vcm_top} - v(vt)/2
 RTP stp tp 10k
 RTN stn tn 10k
 CTP tp 0 355f
 CTN tn 0 355f
+CTPN tp tn 21f
 * INT at its common mode, no differential
 VINT vint 0 {vcm_int}
 RIP vint ip 10k

@@ -58,10 +58,10 @@ XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + vref vdda 0 lumas_refdrv
 XDAC topp topn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n 0 lumas_cdac
-* estimated loads as cells/lumas_adc.spice: the arrays' wiring and route
-* (25 fF), the comparator's input (20 fF); bottom plates' routes
-CLTP topp 0 45f
-CLTN topn 0 45f
+* estimated loads as cells/lumas_adc.spice: the route to the core (3 fF)
+* and the comparator's input (20 fF); bottom plates' routes
+CLTP topp 0 23f
+CLTN topn 0 23f
 CLP0 bp_p0 0 2f
 CLN0 bp_n0 0 2f
 CLDP db_p 0 2f

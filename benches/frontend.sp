@@ -68,25 +68,26 @@ XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + vref vdda 0 lumas_refdrv
 XDAC topp topn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n 0 lumas_cdac
-* estimated loads: comparator input and wiring on each top plate (20 fF, to make
-* the top plate's 350 fF), lower-plate parasitic of the MIMs (5% of each group)
-CLTP topp 0 20f
-CLTN topn 0 20f
-CLP4 bp_p4 0 8f
+* estimated loads as cells/lumas_adc.spice: on each top plate the
+* comparator's input (20 fF) and the route to the core (3 fF); the bottom
+* and dither plates' routes between the blocks (the arrays' own wiring and
+* lower-plate parasitic are in their extracted netlist)
+CLTP topp 0 23f
+CLTN topn 0 23f
+CLP4 bp_p4 0 6f
 CLP3 bp_p3 0 4f
-CLP2 bp_p2 0 2f
-CLP1 bp_p1 0 1f
-CLP0 bp_p0 0 0.5f
-CLP5 bp_p5 0 0.5f
-CLN4 bp_n4 0 8f
+CLP2 bp_p2 0 3f
+CLP1 bp_p1 0 2f
+CLP0 bp_p0 0 2f
+CLP5 bp_p5 0 2f
+CLN4 bp_n4 0 6f
 CLN3 bp_n3 0 4f
-CLN2 bp_n2 0 2f
-CLN1 bp_n1 0 1f
-CLN0 bp_n0 0 0.5f
-CLN5 bp_n5 0 0.5f
-* the dither plates: lower-plate parasitic and the route (cells/lumas_adc.spice)
-CLDP db_p 0 2.25f
-CLDN db_n 0 2.25f
+CLN2 bp_n2 0 3f
+CLN1 bp_n1 0 2f
+CLN0 bp_n0 0 2f
+CLN5 bp_n5 0 2f
+CLDP db_p 0 2f
+CLDN db_n 0 2f
 
 .control
 * ---- power-down operating point: logic static ----

@@ -33,14 +33,15 @@ VCK ckgen 0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
 RCK ckgen clk 500
 CWCK clk 0 15f
 * TOP: behind 10 kohm into 355 fF (array 320 fF, the dither capacitor
-* 5 fF, the sampler's open switches 5 fF, the arrays' plate wiring and route 25 fF, as
-* cells/lumas_adc.spice)
+* 5 fF, the sampler's open switches 5 fF, the drawn arrays' wiring to ground and to their held plates about 22 fF, the route 3 fF) and the
+* arrays' TOPP-TOPN coupling, 21 fF (signoff extract of lumas_cdac)
 BTP stp 0 V = {vcm_top} + v(vt)/2
 BTN stn 0 V = {vcm_top} - v(vt)/2
 RTP stp tp 10k
 RTN stn tn 10k
 CTP tp 0 355f
 CTN tn 0 355f
+CTPN tp tn 21f
 * INT: C_int and its wiring are inside lumas_core
 BIP sip 0 V = {vcm_int} + v(vi)/2
 BIN sin 0 V = {vcm_int} - v(vi)/2

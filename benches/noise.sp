@@ -33,9 +33,9 @@ XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 XDAC topp topn bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n 0 lumas_cdac
 XC topp topn intp intn vcm off on off outp outn vdda 0 lumas_core
-* the arrays' plate wiring and route (cells/lumas_adc.spice)
-CWTP topp 0 25f
-CWTN topn 0 25f
+* the route from the arrays to the core (cells/lumas_adc.spice)
+CWTP topp 0 3f
+CWTN topn 0 3f
 
 * comparator: one main-pair device and the tail of its pair
 VG g1 0 dc {vcm_top} ac 1

@@ -3,8 +3,9 @@
 * ============================================================================
 * Included by the converter decks; not a listed cell. Bus index 5 is the
 * dummy unit, 4..0 the groups of 16, 8, 4, 2 and 1 units. Wire loads are
-* estimates (about 0.1 fF/um of routed metal plus vias); a net's load goes
-* when the block that owns it is drawn.
+* estimates of the routes between blocks (about 0.1 fF/um of routed metal
+* plus vias): each block's own wiring is in its extracted netlist, and the
+* macro's assembly is not drawn.
 .subckt lumas_adc VINP VINN VREF TRACK TOPSW SHARE CLEAR CLKC EN DSH DTH
 + DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 OUTP OUTN VDDA VSSA
 
@@ -19,11 +20,10 @@ XREF BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 XCORE TOPP TOPN INTP INTN VCM SHARE CLEAR CLKC OUTP OUTN VDDA VSSA lumas_core
 
 * ---- estimated wire loads ------------------------------------------------
-* top plates (the core's own TOP and INT wiring is drawn and extracted):
-* the array's plate wiring, 21.6 fF as extracted on the drawn C_int array of
-* the same 32 units, plus about 30 um to the core's TOP port
-CWTP TOPP VSSA 25f
-CWTN TOPN VSSA 25f
+* top plates: the arrays' and the core's own wiring is drawn and extracted;
+* the route between them, about 30 um
+CWTP TOPP VSSA 3f
+CWTN TOPN VSSA 3f
 * bottom plates: driver and sampler to their group, 20 to 60 um
 CWBP5 BP_P5 VSSA 2f
 CWBP4 BP_P4 VSSA 6f

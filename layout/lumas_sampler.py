@@ -4,21 +4,18 @@
 # Run: $PYTHON_EXE layout/lumas_sampler.py OUT.gds  (exit 1, no GDS, if two nets come too close)
 # Schematic: cells/lumas_sampler.spice.
 #
-# Floorplan, um; y = 0 is the P/N mirror axis, P side above; x = 0 is the
-# array edge, where lumas_cdac's bottom-plate and top-plate wires arrive:
-#   switch columns at the edge: NMOS of every TG (x 1.5 to 3.9) and PMOS
-#     (nwell, x 4.9 to 7.3), fingers along y, each group a slot; its BP
-#     strips run out on Metal2 to its port at x = 0, its VIN strips the other
-#     way to the VIN spine (Metal3, x 9.4). Top-plate TGs nearest the axis,
-#     then groups 4, 3, 2, 1, 0 and the dummy 5 outwards; N mirrors P
-#   gate lines: Metal1 verticals the columns' length, tr left of the NMOS,
-#     trb right of the PMOS; ts and tsb between the columns, beside the
-#     top-plate TGs only. Fed on Metal4 across the axis band from the logic
-#   logic (x 11 on): NMOS and PMOS rows across the axis, Metal2 tracks
-#     between, Metal3 spines; the four 10 fF delay loads in a row below
-#   divider: 20 rhigh segments in one row (a dummy each end), then the
-#     1 pF VCM decoupling MIM with VCM's port at its edge
-#   VSSA straps along the top and bottom edges (Metal1)
+# Floorplan, um; y = 0 is the P/N mirror axis, P above; x = 0 is the array
+# edge, where lumas_cdac's bottom-plate and top-plate wires arrive:
+#   switch columns at the edge: the TGs' NMOS (x 1.5 to 3.9), PMOS (n-well,
+#     4.9 to 7.3), fingers along y, one slot a group: top-plate TGs at the
+#     axis, then groups 4, 3, 2, 1, 0, dummy 5 outwards; BP strips out on
+#     Metal2 to the ports at x = 0, VIN strips in to the VIN spine (x 9.4)
+#   logic rows right of them across the axis, the four 10 fF delay loads
+#     below; its gate drives cross the axis band to the columns on Metal4
+#   divider row (a dummy segment each end) under the 1 pF VCM MIM
+#   VSSA straps along the top and bottom edges
+# Matching: P and N mirror about the axis (extracted, every BP, TOP and VIN
+# pair within 0.01 fF); each group's slot is its TG scaled with its units.
 import os
 import sys
 
@@ -54,10 +51,9 @@ PITCH_F = 0.51          # finger pitch at L = 0.13 um
 YS = 18.0               # VSSA straps at +-YS
 
 
-def tg(kind, ng, wf, x0, yb, nets, gate, heads_left):
-    """One TG half, rotated: active x0..x0+wf, fingers along y from yb; nets
-    of the strips from yb up; gate heads on the left or right end."""
-    h = 0.30 + ng * PITCH_F
+def tg(kind, ng, wf, x0, yb, heads_left):
+    """One TG half, rotated: active x0..x0+wf, fingers along y from yb, gate
+    heads on the left or right end; gives the strips' y and the gate line's x."""
     pcell(kind, x0 + wf, yb, rot=1, w="%gu" % (wf * ng), l="0.13u", ng=ng)
     edge, s = (x0, -1) if heads_left else (x0 + wf, 1)
     for k in range(ng):
@@ -66,7 +62,7 @@ def tg(kind, ng, wf, x0, yb, nets, gate, heads_left):
         rect("poly", edge + s * 0.18, gy - 0.15, edge + s * 0.48, gy + 0.15)
         rect("cont", edge + s * 0.25, gy - 0.08, edge + s * 0.41, gy + 0.08)
     line_x = edge + s * 0.33               # the gate line's centre
-    return h, [yb + 0.15 + k * PITCH_F for k in range(ng + 1)], line_x
+    return [yb + 0.15 + k * PITCH_F for k in range(ng + 1)], line_x
 
 
 # slots from the axis out: (name, ng, wf, strips from the axis outwards)
@@ -93,8 +89,8 @@ for name, ng, wf, nets in SLOTS:
         yb = d if s > 0 else -(d + h)
         order = nets if s > 0 else nets[::-1]        # N mirrors P about the axis
         top = name == "TOP"
-        _, ys, lx_n = tg("nmos", ng, wf, XN, yb, order, "ts" if top else "tr", heads_left=not top)
-        _, _, lx_p = tg("pmos", ng, wf, XPE - wf, yb, order, "tsb" if top else "trb", heads_left=top)
+        ys, lx_n = tg("nmos", ng, wf, XN, yb, heads_left=not top)      # ts, tsb heads inwards: tr's
+        _, lx_p = tg("pmos", ng, wf, XPE - wf, yb, heads_left=top)      # and trb's lines pass outside
         gate_span["ts" if top else "tr"] += [yb + 0.1, yb + h - 0.1]
         gate_span["tsb" if top else "trb"] += [yb + 0.1, yb + h - 0.1]
         if top:
@@ -408,31 +404,37 @@ for k in (0, 19):
 px, py = r_pad(18, True)
 rect("m1", px - 0.23, py, px + 0.23, YS, "VSSA")
 
-# VCM: R5/R6's junction up to Metal4, along the axis to the switch columns'
-# VCM spine and to the decoupling MIM
-jx = X_DIV + 5.5 * R_PITCH + 0.25
-stack(jx, Y_PAD_B, "VCM", "m1", "m4")
-rect("m4", jx - 0.15, Y_PAD_B, jx + 0.15, 0.0, "VCM")
-stack(XV, 0.0, "VCM", "m3", "m4")
-
-# ---- VCM decoupling, 1 pF ------------------------------------------------------------
-# its top plate (VCM) out on a TopMetal1 tab to a TopVia1 island on the
-# axis, where VCM's Metal4 arrives; VCM's port there. Lower plate (Metal5,
-# VSSA) down to the bottom strap.
+# ---- VCM decoupling, 1 pF, over the divider ------------------------------------------
+# Its lower plate (Metal5, VSSA) shields the divider; up to the top strap.
+# The top plate (VCM) down on a TopMetal1 tab below the plate's edge to a
+# TopVia1 island on VCM's Metal5 run, VCM's port there.
 C_W = 25.8
-X_CAP = X_DIV + 20 * R_PITCH + 3.0
-pcell("cmim", X_CAP, -C_W / 2, w="25.8u", l="25.8u")
-X_ISL = X_CAP - 1.32
-rect("tm1", X_ISL - 0.95, -0.95, X_CAP + 0.5, 0.95, "VCM")
-rect("tv1", X_ISL - 0.21, -0.21, X_ISL + 0.21, 0.21)
-rect("m5", X_ISL - 0.31, -0.31, X_ISL + 0.31, 0.31, "VCM")
-stack(X_ISL, 0.0, "VCM", "m4", "m5")
-rect("m4", XV - 0.24, -0.15, X_ISL + 0.24, 0.15, "VCM")
-ports["VCM"] = (X_ISL, 0.0)
+X_CAP = spine_x["tr2d"] + UNIT / 2 + 1.74 - 0.3   # TopMetal1 1.74 clear of the last delay load's
+Y_CAP = -11.0
+pcell("cmim", X_CAP, Y_CAP, w="25.8u", l="25.8u")
 for sx in (X_CAP + 4.0, X_CAP + C_W / 2, X_CAP + C_W - 4.0):
-    rect("m5", sx - 0.5, -YS, sx + 0.5, -C_W / 2, "VSSA")
-    stack(sx, -YS, "VSSA", "m1", "m5")
+    rect("m5", sx - 0.5, Y_CAP + C_W, sx + 0.5, YS, "VSSA")
+    stack(sx, YS, "VSSA", "m1", "m5")
+assert X_CAP < X_DIV and X_CAP + C_W > X_DIV + 19.7, "the MIM covers the divider"
 X_END = X_CAP + C_W + 0.6
+
+# VCM: from the switch columns' spine below the feeds, on Metal5 clear of
+# the gate feeds (a Metal4 run beside them had put 3.3 fF between trb and
+# VCM, extracted), under the delay loads to the divider's R5/R6 junction
+# and the MIM's island
+Y_V5 = -12.6                                # 0.7 under the plate's Metal5 (wide metal: 0.6)
+X_V5 = XV + 0.9                             # off the VINN spine below
+stack(XV, -2.6, "VCM", "m3", "m5")
+rect("m5", XV - 0.24, -2.85, X_V5 + 0.25, -2.35, "VCM")
+rect("m5", X_V5 - 0.25, Y_V5 - 0.25, X_V5 + 0.25, -2.35, "VCM")
+jx = X_DIV + 5.5 * R_PITCH + 0.25
+rect("m1", jx - 0.13, Y_V5, jx + 0.13, Y_PAD_B, "VCM")
+stack(jx, Y_V5, "VCM", "m1", "m5")
+X_ISL = jx + 3.0
+rect("tm1", X_ISL - 0.95, Y_V5 - 0.95, X_ISL + 0.95, Y_CAP + 0.5, "VCM")
+rect("tv1", X_ISL - 0.21, Y_V5 - 0.21, X_ISL + 0.21, Y_V5 + 0.21)
+rect("m5", X_V5 - 0.25, Y_V5 - 0.31, X_ISL + 0.31, Y_V5 + 0.31, "VCM")
+ports["VCM"] = (X_ISL, Y_V5)
 
 # ---- VSSA straps -----------------------------------------------------------------------
 for s in (1, -1):
@@ -441,7 +443,7 @@ ports["VSSA"] = (0.45, -YS)
 ports["VDDA"] = (XL, Y_VDD)
 
 # ---- ports -----------------------------------------------------------------------------
-LAYER = {"VINP": "m3", "VINN": "m3", "VCM": "m4", "VREF": "m1", "VSSA": "m1", "VDDA": "m1"}
+LAYER = {"VINP": "m3", "VINN": "m3", "VCM": "m5", "VREF": "m1", "VSSA": "m1", "VDDA": "m1"}
 for net, (px, py) in sorted(ports.items()):
     label(LAYER.get(net, "m2"), px, py, net)
 

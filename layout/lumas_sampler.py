@@ -113,7 +113,7 @@ for name, ng, wf, nets in SLOTS:
                 spans.setdefault(n, []).append(y)
         if len(edge_ys) > 1:                       # the group's strips joined at its port
             rect("m2", 0.0, min(edge_ys) - 0.1, 0.3, max(edge_ys) + 0.1, side_net)
-        ports[side_net] = (0.15, sum(edge_ys) / len(edge_ys) if len(edge_ys) == 1 else min(edge_ys))
+        ports[side_net] = (0.15, (min(edge_ys) + max(edge_ys)) / 2)      # on the bar for group 4
     d += h
 
 # gate lines (Metal1): tr and trb the columns' length, ts and tsb across the axis

@@ -13,7 +13,9 @@
 #   logic rows right of them across the axis, the four 10 fF delay loads
 #     below; its gate drives cross the axis band to the columns on Metal4
 #   divider row (a dummy segment each end) under the 1 pF VCM MIM
-#   VSSA straps along the top and bottom edges
+#   VSSA straps along the top and bottom edges (Metal1)
+# Ports: BP and TOP at the array edge (Metal2); VINP, VDDA, VREF, TOPSW,
+# TRACK at the top edge, VINN and VCM at the bottom edge, VSSA on the straps.
 # Matching: P and N mirror about the axis (extracted, every BP, TOP and VIN
 # pair within 0.01 fF); each group's slot is its TG scaled with its units.
 import os
@@ -124,11 +126,15 @@ for net, x in (("tr", X_TR), ("trb", X_TRB), ("ts", X_TS), ("tsb", X_TSB)):
     rect("m1", x - 0.1, min(ys), x + 0.1, max(ys), net)
 
 # spines: VIN a side, VCM across the axis between the top-plate TGs
+# VINP out at the top edge, VINN at the bottom edge
+YE = YS + 0.25                             # the cell's top and bottom edges
+spans["VINP"].append(YE - 0.145)
+spans["VINN"].append(-YE + 0.145)
 for net in ("VINP", "VINN", "VCM"):
     ys = spans[net]
     rect("m3", XV - 0.1, min(ys) - 0.145, XV + 0.1, max(ys) + 0.145, net)
-ports["VINP"] = (XV, max(spans["VINP"]))
-ports["VINN"] = (XV, min(spans["VINN"]))
+ports["VINP"] = (XV, YS)
+ports["VINN"] = (XV, -YS)
 
 # taps: a substrate column left of the NMOS, an n-well column right of the PMOS
 Y_COL = d + 0.4                            # the columns' reach from the axis
@@ -149,6 +155,9 @@ tap_column("ptap", 0.3, 0.6, -Y_COL, Y_COL, "VSSA")
 rect("m1", 0.3, -YS, 0.6, YS, "VSSA")                      # up and down to the straps
 tap_column("ntap", 8.3, 8.6, -Y_COL, Y_COL, "VDDA")
 rect("nwell", 4.4, -Y_COL - 0.4, 9.0, Y_COL + 0.4)         # 0.5 from the NMOS actives
+via12v(8.45, Y_COL - 0.2, "VDDA")                          # VDDA out at the top edge
+rect("m2", 8.35, Y_COL - 0.2, 8.55, YE, "VDDA")
+ports["VDDA"] = (8.45, YS)
 
 # ---- logic: TOPSW and TRACK chains ---------------------------------------------------
 # A device is one PCell diffusion (fingers along x, gate heads up for the
@@ -324,8 +333,10 @@ for (ch, net), where in sorted(pins.items()):
     if x2 - x1 < 0.8:                        # Metal2 minimum area
         x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
     rect("m2", x1, ty - 0.1, x2, ty + 0.1, net)
-    if net in ("TOPSW", "TRACK"):
-        ports[net] = (x1 + 0.1, ty)
+    if net in ("TOPSW", "TRACK"):              # up to the top edge on Metal3
+        via23(xs[0], ty, net)
+        rect("m3", xs[0] - 0.1, ty - 0.145, xs[0] + 0.1, YE, net)
+        ports[net] = (xs[0], YS)
 
 # the four delay loads: 10 fF MIMs in a row below the VSSA rail, each top
 # plate (TopMetal1) out on a tab to a TopVia1 island over its net's spine
@@ -395,7 +406,9 @@ for k in range(1, 18):                      # R_k to R_k+1: bottom after odd k, 
 # the left one has both ends on the straps
 vx, vy = r_pad(1, True)
 rect("m1", vx - 0.23, vy - 0.13, vx + 0.23, vy + 1.0, "VREF")
-ports["VREF"] = (vx, vy + 0.8)
+via12v(vx, vy + 0.8, "VREF")                # out at the top edge on Metal2, under the MIM
+rect("m2", vx - 0.1, vy + 0.8, vx + 0.1, YE, "VREF")
+ports["VREF"] = (vx, YS)
 jumper(18, True, "VSSA")
 for k in (0, 19):
     for top in (True, False):
@@ -434,16 +447,16 @@ X_ISL = jx + 3.0
 rect("tm1", X_ISL - 0.95, Y_V5 - 0.95, X_ISL + 0.95, Y_CAP + 0.5, "VCM")
 rect("tv1", X_ISL - 0.21, Y_V5 - 0.21, X_ISL + 0.21, Y_V5 + 0.21)
 rect("m5", X_V5 - 0.25, Y_V5 - 0.31, X_ISL + 0.31, Y_V5 + 0.31, "VCM")
-ports["VCM"] = (X_ISL, Y_V5)
+rect("m5", X_ISL - 0.25, -YE, X_ISL + 0.25, Y_V5, "VCM")   # out at the bottom edge
+ports["VCM"] = (X_ISL, -YS)
 
 # ---- VSSA straps -----------------------------------------------------------------------
 for s in (1, -1):
     rect("m1", 0.3, s * YS - 0.25, X_END, s * YS + 0.25, "VSSA")
 ports["VSSA"] = (0.45, -YS)
-ports["VDDA"] = (XL, Y_VDD)
 
 # ---- ports -----------------------------------------------------------------------------
-LAYER = {"VINP": "m3", "VINN": "m3", "VCM": "m5", "VREF": "m1", "VSSA": "m1", "VDDA": "m1"}
+LAYER = {"VINP": "m3", "VINN": "m3", "VCM": "m5", "TRACK": "m3", "TOPSW": "m3", "VSSA": "m1"}
 for net, (px, py) in sorted(ports.items()):
     label(LAYER.get(net, "m2"), px, py, net)
 

@@ -68,8 +68,8 @@ def tg(kind, ng, wf, x0, yb, heads_left):
 
 
 # slots from the axis out: (name, ng, wf, strips from the axis outwards)
-# the BP or TOP strips between VIN (VCM) strips: less junction on the
-# sampled nodes, the outer strips on the quiet source side
+# TOP between VCM strips, the least junction on the top plate; BP likewise
+# between VIN strips, less load on the reference drivers
 SLOTS = [("TOP", 2, 2.0, ["VCM", "TOP", "VCM"]),     # 4u + 4u
          ("4", 4, 2.4, ["VIN", "BP", "VIN", "BP", "VIN"]),
          ("3", 2, 2.4, ["VIN", "BP", "VIN"]),
@@ -155,6 +155,9 @@ tap_column("ptap", 0.3, 0.6, -Y_COL, Y_COL, "VSSA")
 rect("m1", 0.3, -YS, 0.6, YS, "VSSA")                      # up and down to the straps
 tap_column("ntap", 8.3, 8.6, -Y_COL, Y_COL, "VDDA")
 rect("nwell", 4.4, -Y_COL - 0.4, 9.0, Y_COL + 0.4)         # 0.5 from the NMOS actives
+rect("m3", XV + 0.9, -YE, XV + 1.1, YE, "VSSA")              # a VSSA shield beside the VIN and VCM
+for sy in (1, -1):                                          # spines, to the straps
+    stack(XV + 1.0, sy * YS, "VSSA", "m1", "m3")
 via12v(8.45, Y_COL - 0.2, "VDDA")                          # VDDA out at the top edge
 rect("m2", 8.35, Y_COL - 0.2, 8.55, YE, "VDDA")
 ports["VDDA"] = (8.45, YS)
@@ -211,6 +214,13 @@ MIM_PITCH = 4.16                           # TopMetal1 plates 2.52 wide, 1.64 ap
 LOADED = ["tr1", "tr2", "tr6", "tr2d"]
 for k, net in enumerate(LOADED):
     spine_x[net] = spine_x["tr1"] + k * MIM_PITCH
+# TOPSW and TRACK up to the top edge on Metal3: TOPSW from its gates, a
+# VSSA shield between it and VINP (unshielded, 0.29 fF put 1.4 mV on BP_P at
+# the sampling instant, extracted); TRACK between tr0's and tr1's spines,
+# off tsb's (0.24 fF beside it, a kick on both top plates). Their tracks
+# stay short: TOPSW's run 11 um along the gate channel had put 0.2 fF on ts.
+spine_x["TOPSW"] = col_x[0] + 0.15 + COLS[0][0].pitch / 2
+spine_x["TRACK"] = (spine_x["tr0"] + spine_x["tr1"]) / 2
 xs_sorted = sorted(spine_x.values())
 assert min(b - a for a, b in zip(xs_sorted, xs_sorted[1:])) >= 0.6, spine_x
 
@@ -333,10 +343,9 @@ for (ch, net), where in sorted(pins.items()):
     if x2 - x1 < 0.8:                        # Metal2 minimum area
         x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
     rect("m2", x1, ty - 0.1, x2, ty + 0.1, net)
-    if net in ("TOPSW", "TRACK"):              # up to the top edge on Metal3
-        via23(xs[0], ty, net)
-        rect("m3", xs[0] - 0.1, ty - 0.145, xs[0] + 0.1, YE, net)
-        ports[net] = (xs[0], YS)
+    if net in ("TOPSW", "TRACK"):              # their spines up to the top edge
+        spine_y[net].append(YE - 0.145)
+        ports[net] = (spine_x[net], YS)
 
 # the four delay loads: 10 fF MIMs in a row below the VSSA rail, each top
 # plate (TopMetal1) out on a tab to a TopVia1 island over its net's spine

@@ -383,7 +383,7 @@ for net, ys in spine_y.items():
 # matching; the dummies give the end segments the same neighbours. Series
 # in a serpentine (R1 at the left from VREF): a 1%/100 um gradient along the
 # row moves VCM by 1.8e-4 of VREF (0.16 mV), as VCM is a common mode.
-R_PITCH = 1.0                               # the implant and salicide-block layers merge
+R_PITCH = 1.0                               # 0.5 um between the segments' poly
 X_DIV = X_RAIL_END + 2.0
 R_L = 16.8
 Y_RB = -R_L / 2
@@ -408,9 +408,10 @@ def jumper(k, top, net):                    # Metal1 from segment k's pad to k +
     rect("m1", x1 - 0.23, y - 0.13, x2 + 0.23, y + 0.13, net)
 
 
-NODES = ["VREF"] + ["r%d" % n for n in range(17, 0, -1)] + ["VSSA"]   # R1..R18 from VREF down
+# the schematic's nodes, R1..R18 from VREF down; VCM after R5
+NODES = ["VREF", "r17", "r16", "r15", "r14", "VCM"] + ["r%d" % n for n in range(12, 0, -1)] + ["VSSA"]
 for k in range(1, 18):                      # R_k to R_k+1: bottom after odd k, top after even k
-    jumper(k, k % 2 == 0, NODES[k] if NODES[k] != "r13" else "VCM")
+    jumper(k, k % 2 == 0, NODES[k])
 # VREF at R1's top; VSSA at R18's top, joined to the right dummy, which like
 # the left one has both ends on the straps
 vx, vy = r_pad(1, True)

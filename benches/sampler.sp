@@ -9,7 +9,7 @@
 *   err_in_mv = worst group's |bottom plate - source| at the sampling
 *               instant, TOPSW falling through VDDA/2 at the port (as
 *               frontend.sp's err_in_mv), both sides
-*               (50 ps before it the plates are within 1 uV of the source;
+*               (50 ps before it group 4 is within 15 uV of the source;
 *               extracted, the figure is TOPSW's own edge through ts0 and ts
 *               onto both top plates, P and N alike)
 *   kick_open_mv = the same when the input gates open (tr through VDDA/2):

@@ -2,11 +2,10 @@
 * share.sp: shaper sharing factor a from two shares
 * ============================================================================
 * Both arrays (lumas_cdac) and lumas_core with the comparator idle (CLKC = 0,
-* reset, as in slot s14). The arrays' plate wiring is in their extracted
-* netlist; TOP also carries 3 fF of route to the core and 5 fF for the
-* sampler's open top-plate switches (4.7 to 4.9 fF by an AC run of
-* lumas_sampler at tt, ss_cold, ff_hot), as cells/lumas_adc.spice; INT's
-* wiring is inside the core. The bottom plates sit at VREF/2 behind their
+* reset, as in slot s14), and lumas_sampler with its gates open (TRACK and
+* TOPSW low), the input at VREF/2. The blocks' wiring is in their extracted
+* netlists; TOP also carries 3 fF of route to the core, as
+* cells/lumas_adc.spice. The bottom plates sit at VREF/2 behind their
 * drivers' resistance (12 kohm a unit), the dither plates where the converter
 * holds them with DTH = 0 (P at VSSA, N at VREF) behind their legs' 12 kohm.
 * TOP and INT start from .ic (differential +40 mV and -20 mV about the
@@ -50,9 +49,13 @@ RDTP 0 dtp 12k
 RDTN dr dtn 12k
 XDAC topp topn bpd bp4 bp3 bp2 bp1 bp0 bnd bn4 bn3 bn2 bn1 bn0 dtp dtn 0 lumas_cdac
 XC topp topn intp intn vcm share 0 0 outp outn vdda 0 lumas_core
-* estimated loads: the sampler's top-plate switches 5 fF, route 3 fF
-CTP topp 0 8f
-CTN topn 0 8f
+VREF vref 0 {vref}
+VIN vin 0 {vref/2}
+XS vin vin bpd bp4 bp3 bp2 bp1 bp0 bnd bn4 bn3 bn2 bn1 bn0 topp topn vcm 0 0 vref vdda 0
++ lumas_sampler
+* estimated loads: the route from the arrays to the core
+CTP topp 0 3f
+CTN topn 0 3f
 COP outp 0 20f
 CON outn 0 20f
 

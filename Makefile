@@ -16,7 +16,8 @@
 #               (Icarus), for benches/model.py
 #   post-test   tests of the post scripts and tools
 #   layout      build/layout/lumas_*.gds, one a drawn block (never committed)
-#   layout-png  doc/img/CELL_layout.png from each block's GDS
+#   layout-png  doc/img/CELL_layout.png from each block's GDS, and the
+#               arrays' placement (doc/img/lumas_cdac_placement.png)
 #   crossings   the crossed corners, outside CI (doc/crossings.md)
 #   plots       the datasheet's model curves from the last `make test` run
 #               (build/signoff/lumas; RUN names it, CORNER picks the corner)
@@ -97,8 +98,9 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/$*.py $@
 
-layout-png: layout
+layout-png: layout demo-deps
 	for c in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds doc/img/$${c}_layout.png || exit 1; done
+	python3 layout/plot_arrays.py layout/lumas_cdac.py doc/img/lumas_cdac_placement.png
 
 crossings: rtl layout
 	signoff run signoff/crossings/crossings.toml

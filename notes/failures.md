@@ -489,3 +489,43 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   ran through. Not mended in the decks: the comparator's tails changed
   since (1u/1u, above), which moves every trajectory, and a tighter
   reltol costs every converter deck time. CI run e94f736 (the tails at 1u/1u) ran the deck through at every corner (ff_hot 0.0534 LSB).
+
+## The drawn arrays, sampler and drivers
+
+- **Arrays' first cut: INL 0.0059 LSB rms at tt** (group 4 at -0.0087 LSB;
+  0.3 um plate gaps, a 4.2 um pitch, groups placed by centroid only). Cause:
+  a unit's TOP coupling follows its four neighbours' TopMetal1: +0.037 fF a
+  same-side neighbour, -0.036 an other-side one, 0 for the ring (signoff
+  extract of a copy with one net a plate, not kept); 8 of group 4's 16 units
+  sat beside the ring and group 0 between two N columns. Fix: a 0.22 um VSSA
+  Metal5 strip between every two plates (the neighbour effect fell to
+  0.026 fF) and the groups placed so that the units beside the ring are
+  shared as the weights go: 0.0009 LSB rms.
+- **Arrays: the dither MIMs off the 5 nm grid** (mim_drw_Offgrid,
+  vmim_drw_Offgrid) at the 4.45 um pitch. Fix: corners snapped to the grid,
+  P and N mirrored.
+- **Arrays: TopMetal1 necks along the columns** in place of the TopMetal2
+  buses took TOPP-TOPN from 21.2 to 16.8 fF, but the INL rose to 0.0015 LSB
+  and P's and N's errors parted; dropped.
+- **The drawn arrays moved a from 0.484 to 0.511** (share bench at tt). Cause:
+  the interleaved columns' five P/N boundaries give 21 fF from TOPP to TOPN,
+  which the differential share counts twice, where the 25 fF estimate had
+  been to ground. Fix: C_int trimmed by two units a side in the core's
+  dummy-row places; with the drawn sampler in the share bench a is 0.4994,
+  0.4980 and 0.5007 at tt, ss_cold and ff_hot.
+- **Sampler, first DRC.** The rhigh row at 1 um pitch left the PCells' pSD,
+  nSD, EXTBlock and SalBlock shapes 0.1 um apart (pSD.b, EXTB.b, EXTB.c,
+  Sal.b): one region of each over the whole row. The logic's NWell stopped
+  short of its VDDA tap rail (NW.d, NW.e): extended over the rail. The
+  0.15 um NMOS's dogbone put its gate 5 nm off the PMOS's, and two vias
+  merged (V1.a, Metal2 off-grid): the PMOS lined up, one via a pin pair.
+- **Sampler: the VCM MIM over the divider** came 0.6 um short of a wide
+  plate (M5.f) and 1.1 um from a delay load's TopMetal1 (TM1.b): both moved.
+- **Sampler: VCM on Metal4 beside the gate feeds** took 3.3 fF from trb, about
+  4 mV on VCM at each track edge, recovering over the divider's 200 ns. Fix:
+  VCM on Metal5 below the logic, 0.31 fF.
+- **Sampler: TOPSW brought out 2 um from VINP** coupled 0.29 fF and failed the
+  block's settling row at every corner (1.22 to 1.36 mV). Fix: a Metal3
+  VSSA shield beside the VIN and VCM spines, TRACK off tsb's spine; a longer
+  TOPSW track along the gate channel then put 0.2 fF on ts (0.36 mV on both
+  sides): short tracks, 0.24 mV.

@@ -207,9 +207,14 @@ let enon_ok = (n_on gt 0)*(n_lost eq 0)*(tinn lt 1e-3)
 let sample_ok = (ts lt 1e-3)*(tin lt 1e-3)
 * --- sampled error: top plates and bottom plates all floating, between the
 * input TGs' opening and the drivers' closing; the charge on each top net
-* (16, 8, 4, 2, 1, 1 units of 10 fF, the 5 fF dither capacitor and the 20 fF
-* load, nominal values)
 * against the ideal, referred to the input, differential ---
+* Each TOP's capacitance in 10 fF units (nominal): 16, 8, 4, 2, 1, 1 to the
+* groups' plates, 0.5 to the dither plate; to ground 32 + 0.5 (the units'
+* and the dither capacitor's own, to their plates at sampling) + 2.3 (CLTP)
+* + 1.21 P / 1.36 N (the drawn arrays' wiring to VSSA and substrate) + 0.73
+* (the sampler's open top-plate gates and wiring): 36.74 P, 36.89 N; and
+* 2.12 from TOPP to TOPN (the arrays' interleaved columns), which counts
+* once the tops part (signoff extract of lumas_cdac and lumas_sampler).
 * (ene's rise, ahead of the switch gates, bounds the floating window)
 let thold = (tinn+tenon)/2
 let hold_ok = (tinn lt 1e-3)*(tenon lt 1e-3)
@@ -232,10 +237,10 @@ meas tran hdp find v(db_p) at=$&thold
 meas tran hdn find v(db_n) at=$&thold
 meas tran sdp find v(db_p) at=$&tse
 meas tran sdn find v(db_n) at=$&tse
-let qp = 34.5*htp - hp5 - 16*hp4 - 8*hp3 - 4*hp2 - 2*hp1 - hp0 - 0.5*hdp
-let qn = 34.5*htn - hn5 - 16*hn4 - 8*hn3 - 4*hn2 - 2*hn1 - hn0 - 0.5*hdn
-let qpi = 34.5*vcms - 32*vinp_v - 0.5*sdp
-let qni = 34.5*vcms - 32*vinn_v - 0.5*sdn
+let qp = 36.74*htp + 2.12*(htp - htn) - hp5 - 16*hp4 - 8*hp3 - 4*hp2 - 2*hp1 - hp0 - 0.5*hdp
+let qn = 36.89*htn + 2.12*(htn - htp) - hn5 - 16*hn4 - 8*hn3 - 4*hn2 - 2*hn1 - hn0 - 0.5*hdn
+let qpi = 36.74*vcms - 32*vinp_v - 0.5*sdp
+let qni = 36.89*vcms - 32*vinn_v - 0.5*sdn
 let sampled_err_mv = -1000*((qp-qpi)-(qn-qni))/32
 let sampled_cm_mv = -1000*((qp-qpi)+(qn-qni))/64
 * --- track start of frame 2: drivers off before the input TGs conduct ---
@@ -506,10 +511,10 @@ repeat 7
   meas tran w_dn find v(db_n) at=$&w_th
   meas tran w_sdp find v(db_p) at=$&w_ts
   meas tran w_sdn find v(db_n) at=$&w_ts
-  let w_qp = 34.5*w_tp - w_p5 - 16*w_p4 - 8*w_p3 - 4*w_p2 - 2*w_p1 - w_p0 - 0.5*w_dp
-  let w_qn = 34.5*w_tn - w_n5 - 16*w_n4 - 8*w_n3 - 4*w_n2 - 2*w_n1 - w_n0 - 0.5*w_dn
-  let w_qpi = 34.5*w_vcm - 32*vpk - 0.5*w_sdp
-  let w_qni = 34.5*w_vcm - 32*vnk - 0.5*w_sdn
+  let w_qp = 36.74*w_tp + 2.12*(w_tp - w_tn) - w_p5 - 16*w_p4 - 8*w_p3 - 4*w_p2 - 2*w_p1 - w_p0 - 0.5*w_dp
+  let w_qn = 36.89*w_tn + 2.12*(w_tn - w_tp) - w_n5 - 16*w_n4 - 8*w_n3 - 4*w_n2 - 2*w_n1 - w_n0 - 0.5*w_dn
+  let w_qpi = 36.74*w_vcm - 32*vpk - 0.5*w_sdp
+  let w_qni = 36.89*w_vcm - 32*vnk - 0.5*w_sdn
   let sw_vd[k] = vdk
   let sw_err[k] = -1000*((w_qp - w_qpi) - (w_qn - w_qni))/32
   let ek = sw_err[k]

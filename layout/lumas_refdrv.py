@@ -1,0 +1,499 @@
+# ============================================================================
+# lumas_refdrv.py: drawn reference drivers and VREF decoupling
+# ============================================================================
+# Run: $PYTHON_EXE layout/lumas_refdrv.py OUT.gds  (exit 1, no GDS, if two nets come too close)
+# Schematic: cells/lumas_refdrv.spice.
+#
+# Floorplan, um; x = 0 is the P/N mirror axis (P left), y = 0 the array edge:
+#   slots from the axis out: 5 (dummy), 4, 3, 2, 1, 0, dither; N mirrors P
+#   bank 1 (at the edge): the switches, PMOS in one n-well on VREF, NMOS
+#     below; VREF rail at the edge under a TopMetal1 bus, VSSA rail below
+#   bank 2: each leg's D buffer, NAND and NOR behind its switches; the dummy
+#     short TG on the axis
+#   bank 3: EN delay, dither latch, DSH logic; the enables rise to bank 2 on
+#     the axis, the dither legs' gates (pin, nin) at the two ends
+#   below: the 2 pF MIM on the axis, the delay MIMs at the sides
+# Wiring: Metal1 stubs to Metal2 tracks in the channels beside each row,
+#   Metal3 spines across channels, Metal4 from the logic inputs to the
+#   bottom edge; BP and DB leave on Metal3 at the array edge.
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import L, Sheet, pya  # noqa: E402
+
+S = Sheet("lumas_refdrv")
+rect, label, stack = S.rect, S.label, S.stack
+PROBE = pya.Layout()
+
+
+def via12(x, y, net):
+    S.via("v1", "m1", "m2", x, y, net, enc=(0.05, 0.01))          # M1 endcap along y (stubs)
+
+
+def via23(x, y, net):
+    S.via("v2", "m2", "m3", x, y, net, enc=(0.005, 0.05), enc_hi=(0.05, 0.005))
+
+
+def via34(x, y, net):
+    S.via("v3", "m3", "m4", x, y, net, enc=(0.05, 0.005), enc_hi=(0.05, 0.005))
+
+
+# ---- devices: one PCell diffusion, a net for each gate and each strip ----------
+GEO = {}
+
+
+def geo(kind, wf, l, ng):
+    """Strip and gate x, Metal1 strips, active size of the kit's PCell."""
+    key = (kind, wf, l, ng)
+    if key not in GEO:
+        c = PROBE.create_cell(kind, "SG13_dev", {"w": "%gu" % (wf * ng), "l": "%gu" % l, "ng": ng})
+        c = PROBE.cell(PROBE.convert_cell_to_static(c.cell_index()))
+        m1 = sorted({(b.left, b.bottom, b.right, b.top) for b in
+                     (s.box for s in c.shapes(PROBE.layer(*L["m1"])).each() if s.is_box())})
+        act = pya.Region(c.shapes(PROBE.layer(*L["activ"]))).bbox()
+        poly = sorted({(b.left + b.right) // 2 for b in
+                       (s.box for s in c.shapes(PROBE.layer(*L["poly"])).each() if s.is_box())})
+        GEO[key] = dict(strips=[(a + c_) / 2000 for a, _, c_, _ in m1], m1=[tuple(v / 1000 for v in b) for b in m1],
+                        gates=[p / 1000 for p in poly], w=act.width() / 1000, h=act.height() / 1000)
+    return GEO[key]
+
+
+class Dev:
+    def __init__(self, kind, wf, l, gates, strips):
+        assert len(strips) == len(gates) + 1
+        self.kind, self.wf, self.l, self.gates, self.strips = kind, wf, l, gates, strips
+        self.g = geo(kind, wf, l, len(gates))
+
+    def flipped(self):
+        return Dev(self.kind, self.wf, self.l, self.gates[::-1], self.strips[::-1])
+
+
+def N(wf, gates, strips, l=0.13):
+    return Dev("nmos", wf, l, gates, strips)
+
+
+def P(wf, gates, strips, l=0.2):
+    return Dev("pmos", wf, l, gates, strips)
+
+
+# ---- banks: two rows, gates facing the middle channel, S/D channels outside ----
+RAIL_NETS = {"VSSA", "VDDA", "VREF"}
+pins = {}            # channel -> [(net, x)]
+drawn_devs = []      # (bank, row 'top'/'bot', x0, dev)
+
+
+class Bank:
+    def __init__(self, name, top_rail, bot_rail):
+        self.name, self.rails = name, (top_rail, bot_rail)
+        self.cols = []                         # (x0, top dev, bottom dev)
+
+    def add(self, row, x0, dev):
+        if dev is not None:
+            self.cols.append((row, x0, dev))
+            rail = self.rails[0] if row == "t" else self.rails[1]
+            for k, net in enumerate(dev.gates):
+                pins.setdefault(self.name + ".g", []).append((net, x0 + dev.g["gates"][k]))
+            for k, net in enumerate(dev.strips):
+                if net != rail:
+                    pins.setdefault(self.name + "." + row, []).append((net, x0 + dev.g["strips"][k]))
+
+    def h(self, row):
+        return max([d.g["h"] for r, _, d in self.cols if r == row] + [0.3])
+
+
+# ---- floorplan -----------------------------------------------------------------
+UC = 2.4           # half of the axis column: the dummy short TG and the enables' spines
+W = 6.2            # a leg's slot: three logic columns of up to 1.46 um, 0.6 um apart
+SLOTS = ["5", "4", "3", "2", "1", "0", "D"]
+SW = {"4": (4.8, 2.4), "3": (2.4, 1.2), "2": (1.2, 0.6), "1": (0.6, 0.3), "0": (0.3, 0.15),
+      "5": (0.3, 0.15), "D": (0.3, 0.15)}          # switch widths PMOS, NMOS (the schematic's)
+U_BP = 3.5         # BP's spine in the slot, the switches centred on it
+U_STACK = 1.0      # VREF and VSSA bus stacks in the slot, clear of every spine
+U_INV, U_NAND, U_NOR = 0.3, 2.36, 4.42
+X_END = UC + len(SLOTS) * W + 0.9      # rails' and the block's half width
+
+B1 = Bank("sw", "VREF", "VSSA")
+B2 = Bank("lg", "VSSA", "VDDA")
+B3 = Bank("ct", "VDDA", "VSSA")
+spine_x = {}       # net -> x of its one Metal3 spine
+port_drop = {}     # net -> x where it leaves on Metal4 to the bottom edge
+
+
+def fingers(w, wmax):
+    ng = max(1, int(round(w / wmax + 0.499)))
+    return w / ng, ng
+
+
+def at(side, u0, ul, dev):
+    """Slot coordinates (u from the slot's inner edge, away from the axis) to x0;
+    P side mirrored: the device flipped, its nets reversed."""
+    if side == "N":
+        return u0 + ul, dev
+    return -(u0 + ul + dev.g["w"]), dev.flipped()
+
+
+def switch(kind, wf, ng, gate, rail, bp):
+    strips = [rail if k % 2 == 0 else bp for k in range(ng + 1)]
+    return Dev(kind, wf, 0.13, [gate] * ng, strips)
+
+
+for side in ("P", "N"):
+    s = -1 if side == "P" else 1
+    for k, slot in enumerate(SLOTS):
+        u0 = UC + k * W
+        if slot == "D":
+            bp, gp, gn = "DB_" + side, ("pin" if side == "P" else "nin"), ("pin" if side == "P" else "nin")
+        else:
+            bp, gp, gn = "BP_%s%s" % (side, slot), "%s%s.gp" % (side, slot), "%s%s.gn" % (side, slot)
+        wp, wn = SW[slot]
+        fp, np_ = fingers(wp, 1.2)
+        fn, nn = fingers(wn, 0.6)
+        dp = switch("pmos", fp, np_, gp, "VREF", bp)            # XMSP: n-well on VREF, its source
+        dn = switch("nmos", fn, nn, gn, "VSSA", bp)             # XMSN
+        B1.add("t", *at(side, u0, U_BP - dp.g["w"] / 2, dp))
+        B1.add("b", *at(side, u0, U_BP - dn.g["w"] / 2, dn))
+        spine_x[bp] = s * (u0 + U_BP)
+        if slot == "D":
+            spine_x[gp] = s * (u0 + U_NAND + 0.15)
+            continue
+        # the leg's logic: D buffer, NAND(ENE, dd) -> gp, NOR(ENEB, dd) -> gn
+        ene, eneb = ("ene5", "eneb5") if slot == "5" else ("ene", "eneb")
+        D, db, dd, gpx, gn1 = "D%s%s" % (side, slot), gp[:-2] + "db", gp[:-2] + "dd", gp + "x", gn + "1"
+        cols = [(U_INV, N(0.15, [D, db], [db, "VSSA", dd]), P(0.45, [D, db], [db, "VDDA", dd])),
+                (U_NAND, N(0.3, [ene, dd], [gp, gpx, "VSSA"]), P(0.45, [ene, dd], [gp, "VDDA", gp])),
+                (U_NOR, N(0.15, [eneb, dd], [gn, "VSSA", gn]), P(0.9, [eneb, dd], ["VDDA", gn1, gn]))]
+        for ul, dn_, dp_ in cols:
+            B2.add("t", *at(side, u0, ul, dn_))
+            B2.add("b", *at(side, u0, ul, dp_))
+        for net, ul, dev in ((db, U_INV, cols[0][1]), (dd, U_INV, cols[0][1]),
+                             (gp, U_NAND, cols[1][1]), (gn, U_NOR, cols[2][1])):
+            kk = 0 if net != dd else 2
+            spine_x[net] = s * (u0 + ul + dev.g["strips"][kk])
+        port_drop[D] = s * (u0 + (U_NAND + 1.46 + U_NOR) / 2)   # gap between NAND and NOR
+
+# dummy short TG on the axis, 0.5 um + 0.5 um (XMDSN, XMDSP)
+tgn = N(0.5, ["sh"], ["BP_P5", "BP_N5"])
+tgp = P(0.5, ["shb"], ["BP_P5", "BP_N5"], l=0.13)
+B2.add("t", -tgn.g["w"] / 2, tgn)
+B2.add("b", -tgp.g["w"] / 2, tgp)
+for net, x in (("ene", -2.0), ("eneb", -1.5), ("sh", -1.0), ("shb", 1.0), ("ene5", 1.5), ("eneb5", 2.0)):
+    spine_x[net] = x
+
+# ---- bank 3: EN delay, dither latch, DSH logic; P row on top (VDDA) ------------
+# columns (P, N), each pair's gates in the same order; a TG or keeper whose two
+# halves have different gates gets a column each
+CT_LEFT = [
+    (P(0.45, ["EN", "enb"], ["enb", "VDDA", "e1"]), N(0.15, ["EN", "enb"], ["enb", "VSSA", "e1"])),   # XME0, XME1
+    (P(0.45, ["e1", "e2"], ["e2", "VDDA", "e3"]), N(0.15, ["e1", "e2"], ["e2", "VSSA", "e3"])),       # XME2, XME3
+    (P(0.45, ["e3"], ["enbd", "VDDA"]), N(0.15, ["e3"], ["enbd", "VSSA"])),                           # XME4
+    (P(1.8, ["enb", "enbd"], ["ene", "ene1", "VDDA"]), N(0.3, ["enb", "enbd"], ["ene", "VSSA", "ene"])),  # ene NOR
+    (P(1.2, ["ene"], ["eneb", "VDDA"]), N(0.5, ["ene"], ["eneb", "VSSA"])),                           # XMEB
+    (P(0.45, ["DTH", "tb"], ["tb", "VDDA", "t1"]), N(0.15, ["DTH", "tb"], ["tb", "VSSA", "t1"])),     # XMT0, XMT1
+    (P(0.45, ["t1", "t2"], ["t2", "VDDA", "t3"]), N(0.15, ["t1", "t2"], ["t2", "VSSA", "t3"])),       # XMT2, XMT3
+    (P(0.45, ["EN", "lb"], ["lb", "VDDA", "le"]), N(0.15, ["EN", "lb"], ["lb", "VSSA", "le"])),       # XMLE0, XMLE1
+    (P(0.45, ["ene"], ["ldb", "VDDA"]), N(0.15, ["ene"], ["ldb", "VSSA"])),                           # XMLD
+    (P(0.45, ["le", "ldb"], ["tlo", "VDDA", "tlo"]), N(0.3, ["le", "ldb"], ["tlo", "tl1", "VSSA"])),  # tlo NAND
+    (P(0.45, ["tlo"], ["tl", "VDDA"]), N(0.15, ["tlo"], ["tl", "VSSA"])),                             # XMLI
+]
+CT_RIGHT = [
+    (None, N(0.3, ["tlo"], ["t3", "x"])),                                                            # XMXN
+    (P(0.3, ["tl"], ["t3", "x"], l=0.13), None),                                                     # XMXP
+    (P(0.9, ["x"], ["y", "VDDA"]), N(0.3, ["x"], ["y", "VSSA"])),                                    # XMY
+    (P(0.15, ["tlo", "y"], ["x", "k1", "VDDA"]), None),                                              # keeper P
+    (None, N(0.15, ["tl", "y"], ["x", "k2", "VSSA"])),                                               # keeper N
+    (None, N(0.3, ["VDDA"], ["y", "pin"])),                                                          # XMPIN
+    (P(0.3, ["VSSA"], ["y", "pin"], l=0.13), None),                                                  # XMPIP
+    (P(0.45, ["y"], ["nin", "VDDA"]), N(0.15, ["y"], ["nin", "VSSA"])),                              # XMNI
+    (P(0.45, ["DSH", "hb"], ["hb", "VDDA", "h1"]), N(0.15, ["DSH", "hb"], ["hb", "VSSA", "h1"])),    # XMH0, XMH1
+    (P(0.45, ["h1", "h2"], ["h2", "VDDA", "hd"]), N(0.15, ["h1", "h2"], ["h2", "VSSA", "hd"])),      # XMH2, XMH3
+    (P(0.9, ["h1", "hd"], ["hxb", "hx1", "VDDA"]), N(0.15, ["h1", "hd"], ["hxb", "VSSA", "hxb"])),   # hxb NOR
+    (P(0.45, ["hxb"], ["hx", "VDDA"]), N(0.15, ["hxb"], ["hx", "VSSA"])),                            # XMHI
+    (P(0.9, ["eneb", "hx"], ["ene5", "ene51", "VDDA"]), N(0.15, ["eneb", "hx"], ["ene5", "VSSA", "ene5"])),  # ene5 NOR
+    (P(0.45, ["ene5"], ["eneb5", "VDDA"]), N(0.15, ["ene5"], ["eneb5", "VSSA"])),                    # XM5B
+    (P(0.45, ["h1", "hd", "eneb5"], ["shb", "VDDA", "shb", "VDDA"]),
+     N(0.45, ["h1", "hd", "eneb5"], ["shb", "sh1", "sh2", "VSSA"])),                                 # shb NAND3
+    (P(0.45, ["shb"], ["sh", "VDDA"]), N(0.15, ["shb"], ["sh", "VSSA"])),                            # XMSI
+]
+GAP = 0.6
+XC_LEFT = -UC - 0.4           # bank 3 keeps clear of the axis column's spines
+
+
+def width(col):
+    return max(d.g["w"] for d in col if d)
+
+
+ct_cols = []                  # (x, column)
+x = XC_LEFT - sum(width(c) + GAP for c in CT_LEFT) + GAP
+for col in CT_LEFT:
+    ct_cols.append((x, col))
+    x += width(col) + GAP
+x = UC + 0.4
+for col in CT_RIGHT:
+    ct_cols.append((x, col))
+    x += width(col) + GAP
+X_CT = (ct_cols[0][0], x - GAP)
+for x, (top, bot) in ct_cols:
+    B3.add("t", x, top)
+    B3.add("b", x, bot)
+
+# first N strip (else P strip, else gate) of every bank-3 net
+for ch in ("ct.b", "ct.t", "ct.g"):
+    for net, px in pins.get(ch, []):
+        if net not in spine_x and net not in RAIL_NETS:
+            spine_x[net] = px
+for net in ("EN", "DTH", "DSH"):             # logic inputs: gate tracks only, out on Metal4
+    spine_x.pop(net, None)
+
+
+def gap_after(k):
+    x, col = ct_cols[k]
+    return x + width(col) + GAP / 2
+
+
+# the inputs leave bank 3 in the gap after their first column
+port_drop["EN"], port_drop["DTH"], port_drop["DSH"] = gap_after(0), gap_after(5), gap_after(len(CT_LEFT) + 8)
+
+# ---- the delay MIMs: under bank 3 at the two sides, the 2 pF MIM on the axis ----
+MIM_L = [("e1", 3.6), ("e2", 3.6), ("e3", 3.6), ("enbd", 3.6)]                       # XCE1..4, 20 fF
+MIM_R = [("hd", 2.53), ("h2", 2.53), ("t3", 2.53), ("t2", 2.53), ("t1", 2.53)]       # XCH3, XCH2, XCT3..1
+D_LINES = sorted(port_drop.values())
+mims = []                     # (net, size, lower-left x, tab x)
+for group, s in ((MIM_L, 1), (MIM_R, -1)):
+    x = -s * (X_END - 0.3)
+    for net, size in group:
+        x0 = x if s > 0 else x - size
+        tab = x0 + size / 2
+        for dx in (0, 0.7, -0.7, 1.0, -1.0):     # the stack's Metal4 pad clear of the inputs' lines
+            if all(abs(tab + dx - d) > 0.65 for d in D_LINES):
+                tab += dx
+                break
+        mims.append((net, size, x0, tab))
+        x += s * (size + 1.5)                    # Metal5 plates abut (VSSA); TopMetal1 plates 2.3 apart
+        port_drop.setdefault("mim:" + net, tab)
+
+# ---- tracks: each channel's nets packed on Metal2 tracks, 0.44 apart --------------
+chans = ["sw.t", "sw.g", "sw.b", "lg.t", "lg.g", "lg.b", "ct.t", "ct.g", "ct.b"]
+chan_nets = {}
+for ch in chans:
+    for net, x in pins.get(ch, []):
+        chan_nets.setdefault(ch, {}).setdefault(net, []).append(x)
+channels_of = {}
+for ch, nets in chan_nets.items():
+    for net in nets:
+        channels_of.setdefault(net, []).append(ch)
+for ch, nets in chan_nets.items():
+    for net, xs in nets.items():
+        if net in spine_x:
+            xs.append(spine_x[net])
+        if net in port_drop and ch.endswith(".g"):
+            xs.append(port_drop[net])
+        if "mim:" + net in port_drop and ch == "ct.b":
+            xs.append(port_drop["mim:" + net])
+        if net in RAIL_NETS:                     # a gate on a supply: its own spine to the rail
+            spine_x[net + "@" + ch] = xs[0]
+track_of = {}                 # (channel, net) -> track index
+n_tracks = {}
+for ch in chans:
+    if ch == "sw.g":          # the switches' gates: PMOS on the upper track, NMOS on the lower, one
+        for net in chan_nets[ch]:       # free between (the two stubs meet at one x)
+            track_of[(ch, net)] = 1 if net in ("pin", "nin") else 0 if net.endswith(".gp") else 2
+        n_tracks[ch] = 3
+        continue
+    ends = []
+    for net, xs in sorted(chan_nets.get(ch, {}).items(), key=lambda kv: min(kv[1])):
+        lo, hi = min(xs) - 0.5, max(xs) + 0.5       # 0.8 um at least (Metal2 area), 0.21 apart
+        for k, end in enumerate(ends):
+            if end < lo:
+                ends[k] = hi
+                track_of[(ch, net)] = k
+                break
+        else:
+            ends.append(hi)
+            track_of[(ch, net)] = len(ends) - 1
+    n_tracks[ch] = len(ends)
+
+# ---- heights: rails, channels and rows from the array edge down ---------------------
+PT = 0.44
+track_y, rail_y, row_edge = {}, {}, {}
+
+
+def bank_y(bank, y_rail):
+    """Rows and channels of a bank below its top rail; returns its bottom rail's y."""
+    n = bank.name
+    rail_y[(n, "t")] = y_rail
+    for (ch, net), k in track_of.items():
+        if ch == n + ".t":
+            track_y[(ch, net)] = y_rail - 0.7 - k * PT
+    y = y_rail - 0.7 - max(n_tracks[n + ".t"] - 1, 0) * PT - 0.5
+    y_gt = y - bank.h("t")                        # top row: gate edge below
+    row_edge[(n, "t")] = y_gt
+    for (ch, net), k in track_of.items():
+        if ch == n + ".g":
+            track_y[(ch, net)] = y_gt - 0.95 - k * PT
+    y_gb = y_gt - 0.95 - max(n_tracks[n + ".g"] - 1, 0) * PT - 0.95
+    row_edge[(n, "b")] = y_gb
+    y = y_gb - bank.h("b") - 0.5
+    for (ch, net), k in track_of.items():
+        if ch == n + ".b":
+            track_y[(ch, net)] = y - k * PT
+    y_bot = y - max(n_tracks[n + ".b"] - 1, 0) * PT - 0.7
+    rail_y[(n, "b")] = y_bot
+    return y_bot
+
+
+Y_VREF = -1.8                  # under the TopMetal1 bus at the edge
+y = bank_y(B1, Y_VREF)
+y = bank_y(B2, y)
+y = bank_y(B3, y)
+Y_TV = y - 1.3                 # the MIMs' TopVia1 row
+Y_MIM = Y_TV - 1.3             # top of every MIM
+CAP = 36.5
+Y_BOT = Y_MIM - CAP - 0.6 - 0.4
+
+# ---- devices, stubs and tracks ---------------------------------------------------------
+for bank in (B1, B2, B3):
+    n = bank.name
+    for row, x0, dev in bank.cols:
+        g = dev.g
+        h = g["h"]
+        top = row == "t"
+        ya = row_edge[(n, "t")] if top else row_edge[(n, "b")] - h
+        S.pcell(dev.kind, x0, ya, w="%gu" % (dev.wf * len(dev.gates)), l="%gu" % dev.l, ng=len(dev.gates))
+        rail = bank.rails[0] if top else bank.rails[1]
+        edge, s = (ya, -1) if top else (ya + h, 1)
+        hw = max(dev.l, 0.30) / 2
+        for k, net in enumerate(dev.gates):
+            gx = x0 + g["gates"][k]
+            rect("poly", gx - dev.l / 2, edge, gx + dev.l / 2, edge + s * 0.20)
+            rect("poly", gx - hw, edge + s * 0.18, gx + hw, edge + s * 0.48)
+            rect("cont", gx - 0.08, edge + s * 0.25, gx + 0.08, edge + s * 0.41)
+            rect("m1", gx - 0.08, edge + s * 0.20, gx + 0.08, edge + s * 0.46, net)
+            ty = track_y[(n + ".g", net)]
+            rect("m1", gx - 0.08, edge + s * 0.33, gx + 0.08, ty, net)
+            via12(gx, ty, net)
+        for k, net in enumerate(dev.strips):
+            bx1, by1, bx2, by2 = g["m1"][k]
+            rect("m1", x0 + bx1, ya + by1, x0 + bx2, ya + by2, net)
+            sx = x0 + g["strips"][k]
+            y0 = ya + h - 0.1 if top else ya + 0.1
+            if net == rail:
+                rect("m1", sx - 0.08, y0, sx + 0.08, rail_y[(n, row)], net)
+                continue
+            ch = n + "." + row
+            ty = track_y[(ch, net)]
+            if (ch, net) not in track_of:
+                continue
+            if len(chan_nets[ch][net]) == 1 and net not in spine_x:
+                continue                          # a series node: its strip alone
+            rect("m1", sx - 0.08, y0, sx + 0.08, ty, net)
+            via12(sx, ty, net)
+
+for (ch, net), ty in track_y.items():
+    xs = chan_nets[ch][net]
+    if len(xs) < 2 and net not in spine_x:
+        continue
+    x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+    if x2 - x1 < 0.8:
+        x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
+    rect("m2", x1, ty - 0.1, x2, ty + 0.1, net)
+
+# ---- spines: one Metal3 line a net through its channels -------------------------------
+BANK_OF = {"sw": B1, "lg": B2, "ct": B3}
+for key, sx in spine_x.items():
+    if "@" in key:                                # a gate tied to a supply: track to rail
+        net, ch = key.split("@")
+        bank = BANK_OF[ch.split(".")[0]]
+        ys = [track_y[(ch, net)], rail_y[(bank.name, "t" if bank.rails[0] == net else "b")]]
+        for yv in ys:
+            via23(sx, yv, net)
+        rect("m3", sx - 0.1, min(ys) - 0.145, sx + 0.1, max(ys) + 0.145, net)
+        continue
+    net = key
+    ys = [track_y[(ch, net)] for ch in channels_of.get(net, [])]
+    for yv in ys:
+        via23(sx, yv, net)
+    if net.startswith("BP_") or net.startswith("DB_"):
+        ys.append(0.0)                            # out at the array edge
+        label("m3", sx, -0.1, net)
+    if len(ys) > 1:
+        rect("m3", sx - 0.1, min(ys) - 0.145, sx + 0.1, max(ys) + 0.145, net)
+
+# the logic inputs: Metal4 from their gate tracks to the bottom edge
+for key, dx in port_drop.items():
+    if key.startswith("mim:"):
+        continue
+    ch = [c for c in channels_of[key] if c.endswith(".g")][0]
+    ty = track_y[(ch, key)]
+    via23(dx, ty, key)
+    via34(dx, ty, key)
+    rect("m4", dx - 0.1, Y_BOT, dx + 0.1, ty + 0.145, key)
+    label("m4", dx, Y_BOT + 0.1, key)
+
+# ---- rails: substrate ties on VSSA, n-well ties on VDDA and VREF ------------------------
+rails = {(B1.name, "t"): "VREF", (B1.name, "b"): "VSSA", (B2.name, "b"): "VDDA", (B3.name, "b"): "VSSA"}
+for key, net in rails.items():
+    ry = rail_y[key]
+    x1, x2 = -X_END, X_END
+    rect("activ", x1, ry - 0.2, x2, ry + 0.2)
+    if net == "VSSA":
+        rect("psd", x1 - 0.12, ry - 0.32, x2 + 0.12, ry + 0.32)
+    cx = x1 + 0.12
+    while cx + 0.28 <= x2:
+        rect("cont", cx, ry - 0.08, cx + 0.16, ry + 0.08)
+        cx += 0.36
+    rect("m1", x1, ry - 0.2, x2, ry + 0.2, net)
+    rect("m2", x1, ry - 0.2, x2, ry + 0.2, net)
+    vx = x1 + 0.5
+    while vx < x2 - 0.4:                         # Metal1 and Metal2 of a rail joined every 2 um
+        rect("v1", vx - 0.095, ry - 0.095, vx + 0.095, ry + 0.095)
+        vx += 2.0
+    label("m2", x1 + 1.5, ry, net) if key in ((B1.name, "t"), (B1.name, "b"), (B2.name, "b")) else None
+# n-wells: VREF over the switch PMOS row, VDDA over bank 2's and bank 3's PMOS rows
+rect("nwell", -X_END - 0.5, Y_VREF + 0.7, X_END + 0.5, row_edge[(B1.name, "t")] - 0.8)
+rect("nwell", -X_END - 0.5, row_edge[(B2.name, "b")] + 0.8, X_END + 0.5, row_edge[(B3.name, "t")] - 0.8)
+
+# ---- VREF: TopMetal1 bus over the edge rail, down at every slot ------------------------
+rect("tm1", -X_END, Y_VREF - 1.5, X_END, Y_VREF + 1.5, "VREF")
+stack_x = [s * (UC + k * W + U_STACK) for s in (-1, 1) for k in range(len(SLOTS))]
+for sx in stack_x:
+    stack(sx, Y_VREF, "VREF", "m1", "m5")
+    rect("m5", sx - 0.31, Y_VREF - 0.31, sx + 0.31, Y_VREF + 0.31, "VREF")
+    rect("tv1", sx - 0.21, Y_VREF - 0.21, sx + 0.21, Y_VREF + 0.21)
+# VSSA: a Metal4 bus over the switches' and logic's shared rail
+Y_VSS = rail_y[(B1.name, "b")]
+rect("m4", -X_END, Y_VSS - 1.0, X_END, Y_VSS + 1.0, "VSSA")
+for sx in stack_x:
+    stack(sx, Y_VSS, "VSSA", "m1", "m4")
+
+# ---- MIMs -----------------------------------------------------------------------------
+for net, size, x0, tab in mims:
+    S.pcell("cmim", x0, Y_MIM - size, w="%gu" % size, l="%gu" % size)
+    rect("tm1", tab - 0.95, Y_MIM - 0.54 - 1.0, tab + 0.95, Y_TV + 0.95, net)
+    rect("tv1", tab - 0.21, Y_TV - 0.21, tab + 0.21, Y_TV + 0.21)
+    rect("m5", tab - 0.31, Y_TV - 0.31, tab + 0.31, Y_TV + 0.31, net)
+    stack(tab, Y_TV, net, "m3", "m5")
+    ty = track_y[("ct.b", net)]
+    via23(tab, ty, net)
+    rect("m3", tab - 0.1, Y_TV, tab + 0.1, ty + 0.145, net)
+# the 2 pF MIM on the axis: its TopMetal1 plate up to the VREF bus, 6 um wide
+S.pcell("cmim", -CAP / 2, Y_MIM - CAP, w="%gu" % CAP, l="%gu" % CAP)
+rect("tm1", -3.0, Y_MIM - 2.0, 3.0, Y_VREF, "VREF")
+# lower plates: one Metal5 strip under the delay MIMs' row, into the big plate
+Y_M5 = Y_MIM - 3.6 - 0.6
+rect("m5", -X_END, Y_M5 - 1.0, X_END, Y_M5 + 0.6, "VSSA")
+for net, size, x0, tab in mims:
+    rect("m5", x0 - 0.6, Y_M5, x0 + size + 0.6, Y_MIM - size, "VSSA")
+# VSSA straps at both ends: the rails, the Metal4 bus and the plates
+for s in (-1, 1):
+    sx = s * (X_END - 0.3)
+    ys = [Y_VSS, rail_y[(B3.name, "b")]]
+    for yv in ys:
+        via23(sx, yv, "VSSA")
+    stack(sx, Y_M5, "VSSA", "m3", "m5")
+    stack(sx, Y_VSS, "VSSA", "m3", "m4")
+    rect("m3", sx - 0.1, Y_M5, sx + 0.1, Y_VSS + 0.145, "VSSA")
+
+if __name__ == "__main__":
+    S.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/lumas_refdrv.gds",
+            layers=("m1", "m2", "m3", "m4", "m5"))

@@ -269,7 +269,7 @@ for group, s in ((MIM_L, 1), (MIM_R, -1)):
                 tab += dx
                 break
         mims.append((net, size, x0, tab))
-        x += s * (size + 1.5)                    # Metal5 plates abut (VSSA); TopMetal1 plates 2.3 apart
+        x += s * (size + 2.5)                    # TopMetal1 plates 3.6 apart: a tab may move 1 um
         port_drop.setdefault("mim:" + net, tab)
 
 # ---- tracks: each channel's nets packed on Metal2 tracks, 0.44 apart --------------
@@ -352,6 +352,25 @@ CAP = 36.5
 Y_BOT = Y_MIM - CAP - 0.6 - 0.4
 
 # ---- devices, stubs and tracks ---------------------------------------------------------
+vias = {}
+
+
+def pin_via(ch, net, x, ty):
+    """A stub's Via1 on its track; a second stub of the net within 0.4 um (an N and
+    a P gate of one net, 10 to 20 nm apart) joins the first one's on Metal1."""
+    for vx in vias.get((ch, net), []):
+        if abs(vx - x) < 0.4:
+            rect("m1", min(vx, x) - 0.08, ty - 0.2, max(vx, x) + 0.08, ty + 0.2, net)   # the stubs' overlap, no notch
+            return
+    vias.setdefault((ch, net), []).append(x)
+    via12(x, ty, net)
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+psd_rows = {}
 for bank in (B1, B2, B3):
     n = bank.name
     for row, x0, dev in bank.cols:
@@ -360,6 +379,8 @@ for bank in (B1, B2, B3):
         top = row == "t"
         ya = row_edge[(n, "t")] if top else row_edge[(n, "b")] - h
         S.pcell(dev.kind, x0, ya, w="%gu" % (dev.wf * len(dev.gates)), l="%gu" % dev.l, ng=len(dev.gates))
+        if dev.kind == "pmos":
+            psd_rows.setdefault((n, row), []).append((x0, ya, x0 + g["w"], ya + h))
         rail = bank.rails[0] if top else bank.rails[1]
         edge, s = (ya, -1) if top else (ya + h, 1)
         hw = max(dev.l, 0.30) / 2
@@ -370,8 +391,8 @@ for bank in (B1, B2, B3):
             rect("cont", gx - 0.08, edge + s * 0.25, gx + 0.08, edge + s * 0.41)
             rect("m1", gx - 0.08, edge + s * 0.20, gx + 0.08, edge + s * 0.46, net)
             ty = track_y[(n + ".g", net)]
-            rect("m1", gx - 0.08, edge + s * 0.33, gx + 0.08, ty, net)
-            via12(gx, ty, net)
+            rect("m1", gx - 0.08, edge + s * 0.33, gx + 0.08, ty + s * 0.2, net)    # 0.2 past: Metal1 area
+            pin_via(n + ".g", net, gx, ty)
         for k, net in enumerate(dev.strips):
             bx1, by1, bx2, by2 = g["m1"][k]
             rect("m1", x0 + bx1, ya + by1, x0 + bx2, ya + by2, net)
@@ -385,18 +406,25 @@ for bank in (B1, B2, B3):
             if (ch, net) not in track_of:
                 continue
             if len(chan_nets[ch][net]) == 1 and net not in spine_x:
-                continue                          # a series node: its strip alone
+                rect("m1", sx - 0.08, y0, sx + 0.08, y0 + (0.45 if top else -0.45), net)   # series node: Metal1 area
+                continue
             rect("m1", sx - 0.08, y0, sx + 0.08, ty, net)
-            via12(sx, ty, net)
+            pin_via(ch, net, sx, ty)
+
+# one pSD over each PMOS row: the PCells' own, 0.24 apart across a 0.6 um gap, would
+# leave notches under 0.31 um
+for boxes in psd_rows.values():
+    rect("psd", min(b[0] for b in boxes) - 0.18, min(b[1] for b in boxes) - 0.31,
+         max(b[2] for b in boxes) + 0.18, max(b[3] for b in boxes) + 0.31)
 
 for (ch, net), ty in track_y.items():
     xs = chan_nets[ch][net]
-    if len(xs) < 2 and net not in spine_x:
+    if len(xs) < 2 and net not in spine_x and net + "@" + ch not in spine_x:
         continue
     x1, x2 = min(xs) - 0.145, max(xs) + 0.145
     if x2 - x1 < 0.8:
         x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
-    rect("m2", x1, ty - 0.1, x2, ty + 0.1, net)
+    rect("m2", snap(x1 - 0.0025), ty - 0.1, snap(x2 + 0.0025), ty + 0.1, net)
 
 # ---- spines: one Metal3 line a net through its channels -------------------------------
 BANK_OF = {"sw": B1, "lg": B2, "ct": B3}
@@ -411,8 +439,9 @@ for key, sx in spine_x.items():
         continue
     net = key
     ys = [track_y[(ch, net)] for ch in channels_of.get(net, [])]
-    for yv in ys:
-        via23(sx, yv, net)
+    if len(ys) > 1 or net[:3] in ("BP_", "DB_"):
+        for yv in ys:
+            via23(sx, yv, net)
     if net.startswith("BP_") or net.startswith("DB_"):
         ys.append(0.0)                            # out at the array edge
         label("m3", sx, -0.1, net)
@@ -427,8 +456,11 @@ for key, dx in port_drop.items():
     ty = track_y[(ch, key)]
     via23(dx, ty, key)
     via34(dx, ty, key)
+    rect("m3", dx - 0.1, ty - 0.4, dx + 0.1, ty + 0.4, key)          # Metal3 area
     rect("m4", dx - 0.1, Y_BOT, dx + 0.1, ty + 0.145, key)
     label("m4", dx, Y_BOT + 0.1, key)
+
+STACK_X = [s * (UC + k * W + U_STACK) for s in (-1, 1) for k in range(len(SLOTS))] + [-X_END + 0.3, X_END - 0.3]
 
 # ---- rails: substrate ties on VSSA, n-well ties on VDDA and VREF ------------------------
 rails = {(B1.name, "t"): "VREF", (B1.name, "b"): "VSSA", (B2.name, "b"): "VDDA", (B3.name, "b"): "VSSA"}
@@ -446,7 +478,8 @@ for key, net in rails.items():
     rect("m2", x1, ry - 0.2, x2, ry + 0.2, net)
     vx = x1 + 0.5
     while vx < x2 - 0.4:                         # Metal1 and Metal2 of a rail joined every 2 um
-        rect("v1", vx - 0.095, ry - 0.095, vx + 0.095, ry + 0.095)
+        if all(abs(vx - sx) > 0.6 for sx in STACK_X):
+            rect("v1", vx - 0.095, ry - 0.095, vx + 0.095, ry + 0.095)
         vx += 2.0
     label("m2", x1 + 1.5, ry, net) if key in ((B1.name, "t"), (B1.name, "b"), (B2.name, "b")) else None
 # n-wells: VREF over the switch PMOS row, VDDA over bank 2's and bank 3's PMOS rows
@@ -455,7 +488,7 @@ rect("nwell", -X_END - 0.5, row_edge[(B2.name, "b")] + 0.8, X_END + 0.5, row_edg
 
 # ---- VREF: TopMetal1 bus over the edge rail, down at every slot ------------------------
 rect("tm1", -X_END, Y_VREF - 1.5, X_END, Y_VREF + 1.5, "VREF")
-stack_x = [s * (UC + k * W + U_STACK) for s in (-1, 1) for k in range(len(SLOTS))]
+stack_x = STACK_X[:-2]
 for sx in stack_x:
     stack(sx, Y_VREF, "VREF", "m1", "m5")
     rect("m5", sx - 0.31, Y_VREF - 0.31, sx + 0.31, Y_VREF + 0.31, "VREF")

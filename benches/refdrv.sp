@@ -3,7 +3,8 @@
 * ============================================================================
 * each plate loaded by its group's cap_cmim units to its side's TOP, held at
 * VCM; VREF through 100 ohm as benches/converter.inc feeds it
-* EN rises with the MSB test code and DTH 0 -> 1 (s3); then one slot a
+* EN rises with the MSB test code and DTH 0 -> 1 (s3), every plate from the
+* complement (driven from the start, EN low from s1); then one slot a
 * group, each group's P and N D swap (4, 3, 2, 1, 0, dummy), DTH 1 -> 0;
 * DSH rises at the end (s13)
 * bp_err_mv: worst |plate - its level| over the 14 plates, 8 ns after each
@@ -11,7 +12,7 @@
 * (DTH = 1 for DB_P, 0 for DB_N), 0 V else
 
 .param slot=12.5n tr=100p
-.param ten={3*slot}
+.param ten1={slot} ten={3*slot}
 .param tf4={4*slot} tf3={5*slot} tf2={6*slot} tf1={7*slot} tf0={8*slot}
 .param tf5={9*slot} tfd={10*slot} tdsh={13*slot}
 
@@ -24,21 +25,23 @@ VTP topp 0 {vref*13/18}
 VTN topn 0 {vref*13/18}
 
 * ---- controller's edges: 100 ps at {vdd}, 100 ohm source ----
-VEN  enx  0 PWL(0 0 {ten} 0 {ten+tr} {vdd})
+* EN high from the start with the complement of the test code, so that every
+* plate starts driven and crosses VREF/2 at EN's rise; EN low from s1 to s3
+VEN  enx  0 PWL(0 {vdd} {ten1} {vdd} {ten1+tr} 0 {ten} 0 {ten+tr} {vdd})
 VDSH dshx 0 PWL(0 0 {tdsh} 0 {tdsh+tr} {vdd})
 VDTH dthx 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tfd} {vdd} {tfd+tr} 0)
 * the MSB test code from EN's rise: DP4, DN3..DN0, DN5 at 1
 VDP4 dp4x 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tf4} {vdd} {tf4+tr} 0)
-VDN4 dn4x 0 PWL(0 0 {tf4} 0 {tf4+tr} {vdd})
-VDP3 dp3x 0 PWL(0 0 {tf3} 0 {tf3+tr} {vdd})
+VDN4 dn4x 0 PWL(0 {vdd} {ten} {vdd} {ten+tr} 0 {tf4} 0 {tf4+tr} {vdd})
+VDP3 dp3x 0 PWL(0 {vdd} {ten} {vdd} {ten+tr} 0 {tf3} 0 {tf3+tr} {vdd})
 VDN3 dn3x 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tf3} {vdd} {tf3+tr} 0)
-VDP2 dp2x 0 PWL(0 0 {tf2} 0 {tf2+tr} {vdd})
+VDP2 dp2x 0 PWL(0 {vdd} {ten} {vdd} {ten+tr} 0 {tf2} 0 {tf2+tr} {vdd})
 VDN2 dn2x 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tf2} {vdd} {tf2+tr} 0)
-VDP1 dp1x 0 PWL(0 0 {tf1} 0 {tf1+tr} {vdd})
+VDP1 dp1x 0 PWL(0 {vdd} {ten} {vdd} {ten+tr} 0 {tf1} 0 {tf1+tr} {vdd})
 VDN1 dn1x 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tf1} {vdd} {tf1+tr} 0)
-VDP0 dp0x 0 PWL(0 0 {tf0} 0 {tf0+tr} {vdd})
+VDP0 dp0x 0 PWL(0 {vdd} {ten} {vdd} {ten+tr} 0 {tf0} 0 {tf0+tr} {vdd})
 VDN0 dn0x 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tf0} {vdd} {tf0+tr} 0)
-VDP5 dp5x 0 PWL(0 0 {tf5} 0 {tf5+tr} {vdd})
+VDP5 dp5x 0 PWL(0 {vdd} {ten} {vdd} {ten+tr} 0 {tf5} 0 {tf5+tr} {vdd})
 VDN5 dn5x 0 PWL(0 0 {ten} 0 {ten+tr} {vdd} {tf5} {vdd} {tf5+tr} 0)
 REN  enx  EN  100
 RDSH dshx DSH 100

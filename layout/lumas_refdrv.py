@@ -5,13 +5,13 @@
 # Schematic: cells/lumas_refdrv.spice.
 #
 # Floorplan, um; x = 0 is the P/N mirror axis (P left), y = 0 the array edge:
-#   slots from the axis out: 5 (dummy), 4, 3, 2, 1, 0, dither; N mirrors P
+#   slots from the axis out: dither, 5 (dummy), 4, 3, 2, 1, 0; N mirrors P
 #   bank 1 (at the edge): the switches, PMOS in one n-well on VREF, NMOS
 #     below; VREF rail at the edge under a TopMetal1 bus, VSSA rail below
 #   bank 2: each leg's D buffer, NAND and NOR behind its switches; the dummy
 #     short TG on the axis
-#   bank 3: EN delay, dither latch, DSH logic; the enables rise to bank 2 on
-#     the axis, the dither legs' gates (pin, nin) at the two ends
+#   bank 3: EN delay, dither latch, DSH logic; the enables and the dither
+#     legs' gates (pin, nin) rise to banks 2 and 1 beside the axis
 #   below: the 2 pF MIM on the axis, the delay MIMs at the sides
 # Wiring: Metal1 stubs to Metal2 tracks in the channels beside each row,
 #   Metal3 spines across channels, Metal4 from the logic inputs to the
@@ -105,7 +105,7 @@ class Bank:
 # ---- floorplan -----------------------------------------------------------------
 UC = 2.4           # half of the axis column: the dummy short TG and the enables' spines
 W = 6.2            # a leg's slot: three logic columns of up to 1.46 um, 0.6 um apart
-SLOTS = ["5", "4", "3", "2", "1", "0", "D"]
+SLOTS = ["D", "5", "4", "3", "2", "1", "0"]     # the dither legs next to their latch, on the axis
 SW = {"4": (4.8, 2.4), "3": (2.4, 1.2), "2": (1.2, 0.6), "1": (0.6, 0.3), "0": (0.3, 0.15),
       "5": (0.3, 0.15), "D": (0.3, 0.15)}          # switch widths PMOS, NMOS (the schematic's)
 U_BP = 3.5         # BP's spine in the slot, the switches centred on it
@@ -155,7 +155,7 @@ for side in ("P", "N"):
         B1.add("b", *at(side, u0, U_BP - dn.g["w"] / 2, dn))
         spine_x[bp] = s * (u0 + U_BP)
         if slot == "D":
-            spine_x[gp] = s * (u0 + U_NAND + 0.15)
+            spine_x[gp] = s * (u0 + 0.1)      # between the enables' spines and bank 3's columns
             continue
         # the leg's logic: D buffer, NAND(ENE, dd) -> gp, NOR(ENEB, dd) -> gn
         ene, eneb = ("ene5", "eneb5") if slot == "5" else ("ene", "eneb")
@@ -183,6 +183,9 @@ for net, x in (("ene", -2.0), ("eneb", -1.5), ("sh", -1.0), ("shb", 1.0), ("ene5
 # ---- bank 3: EN delay, dither latch, DSH logic; P row on top (VDDA) ------------
 # columns (P, N), each pair's gates in the same order; a TG or keeper whose two
 # halves have different gates gets a column each
+# left, from the far end to the axis: EN delay, then the dither latch with its
+# outputs (pin, nin) at the axis; right, from the axis out: the DSH logic with
+# its outputs (sh, shb, ene5, eneb5) at the axis
 CT_LEFT = [
     (P(0.45, ["EN", "enb"], ["enb", "VDDA", "e1"]), N(0.15, ["EN", "enb"], ["enb", "VSSA", "e1"])),   # XME0, XME1
     (P(0.45, ["e1", "e2"], ["e2", "VDDA", "e3"]), N(0.15, ["e1", "e2"], ["e2", "VSSA", "e3"])),       # XME2, XME3
@@ -195,8 +198,6 @@ CT_LEFT = [
     (P(0.45, ["ene"], ["ldb", "VDDA"]), N(0.15, ["ene"], ["ldb", "VSSA"])),                           # XMLD
     (P(0.45, ["le", "ldb"], ["tlo", "VDDA", "tlo"]), N(0.3, ["le", "ldb"], ["tlo", "tl1", "VSSA"])),  # tlo NAND
     (P(0.45, ["tlo"], ["tl", "VDDA"]), N(0.15, ["tlo"], ["tl", "VSSA"])),                             # XMLI
-]
-CT_RIGHT = [
     (None, N(0.3, ["tlo"], ["t3", "x"])),                                                            # XMXN
     (P(0.3, ["tl"], ["t3", "x"], l=0.13), None),                                                     # XMXP
     (P(0.9, ["x"], ["y", "VDDA"]), N(0.3, ["x"], ["y", "VSSA"])),                                    # XMY
@@ -205,15 +206,17 @@ CT_RIGHT = [
     (None, N(0.3, ["VDDA"], ["y", "pin"])),                                                          # XMPIN
     (P(0.3, ["VSSA"], ["y", "pin"], l=0.13), None),                                                  # XMPIP
     (P(0.45, ["y"], ["nin", "VDDA"]), N(0.15, ["y"], ["nin", "VSSA"])),                              # XMNI
-    (P(0.45, ["DSH", "hb"], ["hb", "VDDA", "h1"]), N(0.15, ["DSH", "hb"], ["hb", "VSSA", "h1"])),    # XMH0, XMH1
-    (P(0.45, ["h1", "h2"], ["h2", "VDDA", "hd"]), N(0.15, ["h1", "h2"], ["h2", "VSSA", "hd"])),      # XMH2, XMH3
-    (P(0.9, ["h1", "hd"], ["hxb", "hx1", "VDDA"]), N(0.15, ["h1", "hd"], ["hxb", "VSSA", "hxb"])),   # hxb NOR
-    (P(0.45, ["hxb"], ["hx", "VDDA"]), N(0.15, ["hxb"], ["hx", "VSSA"])),                            # XMHI
-    (P(0.9, ["eneb", "hx"], ["ene5", "ene51", "VDDA"]), N(0.15, ["eneb", "hx"], ["ene5", "VSSA", "ene5"])),  # ene5 NOR
-    (P(0.45, ["ene5"], ["eneb5", "VDDA"]), N(0.15, ["ene5"], ["eneb5", "VSSA"])),                    # XM5B
+]
+CT_RIGHT = [
+    (P(0.45, ["shb"], ["sh", "VDDA"]), N(0.15, ["shb"], ["sh", "VSSA"])),                            # XMSI
     (P(0.45, ["h1", "hd", "eneb5"], ["shb", "VDDA", "shb", "VDDA"]),
      N(0.45, ["h1", "hd", "eneb5"], ["shb", "sh1", "sh2", "VSSA"])),                                 # shb NAND3
-    (P(0.45, ["shb"], ["sh", "VDDA"]), N(0.15, ["shb"], ["sh", "VSSA"])),                            # XMSI
+    (P(0.45, ["ene5"], ["eneb5", "VDDA"]), N(0.15, ["ene5"], ["eneb5", "VSSA"])),                    # XM5B
+    (P(0.9, ["eneb", "hx"], ["ene5", "ene51", "VDDA"]), N(0.15, ["eneb", "hx"], ["ene5", "VSSA", "ene5"])),  # ene5 NOR
+    (P(0.45, ["hxb"], ["hx", "VDDA"]), N(0.15, ["hxb"], ["hx", "VSSA"])),                            # XMHI
+    (P(0.9, ["h1", "hd"], ["hxb", "hx1", "VDDA"]), N(0.15, ["h1", "hd"], ["hxb", "VSSA", "hxb"])),   # hxb NOR
+    (P(0.45, ["h1", "h2"], ["h2", "VDDA", "hd"]), N(0.15, ["h1", "h2"], ["h2", "VSSA", "hd"])),      # XMH2, XMH3
+    (P(0.45, ["DSH", "hb"], ["hb", "VDDA", "h1"]), N(0.15, ["DSH", "hb"], ["hb", "VSSA", "h1"])),    # XMH0, XMH1
 ]
 GAP = 0.6
 XC_LEFT = -UC - 0.4           # bank 3 keeps clear of the axis column's spines
@@ -252,11 +255,11 @@ def gap_after(k):
 
 
 # the inputs leave bank 3 in the gap after their first column
-port_drop["EN"], port_drop["DTH"], port_drop["DSH"] = gap_after(0), gap_after(5), gap_after(len(CT_LEFT) + 8)
+port_drop["EN"], port_drop["DTH"], port_drop["DSH"] = gap_after(0), gap_after(5), gap_after(len(CT_LEFT) + 7)
 
 # ---- the delay MIMs: under bank 3 at the two sides, the 2 pF MIM on the axis ----
 MIM_L = [("e1", 3.6), ("e2", 3.6), ("e3", 3.6), ("enbd", 3.6)]                       # XCE1..4, 20 fF
-MIM_R = [("hd", 2.53), ("h2", 2.53), ("t3", 2.53), ("t2", 2.53), ("t1", 2.53)]       # XCH3, XCH2, XCT3..1
+MIM_R = [("t1", 2.53), ("t2", 2.53), ("t3", 2.53), ("h2", 2.53), ("hd", 2.53)]       # XCT1..3, XCH2, XCH3
 D_LINES = sorted(port_drop.values())
 mims = []                     # (net, size, lower-left x, tab x)
 for group, s in ((MIM_L, 1), (MIM_R, -1)):
@@ -264,8 +267,9 @@ for group, s in ((MIM_L, 1), (MIM_R, -1)):
     for net, size in group:
         x0 = x if s > 0 else x - size
         tab = x0 + size / 2
-        for dx in (0, 0.7, -0.7, 1.0, -1.0):     # the stack's Metal4 pad clear of the inputs' lines
-            if all(abs(tab + dx - d) > 0.65 for d in D_LINES):
+        for dx in (0, 0.5, -0.5, 0.7, -0.7, 1.0, -1.0, 1.2, -1.2):   # the stack clear of the inputs'
+            if all(abs(tab + dx - d) > 0.65 for d in D_LINES) and \
+                    all(abs(tab + dx - v) > 0.45 for v in spine_x.values()):     # lines and of the spines
                 tab += dx
                 break
         mims.append((net, size, x0, tab))
@@ -295,13 +299,19 @@ for ch, nets in chan_nets.items():
 track_of = {}                 # (channel, net) -> track index
 n_tracks = {}
 for ch in chans:
+    if ch == "lg.g":          # ene and eneb, 80 um across the legs and moving apart, a track
+        for k, net in enumerate(("ene", "ene5", "eneb", "eneb5", "sh", "", "shb")):     # between them;
+            if net:                           # the TG's two gates meet at x = 0: a free track between
+                track_of[(ch, net)] = k
     if ch == "sw.g":          # the switches' gates: PMOS on the upper track, NMOS on the lower, one
         for net in chan_nets[ch]:       # free between (the two stubs meet at one x)
             track_of[(ch, net)] = 1 if net in ("pin", "nin") else 0 if net.endswith(".gp") else 2
         n_tracks[ch] = 3
         continue
-    ends = []
+    ends = [99.0] * (7 if ch == "lg.g" else 0)
     for net, xs in sorted(chan_nets.get(ch, {}).items(), key=lambda kv: min(kv[1])):
+        if (ch, net) in track_of:
+            continue
         lo, hi = min(xs) - 0.5, max(xs) + 0.5       # 0.8 um at least (Metal2 area), 0.21 apart
         for k, end in enumerate(ends):
             if end < lo:
@@ -349,7 +359,8 @@ y = bank_y(B3, y)
 Y_TV = y - 1.3                 # the MIMs' TopVia1 row
 Y_MIM = Y_TV - 1.3             # top of every MIM
 CAP = 36.5
-Y_BOT = Y_MIM - CAP - 0.6 - 0.4
+Y_CAP = rail_y[(B1.name, "b")] - 2.0       # the 2 pF MIM's top edge: over bank 2 and bank 3
+Y_BOT = min(Y_CAP - CAP, Y_MIM - 3.6) - 1.0
 
 # ---- devices, stubs and tracks ---------------------------------------------------------
 vias = {}
@@ -509,9 +520,12 @@ for net, size, x0, tab in mims:
     ty = track_y[("ct.b", net)]
     via23(tab, ty, net)
     rect("m3", tab - 0.1, Y_TV, tab + 0.1, ty + 0.145, net)
-# the 2 pF MIM on the axis: its TopMetal1 plate up to the VREF bus, 6 um wide
-S.pcell("cmim", -CAP / 2, Y_MIM - CAP, w="%gu" % CAP, l="%gu" % CAP)
-rect("tm1", -3.0, Y_MIM - 2.0, 3.0, Y_VREF, "VREF")
+# the 2 pF MIM on the axis, over the legs' logic and bank 3 (no MIM rule bars
+# devices under it; its Metal5 plate on VSSA shields them): its edge 2 um
+# behind the switch bank, its TopMetal1 plate joined to the VREF bus by a
+# 6 um strap over the axis column, 8 um long (0.03 ohm)
+S.pcell("cmim", -CAP / 2, Y_CAP - CAP, w="%gu" % CAP, l="%gu" % CAP)
+rect("tm1", -3.0, Y_CAP - 2.0, 3.0, Y_VREF, "VREF")
 # lower plates: one Metal5 strip under the delay MIMs' row, into the big plate
 Y_M5 = Y_MIM - 3.6 - 0.6
 rect("m5", -X_END, Y_M5 - 1.0, X_END, Y_M5 + 0.6, "VSSA")

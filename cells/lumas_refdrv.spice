@@ -52,9 +52,9 @@ XCVREF VREF VSSA cap_cmim w=36.5u l=36.5u
 * leaks least (7 nA/um at ff_hot, more at longer L). Keeps power-down low.
 
 * ---- EN: delayed rise, fast fall -----------------------------------------------
-* input inverter on VDDA
-XME0N enb EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XME0P enb EN VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* input inverter on VDDA, twice minimum: drives the ene NOR's 0.9u pull-down
+XME0N enb EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XME0P enb EN VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
 * four delay stages, minimum inverters each loaded by a 20 fF MIM, against
 * the sampler's two stages of 10 fF: ene rises 0.51 ns (ff_hot), 0.79 ns (tt),
 * 1.37 ns (ss_cold) after the input TGs' NMOS gates fall through VDDA/2
@@ -73,14 +73,17 @@ XME4P enbd e3 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
 XCE4  enbd VSSA cap_cmim w=3.6u l=3.6u
 * ene = NOR(enb, enbd): rises only after the delayed copy, falls as soon as
 * enb rises (fast turn-off); fans out to 10 NAND inputs, the dummy gating,
-* eneb and the dither latch's inverter (about 16 fF)
-XMENN1 ene enb  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMENN2 ene enbd VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+* eneb and the dither latch's inverter: 48 fF of wire across the legs
+* (extracted layout), so the pull-down is 0.9u (0.3u for the 16 fF once
+* estimated kept the drivers on 1.2 ns longer at ff_hot)
+XMENN1 ene enb  VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMENN2 ene enbd VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
 XMENP1 ene1 enbd VDDA VDDA sg13_lv_pmos w=1.8u l=0.2u
 XMENP2 ene  enb  ene1 VDDA sg13_lv_pmos w=1.8u l=0.2u
-* eneb fans out to 10 NOR inputs and the dummy gating (about 15 fF)
-XMEBN eneb ene VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-XMEBP eneb ene VDDA VDDA sg13_lv_pmos w=1.2u l=0.2u
+* eneb fans out to 10 NOR inputs and the dummy gating: 51 fF of wire
+* (extracted), three times the 15 fF once estimated, so three times the width
+XMEBN eneb ene VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u
+XMEBP eneb ene VDDA VDDA sg13_lv_pmos w=3.6u l=0.2u
 
 * ---- DSH: dummy drivers off, then the dummy short -----------------------------
 * input inverter on VDDA and a buffer
@@ -103,13 +106,16 @@ XMHXP1 hx1 hd VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
 XMHXP2 hxb h1 hx1  VDDA sg13_lv_pmos w=0.9u l=0.2u
 XMHIN  hx hxb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XMHIP  hx hxb VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
-* dummy enable ene5 = NOR(eneb, hx) = ene AND NOT(DSH or delayed DSH)
-XM5EN1 ene5 eneb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XM5EN2 ene5 hx   VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XM5EP1 ene51 hx  VDDA VDDA sg13_lv_pmos w=0.9u l=0.2u
-XM5EP2 ene5 eneb ene51 VDDA sg13_lv_pmos w=0.9u l=0.2u
-XM5BN  eneb5 ene5 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-XM5BP  eneb5 ene5 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u
+* dummy enable ene5 = NOR(eneb, hx) = ene AND NOT(DSH or delayed DSH);
+* ene5 and eneb5 carry 23 and 18 fF of wire (extracted) out to the dummy
+* legs, so the NOR as the ene NOR and the inverter about 2x XMEB's old size
+* (at minimum the dummy plates were 36 mV off 8 ns after EN at ss_cold)
+XM5EN1 ene5 eneb VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+XM5EN2 ene5 hx   VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+XM5EP1 ene51 hx  VDDA VDDA sg13_lv_pmos w=1.8u l=0.2u
+XM5EP2 ene5 eneb ene51 VDDA sg13_lv_pmos w=1.8u l=0.2u
+XM5BN  eneb5 ene5 VSSA VSSA sg13_lv_nmos w=1.0u l=0.13u
+XM5BP  eneb5 ene5 VDDA VDDA sg13_lv_pmos w=2.4u l=0.2u
 * short gate: shb = NAND(h1, hd, eneb5): closes only after the delay AND once
 * the dummy enable is down (interlock); opens as soon as DSH (h1) falls
 XMSHN1 shb h1 sh1 VSSA sg13_lv_nmos w=0.45u l=0.13u

@@ -105,7 +105,7 @@ class Bank:
 # ---- floorplan -----------------------------------------------------------------
 UC = 2.4           # half of the axis column: the dummy short TG and the enables' spines
 W = 6.2            # a leg's slot: three logic columns of up to 1.46 um, 0.6 um apart
-SLOTS = ["D", "5", "4", "3", "2", "1", "0"]     # the dither legs next to their latch, on the axis
+SLOTS = ["5", "D", "4", "3", "2", "1", "0"]     # dummy legs at the axis (their short), dither legs beside
 SW = {"4": (4.8, 2.4), "3": (2.4, 1.2), "2": (1.2, 0.6), "1": (0.6, 0.3), "0": (0.3, 0.15),
       "5": (0.3, 0.15), "D": (0.3, 0.15)}          # switch widths PMOS, NMOS (the schematic's)
 U_BP = 3.5         # BP's spine in the slot, the switches centred on it
@@ -185,15 +185,15 @@ for net, x in (("ene", -2.0), ("eneb", -1.5), ("sh", -1.0), ("shb", 1.0), ("ene5
 # halves have different gates gets a column each
 # left, from the far end to the axis: EN delay, then the dither latch with its
 # outputs (pin, nin) at the axis; right, from the axis out: the DSH logic with
-# its outputs (sh, shb, ene5, eneb5) at the axis
+# its outputs (sh, shb, ene5, eneb5) at the axis, then DTH's delay beside its
+# MIMs
 CT_LEFT = [
-    (P(0.45, ["EN", "enb"], ["enb", "VDDA", "e1"]), N(0.15, ["EN", "enb"], ["enb", "VSSA", "e1"])),   # XME0, XME1
+    (P(0.9, ["EN"], ["enb", "VDDA"]), N(0.3, ["EN"], ["enb", "VSSA"])),                              # XME0
+    (P(0.45, ["enb"], ["VDDA", "e1"]), N(0.15, ["enb"], ["VSSA", "e1"])),                            # XME1
     (P(0.45, ["e1", "e2"], ["e2", "VDDA", "e3"]), N(0.15, ["e1", "e2"], ["e2", "VSSA", "e3"])),       # XME2, XME3
     (P(0.45, ["e3"], ["enbd", "VDDA"]), N(0.15, ["e3"], ["enbd", "VSSA"])),                           # XME4
-    (P(1.8, ["enb", "enbd"], ["ene", "ene1", "VDDA"]), N(0.3, ["enb", "enbd"], ["ene", "VSSA", "ene"])),  # ene NOR
-    (P(1.2, ["ene"], ["eneb", "VDDA"]), N(0.5, ["ene"], ["eneb", "VSSA"])),                           # XMEB
-    (P(0.45, ["DTH", "tb"], ["tb", "VDDA", "t1"]), N(0.15, ["DTH", "tb"], ["tb", "VSSA", "t1"])),     # XMT0, XMT1
-    (P(0.45, ["t1", "t2"], ["t2", "VDDA", "t3"]), N(0.15, ["t1", "t2"], ["t2", "VSSA", "t3"])),       # XMT2, XMT3
+    (P(1.8, ["enb", "enbd"], ["ene", "ene1", "VDDA"]), N(0.9, ["enb", "enbd"], ["ene", "VSSA", "ene"])),  # ene NOR
+    (P(1.2, ["ene"] * 3, ["eneb", "VDDA", "eneb", "VDDA"]), N(0.5, ["ene"] * 3, ["eneb", "VSSA", "eneb", "VSSA"])),  # XMEB
     (P(0.45, ["EN", "lb"], ["lb", "VDDA", "le"]), N(0.15, ["EN", "lb"], ["lb", "VSSA", "le"])),       # XMLE0, XMLE1
     (P(0.45, ["ene"], ["ldb", "VDDA"]), N(0.15, ["ene"], ["ldb", "VSSA"])),                           # XMLD
     (P(0.45, ["le", "ldb"], ["tlo", "VDDA", "tlo"]), N(0.3, ["le", "ldb"], ["tlo", "tl1", "VSSA"])),  # tlo NAND
@@ -211,12 +211,14 @@ CT_RIGHT = [
     (P(0.45, ["shb"], ["sh", "VDDA"]), N(0.15, ["shb"], ["sh", "VSSA"])),                            # XMSI
     (P(0.45, ["h1", "hd", "eneb5"], ["shb", "VDDA", "shb", "VDDA"]),
      N(0.45, ["h1", "hd", "eneb5"], ["shb", "sh1", "sh2", "VSSA"])),                                 # shb NAND3
-    (P(0.45, ["ene5"], ["eneb5", "VDDA"]), N(0.15, ["ene5"], ["eneb5", "VSSA"])),                    # XM5B
-    (P(0.9, ["eneb", "hx"], ["ene5", "ene51", "VDDA"]), N(0.15, ["eneb", "hx"], ["ene5", "VSSA", "ene5"])),  # ene5 NOR
+    (P(1.2, ["ene5"] * 2, ["eneb5", "VDDA", "eneb5"]), N(0.5, ["ene5"] * 2, ["eneb5", "VSSA", "eneb5"])),  # XM5B
+    (P(1.8, ["eneb", "hx"], ["ene5", "ene51", "VDDA"]), N(0.9, ["eneb", "hx"], ["ene5", "VSSA", "ene5"])),  # ene5 NOR
     (P(0.45, ["hxb"], ["hx", "VDDA"]), N(0.15, ["hxb"], ["hx", "VSSA"])),                            # XMHI
     (P(0.9, ["h1", "hd"], ["hxb", "hx1", "VDDA"]), N(0.15, ["h1", "hd"], ["hxb", "VSSA", "hxb"])),   # hxb NOR
     (P(0.45, ["h1", "h2"], ["h2", "VDDA", "hd"]), N(0.15, ["h1", "h2"], ["h2", "VSSA", "hd"])),      # XMH2, XMH3
     (P(0.45, ["DSH", "hb"], ["hb", "VDDA", "h1"]), N(0.15, ["DSH", "hb"], ["hb", "VSSA", "h1"])),    # XMH0, XMH1
+    (P(0.45, ["t1", "t2"], ["t2", "VDDA", "t3"]), N(0.15, ["t1", "t2"], ["t2", "VSSA", "t3"])),       # XMT2, XMT3
+    (P(0.45, ["DTH", "tb"], ["tb", "VDDA", "t1"]), N(0.15, ["DTH", "tb"], ["tb", "VSSA", "t1"])),     # XMT0, XMT1
 ]
 GAP = 0.6
 XC_LEFT = -UC - 0.4           # bank 3 keeps clear of the axis column's spines
@@ -255,26 +257,40 @@ def gap_after(k):
 
 
 # the inputs leave bank 3 in the gap after their first column
-port_drop["EN"], port_drop["DTH"], port_drop["DSH"] = gap_after(0), gap_after(5), gap_after(len(CT_LEFT) + 7)
+port_drop["EN"], port_drop["DSH"], port_drop["DTH"] = gap_after(0), gap_after(len(CT_LEFT) + 7), gap_after(len(CT_LEFT) + 9)
 
 # ---- the delay MIMs: under bank 3 at the two sides, the 2 pF MIM on the axis ----
 MIM_L = [("e1", 3.6), ("e2", 3.6), ("e3", 3.6), ("enbd", 3.6)]                       # XCE1..4, 20 fF
 MIM_R = [("t1", 2.53), ("t2", 2.53), ("t3", 2.53), ("h2", 2.53), ("hd", 2.53)]       # XCT1..3, XCH2, XCH3
 D_LINES = sorted(port_drop.values())
+CAP = 36.5                    # the 2 pF MIM's side
 mims = []                     # (net, size, lower-left x, tab x)
+CT_SPINES = [spine_x[n] for n in {n for ch in ("ct.t", "ct.g", "ct.b") for n, _ in pins[ch]} if n in spine_x]
+
+
+def tab_place(x0, size):
+    """The tab's x over the MIM, its stack clear of the inputs' Metal4 lines and
+    of the Metal3 spines; None if there is none."""
+    for dx in (0, 0.3, -0.3, 0.5, -0.5, 0.7, -0.7, 0.9, -0.9):
+        tab = x0 + size / 2 + dx
+        if all(abs(tab - d) > 0.65 for d in D_LINES) and all(abs(tab - v) > 0.45 for v in CT_SPINES):
+            return tab
+    return None
+
+
 for group, s in ((MIM_L, 1), (MIM_R, -1)):
     x = -s * (X_END - 0.3)
     for net, size in group:
         x0 = x if s > 0 else x - size
-        tab = x0 + size / 2
-        for dx in (0, 0.5, -0.5, 0.7, -0.7, 1.0, -1.0, 1.2, -1.2):   # the stack clear of the inputs'
-            if all(abs(tab + dx - d) > 0.65 for d in D_LINES) and \
-                    all(abs(tab + dx - v) > 0.45 for v in spine_x.values()):     # lines and of the spines
-                tab += dx
-                break
+        tab = tab_place(x0, size)
+        while tab is None:                       # the MIM moves inwards, 0.5 um at a time
+            x += s * 0.5
+            x0 = x if s > 0 else x - size
+            tab = tab_place(x0, size)
         mims.append((net, size, x0, tab))
-        x += s * (size + 2.5)                    # TopMetal1 plates 3.6 apart: a tab may move 1 um
+        x += s * (size + 2.5)                    # TopMetal1 plates 3.6 apart: a tab may move 0.9 um
         port_drop.setdefault("mim:" + net, tab)
+    assert abs(x - s * 2.5) > CAP / 2 + 1.0, "the delay MIMs reach the 2 pF MIM"
 
 # ---- tracks: each channel's nets packed on Metal2 tracks, 0.44 apart --------------
 chans = ["sw.t", "sw.g", "sw.b", "lg.t", "lg.g", "lg.b", "ct.t", "ct.g", "ct.b"]
@@ -308,7 +324,13 @@ for ch in chans:
             track_of[(ch, net)] = 1 if net in ("pin", "nin") else 0 if net.endswith(".gp") else 2
         n_tracks[ch] = 3
         continue
+    if ch.startswith("ct.") and ("ene" in chan_nets[ch] or "eneb" in chan_nets[ch]):
+        for net, k in (("ene", 0), ("eneb", 2)):          # bank 3's ene and eneb a track apart too
+            if net in chan_nets[ch]:
+                track_of[(ch, net)] = k
     ends = [99.0] * (7 if ch == "lg.g" else 0)
+    if ch.startswith("ct."):
+        ends = [99.0 if (ch, "ene") in track_of else -99.0, -99.0, 99.0 if (ch, "eneb") in track_of else -99.0]
     for net, xs in sorted(chan_nets.get(ch, {}).items(), key=lambda kv: min(kv[1])):
         if (ch, net) in track_of:
             continue
@@ -358,7 +380,6 @@ y = bank_y(B2, y)
 y = bank_y(B3, y)
 Y_TV = y - 1.3                 # the MIMs' TopVia1 row
 Y_MIM = Y_TV - 1.3             # top of every MIM
-CAP = 36.5
 Y_CAP = rail_y[(B1.name, "b")] - 2.0       # the 2 pF MIM's top edge: over bank 2 and bank 3
 Y_BOT = min(Y_CAP - CAP, Y_MIM - 3.6) - 1.0
 

@@ -43,7 +43,8 @@ XMSN BP gn VSSA VSSA sg13_lv_nmos w=wn l=0.13u
 * 2.0 pF (36.5 um square): VREF comes through 100 ohm. When EN applies the
 * MSB test code the cap holds the dip to 27 to 38 mV, and the 100 ohm x 2 pF
 * = 0.2 ns recovery leaves < 0.01 mV of droop 8 ns after EN (frontend bench).
-* lower (Metal5) plate on VSSA, so its substrate parasitic sits on ground
+* lower (Metal5) plate on VSSA, so its substrate parasitic sits on ground;
+* drawn over the legs' logic, 2 um behind the switches, on the VREF bus
 XCVREF VREF VSSA cap_cmim w=36.5u l=36.5u
 
 * ---- Logic on VDDA ------------------------------------------------------------

@@ -5,14 +5,21 @@
 # Schematic: cells/lumas_refdrv.spice.
 #
 # Floorplan, um; x = 0 is the P/N mirror axis (P left), y = 0 the array edge:
-#   slots from the axis out: dither, 5 (dummy), 4, 3, 2, 1, 0; N mirrors P
+#   slots from the axis out: 5 (dummy), dither, 4, 3, 2, 1, 0; each port on
+#     the edge above its own switches, N the mirror image of P
 #   bank 1 (at the edge): the switches, PMOS in one n-well on VREF, NMOS
-#     below; VREF rail at the edge under a TopMetal1 bus, VSSA rail below
-#   bank 2: each leg's D buffer, NAND and NOR behind its switches; the dummy
-#     short TG on the axis
+#     below; the VREF rail at the edge under a TopMetal1 bus, the VSSA rail
+#     under a Metal4 bus, both stacked down in every slot
+#   bank 2: each leg's D buffer, NAND and NOR behind its own switches; the
+#     dummy short TG on the axis between the two dummy legs
 #   bank 3: EN delay, dither latch, DSH logic; the enables and the dither
 #     legs' gates (pin, nin) rise to banks 2 and 1 beside the axis
-#   below: the 2 pF MIM on the axis, the delay MIMs at the sides
+#   the 2 pF MIM over banks 2 and 3 on the axis, 2 um behind the switch bank;
+#     the delay MIMs below bank 3 at the sides
+# Matching: a P leg and its N twin are mirror images (devices, tracks and
+#   spines), so a group's P and N plates see the same wiring; every slot has
+#   the same logic, only the switches' fingers differ (1.2 um PMOS and 0.6 um
+#   NMOS fingers, centred on the slot's BP spine).
 # Wiring: Metal1 stubs to Metal2 tracks in the channels beside each row,
 #   Metal3 spines across channels, Metal4 from the logic inputs to the
 #   bottom edge; BP and DB leave on Metal3 at the array edge.
@@ -237,7 +244,6 @@ x = UC + 0.4
 for col in CT_RIGHT:
     ct_cols.append((x, col))
     x += width(col) + GAP
-X_CT = (ct_cols[0][0], x - GAP)
 for x, (top, bot) in ct_cols:
     B3.add("t", x, top)
     B3.add("b", x, bot)

@@ -162,7 +162,7 @@ for side in ("P", "N"):
         B1.add("b", *at(side, u0, U_BP - dn.g["w"] / 2, dn))
         spine_x[bp] = s * (u0 + U_BP)
         if slot == "D":
-            spine_x[gp] = s * (u0 + 0.1)      # between the enables' spines and bank 3's columns
+            spine_x[gp] = s * (u0 + 0.1)      # the slot's inner edge, clear of its BP spine and stacks
             continue
         # the leg's logic: D buffer, NAND(ENE, dd) -> gp, NOR(ENEB, dd) -> gn
         ene, eneb = ("ene5", "eneb5") if slot == "5" else ("ene", "eneb")
@@ -519,7 +519,8 @@ for key, net in rails.items():
         if all(abs(vx - sx) > 0.6 for sx in STACK_X):
             rect("v1", vx - 0.095, ry - 0.095, vx + 0.095, ry + 0.095)
         vx += 2.0
-    label("m2", x1 + 1.5, ry, net) if key in ((B1.name, "t"), (B1.name, "b"), (B2.name, "b")) else None
+    if key != (B3.name, "b"):                    # one port label a supply
+        label("m2", x1 + 1.5, ry, net)
 # n-wells: VREF over the switch PMOS row, VDDA over bank 2's and bank 3's PMOS rows
 rect("nwell", -X_END - 0.5, Y_VREF + 0.7, X_END + 0.5, row_edge[(B1.name, "t")] - 0.8)
 rect("nwell", -X_END - 0.5, row_edge[(B2.name, "b")] + 0.8, X_END + 0.5, row_edge[(B3.name, "t")] - 0.8)

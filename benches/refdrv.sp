@@ -1,22 +1,16 @@
 * ============================================================================
 * refdrv.sp: reference drivers alone, plate settling
 * ============================================================================
-* each plate loaded by its group's cap_cmim units to its side's TOP, held at
-* VCM; VREF through 100 ohm as benches/converter.inc feeds it
-* EN rises with the MSB test code and DTH 0 -> 1 (s3), every plate from the
-* complement (driven from the start, EN low from s1); then one slot a
-* group, each group's P and N D swap (4, 3, 2, 1, 0, dummy), DTH 1 -> 0;
-* DSH rises at the end (s13)
-* bp_err_mv: worst |plate - its level| over the 14 plates, 8 ns after each
-* port edge (EN's and every flip's); a plate's level is VREF's node for D = 1
-* (DTH = 1 for DB_P, 0 for DB_N), 0 V else
+* bp_err_mv: worst |plate - its level| over the 14 plates, 8 ns after EN's
+* edge and after each group's flip; a plate's level is VREF's node for D = 1
+* (DTH = 1 for DB_P, 0 for DB_N), else 0 V
 
 .param slot=12.5n tr=100p
 .param ten1={slot} ten={3*slot}
 .param tf4={4*slot} tf3={5*slot} tf2={6*slot} tf1={7*slot} tf0={8*slot}
 .param tf5={9*slot} tfd={10*slot} tdsh={13*slot}
 
-* ---- supplies ----
+* ---- supplies: VREF through 100 ohm as benches/converter.inc feeds it ----
 VDDA vdda 0 {vdd}
 VREFS vrefs 0 {vref}
 RREF vrefs vref 100
@@ -24,7 +18,8 @@ RREF vrefs vref 100
 VTP topp 0 {vref*13/18}
 VTN topn 0 {vref*13/18}
 
-* ---- controller's edges: 100 ps at {vdd}, 100 ohm source ----
+* ---- controller's edges: 100 ps at {vdd}, 100 ohm source; one group's flip a
+* slot from s4 (P and N D swap: 4, 3, 2, 1, 0, dummy), DTH back at s10, DSH at s13 ----
 * EN high from the start with the complement of the test code, so that every
 * plate starts driven and crosses VREF/2 at EN's rise; EN low from s1 to s3
 VEN  enx  0 PWL(0 {vdd} {ten1} {vdd} {ten1+tr} 0 {ten} 0 {ten+tr} {vdd})
@@ -64,7 +59,7 @@ XRD bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
 + db_p db_n DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 EN DSH DTH
 + vref vdda 0 lumas_refdrv
 
-* ---- loads: the groups' units, upper plate on TOP ----
+* ---- loads: each group's units, upper plate on its side's TOP ----
 XCP4 topp bp_p4 cap_cmim w=2.53u l=2.53u m=16
 XCP3 topp bp_p3 cap_cmim w=2.53u l=2.53u m=8
 XCP2 topp bp_p2 cap_cmim w=2.53u l=2.53u m=4

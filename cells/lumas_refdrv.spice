@@ -140,13 +140,16 @@ XLP3 BP_P3 DP3 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=2.4u wn=1.2u
 XLP2 BP_P2 DP2 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=1.2u wn=0.6u
 XLP1 BP_P1 DP1 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=0.6u wn=0.3u
 XLP0 BP_P0 DP0 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
-XLP5 BP_P5 DP5 ene5 eneb5 VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
+* the dummy legs at three times a unit's: the drawn dummy plate carries 3.4
+* units with its wiring (signoff extract) and its enable ene5 comes 1.3 ns
+* after ene at ss_cold; at 0.3u it stood 26 mV short 8 ns after EN there
+XLP5 BP_P5 DP5 ene5 eneb5 VREF VDDA VSSA lumas_refdrv_leg wp=0.9u wn=0.45u
 XLN4 BP_N4 DN4 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=4.8u wn=2.4u
 XLN3 BP_N3 DN3 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=2.4u wn=1.2u
 XLN2 BP_N2 DN2 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=1.2u wn=0.6u
 XLN1 BP_N1 DN1 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=0.6u wn=0.3u
 XLN0 BP_N0 DN0 ene  eneb  VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
-XLN5 BP_N5 DN5 ene5 eneb5 VREF VDDA VSSA lumas_refdrv_leg wp=0.3u wn=0.15u
+XLN5 BP_N5 DN5 ene5 eneb5 VREF VDDA VSSA lumas_refdrv_leg wp=0.9u wn=0.45u
 
 * ---- Dither leg: DTH to DB_P and DB_N --------------------------------------------
 * DTH moves at s1 (track), s3 and s13. At s3 it comes on the CLK edge on which

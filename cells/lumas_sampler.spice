@@ -5,8 +5,14 @@
 * hundred ps later through a loaded inverter chain, and at track start turn
 * on two more loaded stages later, once the drivers are high-Z.
 * Input gates: 0.6u + 0.6u a 10 fF unit, L = 0.13u: 184 kohm um at 0.55 V,
-* ss_cold (measured), 3.1 ns a unit, 12 time constants in the 37.5 ns track;
-* every group has the same RC. PMOS bulks on VDDA, NMOS on VSSA.
+* ss_cold (measured), 3.1 ns a unit, 12 time constants in the 37.5 ns track.
+* The drawn plates carry their wiring: each group's plate over its units' own
+* capacitance is 1.83 (group 4), 2.05, 2.13, 2.43, 2.76 and 3.43 (dummy) at
+* the drawn arrays, drivers and sampler (signoff extract, P and N averaged;
+* the mesh, the tracks and the pairs' coupling); the smaller groups' gates
+* widen by their ratio to group 4's, so every group keeps one RC (5.7 ns at
+* 0.55 V, ss_cold: 6.5 time constants in the track). PMOS bulks on VDDA,
+* NMOS on VSSA.
 .subckt lumas_sampler VINP VINN BP_P5 BP_P4 BP_P3 BP_P2 BP_P1 BP_P0
 + BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 TOPP TOPN VCM TRACK TOPSW VREF VDDA VSSA
 
@@ -94,45 +100,45 @@ XMTR3N2 tr3 tr2d VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 * series pull-up at twice the inverter's width: the late edge, not hurried
 XMTR3P1 tr3x tr2d VDDA VDDA sg13_lv_pmos w=1.8u l=0.2u
 XMTR3P2 tr3  tr2  tr3x VDDA sg13_lv_pmos w=1.8u l=0.2u
-* trb drives the PMOS gates of all input TGs (2 x 32 x 0.6 = 38.4 um, about
-* 70 fF)
+* trb drives the PMOS gates of all input TGs (2 x 21.4 = 42.8 um, about
+* 78 fF)
 XMTR4N trb tr3 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMTR4P trb tr3 VDDA VDDA sg13_lv_pmos w=2.4u l=0.2u
-* tr drives the NMOS gates of all input TGs (38.4 um)
+* tr drives the NMOS gates of all input TGs (42.8 um)
 XMTR5N tr trb VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMTR5P tr trb VDDA VDDA sg13_lv_pmos w=2.4u l=0.2u
 
-* ---- Input TGs, P side: width = units x 0.6 um --------------------------------
+* ---- Input TGs, P side: width = units x 0.6 um x the plate's ratio to group 4's
 * group 4, 16 units: 9.6 um
 XMIP4N BP_P4 tr  VINP VSSA sg13_lv_nmos w=9.6u l=0.13u ng=4
 XMIP4P BP_P4 trb VINP VDDA sg13_lv_pmos w=9.6u l=0.13u ng=4
-* group 3, 8 units: 4.8 um
-XMIP3N BP_P3 tr  VINP VSSA sg13_lv_nmos w=4.8u l=0.13u ng=2
-XMIP3P BP_P3 trb VINP VDDA sg13_lv_pmos w=4.8u l=0.13u ng=2
-* group 2, 4 units: 2.4 um
-XMIP2N BP_P2 tr  VINP VSSA sg13_lv_nmos w=2.4u l=0.13u
-XMIP2P BP_P2 trb VINP VDDA sg13_lv_pmos w=2.4u l=0.13u
-* group 1, 2 units: 1.2 um
-XMIP1N BP_P1 tr  VINP VSSA sg13_lv_nmos w=1.2u l=0.13u
-XMIP1P BP_P1 trb VINP VDDA sg13_lv_pmos w=1.2u l=0.13u
-* group 0, 1 unit: 0.6 um
-XMIP0N BP_P0 tr  VINP VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMIP0P BP_P0 trb VINP VDDA sg13_lv_pmos w=0.6u l=0.13u
-* dummy, 1 unit: 0.6 um
-XMIP5N BP_P5 tr  VINP VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMIP5P BP_P5 trb VINP VDDA sg13_lv_pmos w=0.6u l=0.13u
+* group 3, 8 units: 4.8 um x 2.05/1.83 = 5.4 um
+XMIP3N BP_P3 tr  VINP VSSA sg13_lv_nmos w=5.4u l=0.13u ng=4
+XMIP3P BP_P3 trb VINP VDDA sg13_lv_pmos w=5.4u l=0.13u ng=4
+* group 2, 4 units: 2.4 um x 2.13/1.83 = 2.8 um
+XMIP2N BP_P2 tr  VINP VSSA sg13_lv_nmos w=2.8u l=0.13u ng=2
+XMIP2P BP_P2 trb VINP VDDA sg13_lv_pmos w=2.8u l=0.13u ng=2
+* group 1, 2 units: 1.2 um x 2.43/1.83 = 1.6 um
+XMIP1N BP_P1 tr  VINP VSSA sg13_lv_nmos w=1.6u l=0.13u
+XMIP1P BP_P1 trb VINP VDDA sg13_lv_pmos w=1.6u l=0.13u
+* group 0, 1 unit: 0.6 um x 2.76/1.83 = 0.9 um
+XMIP0N BP_P0 tr  VINP VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMIP0P BP_P0 trb VINP VDDA sg13_lv_pmos w=0.9u l=0.13u
+* dummy, 1 unit: 0.6 um x 3.43/1.83 = 1.1 um
+XMIP5N BP_P5 tr  VINP VSSA sg13_lv_nmos w=1.1u l=0.13u
+XMIP5P BP_P5 trb VINP VDDA sg13_lv_pmos w=1.1u l=0.13u
 
 * ---- Input TGs, N side: the same -------------------------------------------------
 XMIN4N BP_N4 tr  VINN VSSA sg13_lv_nmos w=9.6u l=0.13u ng=4
 XMIN4P BP_N4 trb VINN VDDA sg13_lv_pmos w=9.6u l=0.13u ng=4
-XMIN3N BP_N3 tr  VINN VSSA sg13_lv_nmos w=4.8u l=0.13u ng=2
-XMIN3P BP_N3 trb VINN VDDA sg13_lv_pmos w=4.8u l=0.13u ng=2
-XMIN2N BP_N2 tr  VINN VSSA sg13_lv_nmos w=2.4u l=0.13u
-XMIN2P BP_N2 trb VINN VDDA sg13_lv_pmos w=2.4u l=0.13u
-XMIN1N BP_N1 tr  VINN VSSA sg13_lv_nmos w=1.2u l=0.13u
-XMIN1P BP_N1 trb VINN VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMIN0N BP_N0 tr  VINN VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMIN0P BP_N0 trb VINN VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMIN5N BP_N5 tr  VINN VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMIN5P BP_N5 trb VINN VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMIN3N BP_N3 tr  VINN VSSA sg13_lv_nmos w=5.4u l=0.13u ng=4
+XMIN3P BP_N3 trb VINN VDDA sg13_lv_pmos w=5.4u l=0.13u ng=4
+XMIN2N BP_N2 tr  VINN VSSA sg13_lv_nmos w=2.8u l=0.13u ng=2
+XMIN2P BP_N2 trb VINN VDDA sg13_lv_pmos w=2.8u l=0.13u ng=2
+XMIN1N BP_N1 tr  VINN VSSA sg13_lv_nmos w=1.6u l=0.13u
+XMIN1P BP_N1 trb VINN VDDA sg13_lv_pmos w=1.6u l=0.13u
+XMIN0N BP_N0 tr  VINN VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMIN0P BP_N0 trb VINN VDDA sg13_lv_pmos w=0.9u l=0.13u
+XMIN5N BP_N5 tr  VINN VSSA sg13_lv_nmos w=1.1u l=0.13u
+XMIN5P BP_N5 trb VINN VDDA sg13_lv_pmos w=1.1u l=0.13u
 .ends lumas_sampler

@@ -114,7 +114,7 @@ UC = 2.4           # half of the axis column: the dummy short TG and the enables
 W = 6.2            # a leg's slot: three logic columns of up to 1.46 um, 0.6 um apart
 SLOTS = ["5", "D", "4", "3", "2", "1", "0"]     # dummy legs at the axis (their short), dither legs beside
 SW = {"4": (4.8, 2.4), "3": (2.4, 1.2), "2": (1.2, 0.6), "1": (0.6, 0.3), "0": (0.3, 0.15),
-      "5": (0.3, 0.15), "D": (0.3, 0.15)}          # switch widths PMOS, NMOS (the schematic's)
+      "5": (0.9, 0.45), "D": (0.3, 0.15)}          # switch widths PMOS, NMOS (the schematic's)
 U_BP = 3.5         # BP's spine in the slot, the switches centred on it
 U_STACK = 1.0      # VREF and VSSA bus stacks in the slot, clear of every spine
 U_INV, U_NAND, U_NOR = 0.3, 2.36, 4.42

@@ -17,7 +17,8 @@
 # Ports: BP and TOP at the array edge (Metal2); VINP, VDDA, VREF, TOPSW,
 # TRACK at the top edge, VINN and VCM at the bottom edge, VSSA on the straps.
 # Matching: P and N mirror about the axis (extracted, every BP, TOP and VIN
-# pair within 0.01 fF); each group's slot is its TG scaled with its units.
+# pair within 0.01 fF); each group's slot is its TG, scaled with its plate's
+# drawn capacitance (cells/lumas_sampler.spice).
 import os
 import sys
 
@@ -50,7 +51,7 @@ XN = 1.5                # NMOS actives' left edge (tr's gate heads to its left)
 XPE = 7.3               # PMOS actives' right edge (trb's gate heads to its right)
 XV = 9.4                # VIN spines (Metal3); VCM's spine between them, on the axis
 PITCH_F = 0.51          # finger pitch at L = 0.13 um
-YS = 18.0               # VSSA straps at +-YS
+YS = 19.6               # VSSA straps at +-YS (room for the widened small groups)
 
 
 def tg(kind, ng, wf, x0, yb, heads_left):
@@ -70,13 +71,15 @@ def tg(kind, ng, wf, x0, yb, heads_left):
 # slots from the axis out: (name, ng, wf, strips from the axis outwards)
 # TOP between VCM strips, the least junction on the top plate; BP likewise
 # between VIN strips, less load on the reference drivers
+# (widths as cells/lumas_sampler.spice: each group's plate with its drawn
+# wiring; fingers of at most 2.4 um, the columns' room)
 SLOTS = [("TOP", 2, 2.0, ["VCM", "TOP", "VCM"]),     # 4u + 4u
          ("4", 4, 2.4, ["VIN", "BP", "VIN", "BP", "VIN"]),
-         ("3", 2, 2.4, ["VIN", "BP", "VIN"]),
-         ("2", 1, 2.4, ["VIN", "BP"]),
-         ("1", 1, 1.2, ["VIN", "BP"]),
-         ("0", 1, 0.6, ["VIN", "BP"]),
-         ("5", 1, 0.6, ["VIN", "BP"])]
+         ("3", 4, 1.35, ["VIN", "BP", "VIN", "BP", "VIN"]),
+         ("2", 2, 1.4, ["VIN", "BP", "VIN"]),
+         ("1", 1, 1.6, ["VIN", "BP"]),
+         ("0", 1, 0.9, ["VIN", "BP"]),
+         ("5", 1, 1.1, ["VIN", "BP"])]
 D_SLOT = {"TOP": 2.2, "4": 4.72}           # TOP TGs clear of the axis band's feeds; 1.2 to group 4
 GAP = 0.9                                  # slot to slot: 1.2 um between the nearest lines
 ports = {}                                 # port -> (x, y) of its label

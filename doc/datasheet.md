@@ -360,40 +360,160 @@ commit 380d8a1, before the tails grew); the rows keep ss_cold's.
 
 ![yield histogram](img/model_yield.png)
 
-## 11. Drawn core
+## 11. Drawn blocks
 
-lumas_core: the comparator with the shaper's switches and C_int in one cell,
-layout/lumas_core.py (KLayout's Python with the kit's PCells). C_int P and N
-are 2 x 32 units in columns P P N N | dummy | N N P P inside a ring of dummy
-units, both centroids on the middle column; the dither capacitor's 5 fF
-twins take the middle column's two dummy-row places under their own buses
-(P at the top, N at the bottom, mirrored), the column's other dummies tied
-by a TopMetal2 strap that crosses four P and four N columns alike. The main
-pair and the residue pair's two copies are three identical mirrored units,
-each with its own 1u/1u tail (a dummy clock pad mirrors the main tail's
-over the axis), so TOP and INT see equal wiring on both sides and the
-source nodes' parasitics scale by two. Zero DRC errors and an LVS match
-(signoff/core.toml, SIGNOFF PASS in CI run e94f736, with its own row: the
-extracted core decides 1 mV within 4 ns at every corner, 1.23 / 1.90 /
-1.04 ns at tt / ss_cold / ff_hot with TOP and INT at the running common
-modes, review C1). 85.3 x 66.8 um, 5699 um2; 299 fF of extracted wiring;
-INTP / INTN 54.1 / 53.8 fF, TOPP / TOPN 16.2 / 16.2 fF (extracted netlist
-of CI run e94f736).
+Every analog block is drawn by a short script of its own (layout/, with
+layout/draw.py's layers and primitives: KLayout's Python and the kit's
+PCells), has zero DRC errors and an LVS match in its own configuration of
+kind analog with one row on the block alone, and is simulated from its
+extracted netlist in every bench of signoff/lumas.toml. Only the controller
+stays logic. Each block's configuration was run whole with `signoff run`
+(SIGNOFF PASS) at commit 7b6b4cc; the figures below come from those runs
+unless a row names another.
+
+| block | script | size | own row (configuration) | tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| lumas_core: comparator, shaper, C_int | layout/lumas_core.py | 85.3 x 66.8 um, 5699 um2 | core_1mv_decision (signoff/core.toml) | see below |
+| lumas_cdac: both arrays | layout/lumas_cdac.py | 55.2 x 55.0 um, 3036 um2 | cdac_inl_rms, at most 0.01 LSB (signoff/cdac.toml) | 0.00090 / 0.00099 / 0.00086 LSB |
+| lumas_sampler | layout/lumas_sampler.py | 62.8 x 39.7 um, 2495 um2 | sampler_settling, at most 1 mV (signoff/sampler.toml) | 0.176 to 0.286 mV, worst at ss_cold |
+| lumas_refdrv | layout/lumas_refdrv.py | 94.4 x 48.4 um, 4571 um2 | refdrv_settling, at most 2.8 mV (signoff/refdrv.toml) | at most 0.0139 mV, at ss_cold |
+
+The blocks' areas add to 15,801 um2; the macro's assembly (the routes
+between the blocks, which cells/lumas_adc.spice still estimates) is not
+drawn.
+
+### 11.1 Arrays (lumas_cdac)
+
+P and N in one common-centroid placement: 8 x 8 active units of 10 fF
+cap_cmim (2.53 um square) inside a ring of dummy units whose plates both
+sit on VSSA. Rules, as the script states them:
+
+- Units: each its own 3.73 um Metal5 lower plate (the bottom plate) and
+  TopMetal1 upper plate (TOP), on a 4.45 um pitch with a 0.22 um VSSA
+  Metal5 strip between every two plates: each plate's rim is shielded from
+  its neighbours' TOP.
+- Columns P N N P N P P N: each side's centroid on the array's centre in x,
+  and the mirror x -> -x turns every P column into an N column, so a
+  linear x gradient cancels in every differential group weight.
+- Groups 4, 3 and 2 have 4, 2 and 1 units in every P column, centred; the
+  units beside the ring (one TOP neighbour less) are shared as the weights
+  go; groups 1, 0 and the dummy unit sit where their neighbours give the
+  array's mean coupling (their centroids are off centre in y; an x
+  gradient still cancels).
+- The 5 fF dither capacitors in the ring's two south corners, mirrored.
+- TOP: one TopVia2 a unit up to a TopMetal2 bus over its column, to
+  collectors north of the ring (TOPN on TopMetal1, TOPP on TopMetal2).
+  Bottom plates: Metal4 tracks under each row's plates (shielded from TOP
+  by the Metal5 plates and the mesh), a group's P and N tracks one mirrored
+  pair, down to Metal3 channels and out to the south edge, the array edge.
+
+![arrays' placement](img/lumas_cdac_placement.png)
+
+(layout/plot_arrays.py, from the script's placement tables.)
 
 | figure | schematic | extracted |
 |---|---|---|
-| a at tt / pole 1 - 3a | 0.4976 / -0.493 (the shaper bench's converter fit, 20 December 2026, before the dither plates) | 0.4839 / -0.452 (share bench, CI run e94f736) |
-| g at tt, the running common modes | 1.959 by balance (TOP load 330 fF, 20 December 2026) | 2.004 (model bench, CI run e94f736) |
-| 1 mV decision at ss_cold | 1.15 ns (20 December 2026) | 1.93 ns (comparator bench, CI run e94f736) |
+| DAC INL rms, differential, 32 codes, nominal (cdac_inl_rms) | 4.2e-6 LSB at tt (the numerical floor) | 0.00090 / 0.00099 / 0.00086 LSB |
+| worst group error, each side alone, nominal | 1.2e-5 LSB at tt | 0.00109 / 0.00102 / 0.00131 LSB |
+| worst group error, 30 mismatch samples at ss_cold (dacratio_err) | 0.0294 LSB (CI run e94f736, one side) | 0.0314 LSB, sigma 0.0044 (`signoff sim ... dacratio --corner ss_cold`, commit 7b6b4cc) |
+| TOPP to TOPN | 0 | 21.2 fF |
+| TOP to VSSA and substrate | (25 fF estimated, the route included) | 12.1 (P) / 13.6 (N) fF |
+| bottom plates' own wiring, group 4 / dummy | - | 118 / 13.8 fF (P side) |
+
+The planted layout fault of signoff/cdac.toml (group 1's P bottom-plate
+wire taken on along the north edge under TOPN's collector; LVS still
+matches) raises the INL to 0.027 to 0.033 LSB and fails the row at every
+corner; the circuit fault of signoff/lumas.toml (one unit of group 3 on
+group 2's plate) patches the schematic and this script alike.
+
+The interleaved columns' five P/N boundaries put 21 fF between TOPP and
+TOPN, which the differential share counts twice: the drawn arrays took a
+from 0.484 to 0.511 at tt. C_int is trimmed by two units a side in the
+core's dummy-row places (P over P columns on the top row, N under N columns
+on the bottom row), and the share bench now holds the drawn sampler in
+place of its 5 fF estimate:
+
+| shaper bench (benches/share.sp), tt / ss_cold / ff_hot | a | pole 1 - 3a |
+|---|---|---|
+| schematic arrays, 25 fF of estimated TOP wiring, no trim (commit 5850446) | 0.4839 / 0.4848 / 0.4829 | -0.452 / -0.454 / -0.449 |
+| drawn arrays, no trim (commit f0f08ee's core; share bench as commit f25927e) | 0.5108 / 0.5097 / 0.5119 | -0.532 / -0.529 / -0.536 |
+| drawn arrays and sampler, C_int trimmed (commit 47d37f3 onwards) | 0.4994 / 0.4980 / 0.5007 | -0.498 / -0.494 / -0.502 |
+
+### 11.2 Sampler (lumas_sampler)
+
+The input transmission gates in two columns at the array edge (NMOS, then
+PMOS in an n-well), fingers along y, one slot a group from the axis out:
+the top-plate gates, groups 4, 3, 2, 1, 0 and the dummy; each group's
+bottom-plate strips leave on Metal2 to its port at the edge, beside its
+gate; P above the axis and N below, mirrored (every BP, TOP and VIN pair
+within 0.01 fF extracted). The logic rows across the axis, the delay loads
+below them; the VCM divider's 18 rhigh segments in one row with a dummy at
+each end under the 1 pF VCM MIM; VCM on Metal5 away from the gate feeds.
+
+The drawn plates carry 1.8 to 3.5 times their units' own capacitance (the
+arrays' mesh and tracks, the pairs' coupling, the drivers' and the
+sampler's wiring; signoff extract). The smaller groups' input gates are
+widened by their plate's ratio to group 4's, so every group keeps one RC:
+3 and 2 and 1 and 0 and the dummy 5.4, 2.8, 1.6, 0.9 and 1.1 um (were 4.8,
+2.4, 1.2, 0.6 and 0.6). Before that the dummy plate's time constant at
+ss_cold was about 10 ns, and the frontend row's input settling read
+2.7 mV there (limit 1 mV); after it, 0.47 mV.
+
+| figure (sampler bench, full-scale step from 1 kohm) | schematic | extracted |
+|---|---|---|
+| bottom plate minus input at TOPSW's edge, worst group, tt / ss_cold / ff_hot | 0.014 / 0.039 / 0.049 mV (before the widening) | 0.176 to 0.286 mV, worst at ss_cold |
+| TOP's wiring, P / N | - | 2.54 / 2.54 fF (2.08 of it to VCM) |
+
+### 11.3 Reference drivers (lumas_refdrv)
+
+Slots at the array edge from the axis out: the dummy leg, the dither leg,
+groups 4, 3, 2, 1, 0, each 6.2 um wide, its switches (PMOS in one n-well
+on VREF, NMOS below) under its own port; behind them each leg's buffer,
+NAND and NOR, then the enable delay, the dither latch and the DSH logic; N
+the mirror image of P. VREF runs on a 3 um TopMetal1 bus over the switch
+row, stacked down in every slot; the 2 pF VREF MIM lies over the legs'
+logic 2 um behind the switches, joined to the bus by a 6 um TopMetal1 strap
+8 um long (about 0.03 ohm).
+
+The drawn enable nets carry about three times the estimated wire (ene
+48 fF, eneb 51 fF, ene5 23 fF, eneb5 18 fF): their drivers are enlarged
+(cells/lumas_refdrv.spice gives each size's reason). The dummy plate
+carries 3.4 units with its wiring and its enable comes 1.3 ns after the
+data legs' at ss_cold: its legs went from 0.3u/0.15u to 0.9u/0.45u, which
+took the frontend row's plate error 8 ns after EN at ss_cold from 26.4 mV
+to 0.11 mV (limit 2.8 mV).
+
+| figure (refdrv bench: group loads of kit units, VREF through 100 ohm) | schematic | extracted |
+|---|---|---|
+| worst plate error 8 ns after enable or a D flip | 0.0001 / 0.0001 / 0.0318 mV (before the dummy legs grew) | at most 0.0139 mV (ss_cold) |
+| VREF's dip after EN, tt / ss_cold / ff_hot | - | 42.9 / 33.1 / 52.6 mV, under 0.056 mV 8 ns later (before the dummy legs grew) |
+
+### 11.4 The core (lumas_core)
+
+The comparator with the shaper's switches and C_int in one cell. C_int P and
+N are 2 x 34 units in columns P P N N | dummy | N N P P inside a ring of
+dummy units, both centroids on the middle column: 32 a side in the columns
+and the two trim units a side in dummy-row places; the dither capacitor's
+5 fF twins take the middle column's two dummy-row places under their own
+buses. The main pair and the residue pair's two copies are three identical
+mirrored units, each with its own 1u/1u tail (a dummy clock pad mirrors the
+main tail's over the axis), so TOP and INT see equal wiring on both sides.
+Its own row: the extracted core decides 1 mV within 4 ns at every corner
+(signoff/core.toml, with the benches' TOP loads from the drawn arrays:
+30 fF a side and 21 fF from TOPP to TOPN).
+
+| figure | schematic | extracted |
+|---|---|---|
+| g at tt, the running common modes | 1.959 by balance (TOP load 330 fF, 20 December 2026) | see section 7 |
+| 1 mV decision at ss_cold | 1.15 ns (20 December 2026) | 1.93 ns (comparator bench, `signoff sim`, commit 7b6b4cc) |
 | energy a decision at tt | 262 fJ (20 December 2026) | 462 fJ (CI run e94f736) |
 
-TOP carries 25 fF of estimated wiring outside the core: the arrays' own
-plate wiring, taken from the drawn C_int array of the same 32 units
-(21.6 fF), plus the route; the arrays are not drawn yet.
-
 ![lumas_core layout](img/lumas_core_layout.png)
+![lumas_cdac layout](img/lumas_cdac_layout.png)
+![lumas_sampler layout](img/lumas_sampler_layout.png)
+![lumas_refdrv layout](img/lumas_refdrv_layout.png)
 
-(layout/plot_layout.py from the GDS that layout/lumas_core.py writes.)
+(layout/plot_layout.py from the GDS that each block's script writes.)
 
 ## 12. Controller: logic bench and flow
 

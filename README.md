@@ -10,9 +10,10 @@ powered down between bursts and wakes to a defined first code: the plain SAR
 code of its input, from a cleared integrator. The residue shares its charge
 with an integrating capacitor equal to the array (a = 0.5), and the
 comparator's residue pair weighs that state by g = 2, which gives the noise
-transfer (1 - 0.5 z^-1)/(1 + 0.5 z^-1). The comparator and the shaper are
-drawn as one cell, lumas_core, whose extracted netlist every converter bench
-simulates. Two static mode pins go beyond the specification: NS = 0 runs it
+transfer (1 - 0.5 z^-1)/(1 + 0.5 z^-1). Every analog block is drawn (the
+arrays, the sampler, the reference drivers, and the comparator with the
+shaper as one cell, lumas_core), and every transistor bench simulates their
+extracted netlists; only the controller is logic. Two static mode pins go beyond the specification: NS = 0 runs it
 as a plain SAR, and DITHER = 1 adds a high-pass dither (d = u[n] - u[n-1],
 u = +-1/4 LSB from a 23-bit LFSR, on a 5 fF plate a side) that removes the
 loop's DC dead bands and keeps 54 dB at every tone; the default (NS = 1,
@@ -22,13 +23,14 @@ DITHER = 0) is the specified converter.
  VINP/VINN --[lumas_sampler: input TGs]---------> bottom plates BP_P/BP_N[5:0]
    (1 kohm)        |                                  |  [lumas_refdrv: VREF/VSSA
                    | VCM = 13/18 VREF (rhigh          |   drivers, DSH centring, dither legs]
-                   |  divider, kept up in PD)  [lumas_cdac x2: 16 8 4 2 1 + dummy,
-                   v                                   10 fF cap_cmim units; 5 fF dither cap]
+                   |  divider, kept up in PD)  [lumas_cdac: P and N arrays in one
+                   |                            common centroid, 16 8 4 2 1 + dummy
+                   v                            10 fF cap_cmim units; 5 fF dither caps]
         [lumas_sampler: top-plate TGs] ---> TOPP/TOPN -------------------+
                                                 |                        |
- +--- lumas_core (drawn; extracted in every bench) ----------------------|-----+
+ +--- lumas_core ---------------------------------------------------------|-----+
  |                           [lumas_shaper: SHARE TGs,       main pair (x1)    |
- |                            CLEAR, C_int 32x10+5 fF  [lumas_comparator]--> OUTP/OUTN
+ |                            CLEAR, C_int 34x10+5 fF  [lumas_comparator]--> OUTP/OUTN
  |                            a side, common centroid]   residue pair          |
  |                                        |             (2 copies of main)     |
  |                                    INTP/INTN ----------------^              |
@@ -201,21 +203,22 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy (matplotlib for
 | path | what |
 |---|---|
 | `cells/lumas_sampler.spice` | input and top-plate transmission gates, VCM divider from VREF |
-| `cells/lumas_cdac.spice` | one side of the DAC: 32 separate 10 fF cap_cmim units and the 5 fF dither capacitor |
+| `cells/lumas_cdac.spice` | both arrays of the DAC: 2 x 32 separate 10 fF cap_cmim units and the 5 fF dither capacitors |
 | `cells/lumas_refdrv.spice` | bottom-plate drivers (high-Z while EN = 0), DSH centring gate, the dither legs (driven in every state), VREF decoupling |
-| `cells/lumas_shaper.spice` | C_int (with the dither capacitor's 5 fF twin), SHARE and CLEAR gates |
+| `cells/lumas_shaper.spice` | C_int (with its trim and the dither capacitor's 5 fF twin), SHARE and CLEAR gates |
 | `cells/lumas_comparator.spice` | double-tail comparator, main pair and two copies as the residue pair |
 | `cells/lumas_core.spice` | the drawn core's schematic: the shaper and the comparator |
-| `cells/lumas_adc.spice` | the analog core: the blocks and estimated wire loads |
-| `layout/lumas_core.py`, `layout/plot_layout.py` | the drawn core's layout script; a drawn block's picture |
+| `cells/lumas_adc.spice` | the analog core: the blocks and the estimated routes between them |
+| `layout/lumas_core.py`, `layout/lumas_cdac.py`, `layout/lumas_sampler.py`, `layout/lumas_refdrv.py` | each drawn block's layout script (`make layout`) |
+| `layout/draw.py`, `layout/plot_layout.py`, `layout/plot_arrays.py` | the kit's layers and drawing primitives; a drawn block's picture; the arrays' placement (`make layout-png`) |
 | `rtl/lumas_ctrl.sv` | the controller: 16-slot frame, SAR register, power-down and wake, the mode pins NS and DITHER, the dither LFSR |
 | `rtl/lumas_cosim.sv`, `benches/ctrl_cosim.inc` | the controller in ngspice through d_cosim (Icarus), with XSEEN |
-| `benches/*.sp`, `benches/*.py` | the transistor benches and their post scripts; `benches/model.py` (with its steps `model_blocks.py`, `model_trip.py`, `model_modes.py`) and `benches/yield.py`, the model's command benches; `benches/ns.sp` and `benches/dither.sp`, the modes' short runs at tt; `benches/dstep.sp`, the dither plates' step for the model; `benches/demo.sp`, `make demo`'s short run (no row) |
+| `benches/*.sp`, `benches/*.py` | the transistor benches and their post scripts; `benches/model.py` (with its steps `model_blocks.py`, `model_trip.py`, `model_modes.py`) and `benches/yield.py`, the model's command benches; `benches/ns.sp` and `benches/dither.sp`, the modes' short runs at tt; `benches/dstep.sp`, the dither plates' step for the model; `benches/demo.sp`, `make demo`'s short run (no row); `benches/dacratio.sp`, `benches/sampler.sp` and `benches/refdrv.sp`, the drawn blocks' own rows |
 | `benches/converter.inc`, `benches/numerics.inc`, `benches/running_cm.inc` | what every converter deck includes; the converter decks' tolerances and the step held through each decision; ss_cold's running common modes for the decks that hold TOP and INT from sources |
 | `model/lumas_analog.sv`, `model/lumas_model_tb.sv` | the real-number model of the analog core, and the controller around it (doc/model.md) |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2, and its timing (doc/flow.md) |
 | `signoff/lumas.toml` | the sign-off configuration; `signoff/lumas.limits.toml` is the locked copy of the specification's rows |
-| `signoff/core.toml` | the drawn core's sign-off: DRC, LVS, extraction, its own row, the planted layout fault |
+| `signoff/core.toml`, `signoff/cdac.toml`, `signoff/sampler.toml`, `signoff/refdrv.toml` | each drawn block's sign-off: DRC, LVS, extraction, one row of its own on the block alone, and the planted layout faults (core, arrays, sampler) |
 | `signoff/crossings/crossings.toml` | the crossed corners, outside CI (`make crossings`) |
 | `signoff/pending` | every row, part and planted fault not met or not built yet, with its reason |
 | `tests/ctrl_tb.sv` | self-checking Icarus testbench of the controller |
@@ -226,6 +229,6 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy (matplotlib for
 | `doc/params_tt.txt` | the model's parameters at tt for `make demo`, generated by benches/model.py (its first lines name the run) |
 | `tests/test_post.py`, `tests/cases/` | tests of the post scripts on generated records |
 | `tests/test_tools.py`, `tools/` | the results table, the CPU ledger (CPU-s and converter microseconds), the plots; tests of the ledger |
-| `tests/faults/` | the five planted faults, patches that signoff applies to a copy: layout (signoff/core.toml), two in circuits, one in the comparator bench (a copy that never decides) and one in the logic (signoff/lumas.toml) |
+| `tests/faults/` | the seven planted faults, patches that signoff applies to a copy: three in layouts (signoff/core.toml, cdac.toml, sampler.toml), two in circuits, one in the comparator bench (a copy that never decides) and one in the logic (signoff/lumas.toml) |
 | `doc/` | datasheet, review table, crossed corners, CPU ledger, the model and the flow |
 | `notes/failures.md` | design failures met, with cause and fix |

@@ -14,14 +14,14 @@ import tomllib
 
 # what a figure comes from, where signoff's netlist label does not say it:
 # the model's rows are the model's, with parameters from transistor runs
-SOURCE = {"model": "model (block runs: core extracted, rest schematic)",
-          "yield": "model (mismatch runs: core extracted, arrays schematic)",
+SOURCE = {"model": "model (block runs, every block extracted)",
+          "yield": "model (mismatch runs, core and arrays extracted)",
           "logic": "RTL (Icarus)", "flow": "routed netlist (OpenROAD)"}
 
 
 # figures of the model bench that are transistor runs' own, not the model's
 FIGURE_SOURCE = {"model.g": "block run in the model bench (core extracted)",
-                 "model.cm_deck_err_mv": "converter runs in the model bench (core extracted, rest schematic)"}
+                 "model.cm_deck_err_mv": "converter runs in the model bench (every block extracted)"}
 
 
 def source(row, rec):

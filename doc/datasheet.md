@@ -15,10 +15,11 @@ NS = 0 runs it as a plain SAR, DITHER = 1 adds a high-pass dither that
 removes the loop's DC dead bands and keeps 54 dB at every tone (section
 15). Every figure below names the run that made it and
 says where it comes from: "model" (model/lumas_analog.sv with parameters
-from transistor runs at the same corner), "extracted" (the drawn core,
-comparator and shaper, simulated from its extracted netlist; the sampler,
-drivers and arrays are schematics with estimated wire loads in the same
-runs), "schematic" (no drawn block in the run), "RTL" or "routed".
+from transistor runs at the same corner), "extracted" (every analog block in
+the run simulated from its drawn layout's extracted netlist, with estimated
+routes between the blocks; since the drawn arrays, sampler and drivers,
+section 11), "schematic" (a block's schematic in the run, as in the runs
+before them), "RTL" or "routed".
 
 ## 2. Operating conditions
 

@@ -566,15 +566,15 @@ signoff benches); RTL in Icarus, and the routed netlist.
 
 | item | value | from |
 |---|---|---|
-| VDDA, -3 dBFS at 5 MS/s, tt | 15.74 uW | extracted (power bench, CI run e94f736) |
-| VREF, same | 2.70 uW | extracted |
-| total of the specification's row (VDDA + VREF) | 18.4 uW (limit 30; 17.0 in CI run d85a80f, before the dither legs and the larger comparator tails) | extracted |
-| VDDA in power-down, ff_hot | 0.521 uA (limit 1) | extracted |
-| VREF in power-down (VCM divider) | 0.63 to 1.53 uA | schematic |
+| VDDA, -3 dBFS at 5 MS/s, tt | 19.44 uW | extracted (power bench, CI run bfa6c82) |
+| VREF, same | 4.71 uW | extracted |
+| total of the specification's row (VDDA + VREF) | 24.1 uW (limit 30; 18.4 in CI run e94f736 with the arrays, sampler and drivers as schematics, 17.0 in CI run d85a80f before the dither legs and the larger comparator tails) | extracted |
+| VDDA in power-down, ff_hot | 0.556 uA (limit 1; 0.521 in CI run e94f736) | extracted |
+| VREF in power-down (VCM divider) | 0.63 to 1.53 uA | extracted |
 | controller on VDDD | not simulated (RTL co-simulation) | |
-| drawn core | 5699 um2 | layout |
+| drawn blocks: core / arrays / sampler / drivers | 5699 / 3036 / 2495 / 4571 um2, 15,801 in all (section 11) | layout |
 | controller, routed | 5879 um2 of cells, 24455 um2 die (doc/flow.md) | routed |
-| arrays, sampler, drivers | not drawn | |
+| the macro, assembled | not drawn (signoff/pending, macro_assembly) | |
 
 Power is judged in the specified mode (DITHER = 0: the dither plates do not
 move). With DITHER = 1 each plate moves at most three times a frame: about
@@ -626,29 +626,29 @@ takes the comparator's trip characteristic (13 points out to 2.6 LSB of
 filter output, the mismatch deck's searches at the corner's running common
 modes) in place of a constant g.
 
-Model, CI run e94f736 (same records, window and bins as sndr_model; DC sweep
+Model, CI run bfa6c82 (same records, window and bins as sndr_model; DC sweep
 across code 16's LSB, 15.5 to 16.5 in 0.01-LSB steps, mean of 4032 codes
 after 64):
 
 | figure (model) | tt | ss_cold | ff_hot | limit (own row) |
 |---|---|---|---|---|
-| default: SNDR at 9.995 kHz / worst of eight tones | 58.53 / 55.34 dB | 58.66 / 55.11 dB | 58.37 / 55.06 dB | sndr_model 54 dB (9.995 kHz) |
-| NS = 0 (plain SAR): SNDR at 9.995 kHz | 46.71 dB | 46.57 dB | 46.70 dB | printed |
-| DITHER = 1: SNDR at 9.995 kHz | 56.62 dB | 56.66 dB | 56.67 dB | sndr_dither_db, 54 dB |
-| DITHER = 1: worst of eight tones (at) | 56.16 dB (38.1 kHz) | 56.14 dB (32.9 kHz) | 56.05 dB (27.4 kHz) | sndr_dither_worst8_db, 54 dB |
-| DITHER = 1: worst DC mean error over the sweep | 0.0145 LSB | 0.0138 LSB | 0.0153 LSB | dc_dither_err_lsb, 0.05 LSB |
-| DITHER = 0: worst DC mean error over the sweep | 0.1498 LSB | 0.1500 LSB | 0.1488 LSB | printed |
-| dither step dth (benches/dstep.sp, ideal 0.5) | 0.5007 LSB | 0.4999 LSB | 0.5016 LSB | |
-| g at 5 mV on INT / chord g at 2.2 LSB of filter output | 2.004 / 2.105 | 1.988 / 2.165 | 1.981 / 2.039 | comparator_g 1.9 to 2.1 (5 mV) |
-| main pair's fitted tanh scale | 5.69 LSB | 4.23 LSB | 7.45 LSB | |
+| default: SNDR at 9.995 kHz / worst of eight tones | 59.08 / 55.08 dB | 59.18 / 55.22 dB | 58.97 / 55.01 dB | sndr_model 54 dB (9.995 kHz) |
+| NS = 0 (plain SAR): SNDR at 9.995 kHz | 46.55 dB | 46.51 dB | 46.56 dB | printed |
+| DITHER = 1: SNDR at 9.995 kHz | 56.54 dB | 56.51 dB | 56.42 dB | sndr_dither_db, 54 dB |
+| DITHER = 1: worst of eight tones (at) | 56.08 dB (32.9 kHz) | 56.11 dB (32.9 kHz) | 56.07 dB (0.99 kHz) | sndr_dither_worst8_db, 54 dB |
+| DITHER = 1: worst DC mean error over the sweep | 0.0118 LSB | 0.0114 LSB | 0.0127 LSB | dc_dither_err_lsb, 0.05 LSB |
+| DITHER = 0: worst DC mean error over the sweep | 0.1500 LSB | 0.1500 LSB | 0.1495 LSB | printed |
+| dither step dth (benches/dstep.sp, ideal 0.5) | 0.5156 LSB | 0.5134 LSB | 0.5180 LSB | |
+| g at 5 mV on INT / chord g at 2.2 LSB of filter output | 2.012 / 2.093 | 2.004 / 2.155 | 1.981 / 2.032 | comparator_g 1.9 to 2.1 (5 mV) |
+| main pair's fitted tanh scale | 6.20 LSB | 4.54 LSB | 8.17 LSB | |
 
 The ideal loop (a = 0.5, g = 2, constant) gives 56.3 dB, 56.0 dB and
 0.016 LSB with dither and 0.16 LSB without. The trip characteristic raises
-g at large filter outputs (chord 2.17 at 2.2 LSB at ss_cold); the rows are
+g at large filter outputs (chord 2.16 at 2.2 LSB at ss_cold); the rows are
 judged by the model with the measured characteristic itself, and they hold
 at every corner, so the comparator was not linearised. The tanh scale is a
 summary: it fits the main pair as a tanh with the residue pairs linear
-(benches/model_trip.py), so it reads 4.2 LSB at ss_cold where the review's
+(benches/model_trip.py), so it reads 4.5 LSB at ss_cold where the review's
 estimate, from three chords, was about 3; it is not compared with the
 review's 2.4 LSB collapse point, which assumed another convention.
 
@@ -657,7 +657,8 @@ review's 2.4 LSB collapse point, which assumed another convention.
 ![DC transfer with and without dither](img/model_modes_dc.png)
 
 (`python3 tools/plot_model.py` on CI run e94f736's output at tt, the command
-behind `make plots`; model, with that run's parameters, and on the DC
+behind `make plots`, before the arrays, sampler and drivers were drawn, not
+made again; model, with that run's parameters, and on the DC
 plot the dc rows' two transistor points from the same run, each shown at
 its own place within an LSB: 8.3 at 16.3, 23.7 at 15.7.) Without dither the
 mean code stays flat over a third of every LSB (0.15 LSB error, a dead band
@@ -666,30 +667,34 @@ maximum stable input level is -0.25 dBFS in every mode: the codes clip at
 full scale and the loop does not run away (the level sweep's SNDR falls
 only by clipping).
 
-Short transistor runs at tt (CI run e94f736; extracted core, the other blocks
-schematic, the controller co-simulated):
+Short transistor runs at tt (CI run bfa6c82; every analog block extracted,
+the controller co-simulated):
 
 | figure | value | limit (own row) |
 |---|---|---|
 | NS = 0: codes unequal to the plain SAR code of their own sampled input, of the 12 judged (benches/ns.sp, 2.5 us) | 0 of 12 | ns_differ, 0 |
 | DITHER = 1 from power-down, INT preloaded, input 7.7: first code after release against the plain SAR code (benches/dither.sp, 2.55 us) | 0 (code 7 if dithered) | dither_first_code, 0 |
-| dither's differential step of TOP at EN against half the array's LSB step at TOP (46.66 mV), worst of the dithered frames | 0.14% | dither_step, 10% |
-| TOP's common-mode move across EN's and s13's plate moves | 0.196 mV | dither_cm, 1 mV |
+| dither's differential step of TOP at EN against half the array's LSB step at TOP (42.74 mV), worst of the dithered frames | 3.25% (0.14% in CI run e94f736, the arrays as schematics) | dither_step, 10% |
+| TOP's common-mode move across EN's and s13's plate moves | 0.205 mV | dither_cm, 1 mV |
 | codes unequal to the model's (doc/params_tt.txt, fed the run's sampled inputs and pin history) | 0 of 11 | printed |
 
-Circuit figures of the dither plates (CI run e94f736; frontend bench, the
-sampler, drivers and both arrays as schematics):
+Circuit figures of the dither plates (CI run bfa6c82; frontend bench, the
+sampler, drivers and both arrays extracted):
 
 | figure | tt | ss_cold | ff_hot | limit (own row) |
 |---|---|---|---|---|
-| plates move after the top-plate gates open at s3 | 1758 ps | 2870 ps | 1215 ps | frontend_dither_delay, > 0 |
-| plate's distance from its rail at the first CLKC rise (and at SHARE after s13) | 1e-5 % | 3e-8 % | 0.0015 % | frontend_dither_settling, 1 % |
-| TOP's common-mode step from the plates' move | 0.0008 mV | 0.0002 mV | 0.00015 mV | frontend_dither_cm, 1 mV |
-| TOP's differential step (half the array's LSB step) | 25.76 mV | 25.88 mV | 25.62 mV | |
-| dth: the plates' step against the B0 group's (benches/dstep.sp, model bench) | 0.5007 | 0.4999 | 0.5016 | ideal 0.5 |
+| plates move after the top-plate gates open at s3 | 3156 ps | 5141 ps | 2207 ps | frontend_dither_delay, > 0 |
+| plate's distance from its rail at the first CLKC rise (and at SHARE after s13) | 1e-5 % | 7e-5 % | 0.0015 % | frontend_dither_settling, 1 % |
+| TOP's common-mode step from the plates' move | 0.021 mV | 0.020 mV | 0.022 mV | frontend_dither_cm, 1 mV |
+| TOP's differential step (half the array's LSB step) | 22.63 mV | 22.95 mV | 22.26 mV | |
+| dth: the plates' step against the B0 group's (benches/dstep.sp, model bench) | 0.5156 | 0.5134 | 0.5180 | ideal 0.5 |
 
-CI run e94f736; the differential step is the frontend bench's, whose
-arrays carry no comparator or shaper on TOP.
+CI run bfa6c82; the differential step is the frontend bench's, whose
+arrays carry no comparator or shaper on TOP. With the drawn arrays the
+dither plate weighs 0.513 to 0.518 of the B0 group (0.500 to 0.502 as
+schematics): the dither capacitor's own wiring and its corner place in
+the ring add about 3% to its coupling to TOP; the model takes the
+measured dth.
 
 The dither plates' move at s1 reaches the input 25 ns before sampling:
 the input settling error at ss_cold reads 0.248 mV against 0.143 mV without

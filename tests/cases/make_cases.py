@@ -404,7 +404,7 @@ def case_results_table():
                  "weight": ["weight", "at least 1.9, at most 2.1", "2.05", "ss_cold (worst of ss_cold, tt)",
                             "block run in the model bench (core extracted)", run],
                  "modelled": ["modelled", "at least 54 dB", "58.3 dB", "tt (worst of tt)",
-                              "model (block runs: core extracted, rest schematic)", run],
+                              "model (block runs, every block extracted)", run],
                  "unrun": ["unrun", "at most 1", "no figure", "", "",
                            "not measured in this run (see signoff/pending)"],
                  "own": ["own", "at most 2 conversions", "2 conversions", "ff_hot (worst of ff_hot, tt)",

@@ -529,3 +529,46 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   VSSA shield beside the VIN and VCM spines, TRACK off tsb's spine; a longer
   TOPSW track along the gate channel then put 0.2 fF on ts (0.36 mV on both
   sides): short tracks, 0.24 mV.
+- **Drivers' first drawn cut: the dummy plates still moving 8 ns after EN at
+  ss_cold** (964.6 mV in the block's own bench). Cause: the enable nets'
+  drawn wire was about three times the estimate (ene 48 fF, eneb 51 fF,
+  ene5 23 fF, eneb5 18 fF); the drivers' turn-off at ff_hot also slowed
+  from 666 to 1884 ps, which would have eaten the 262 ps break-before-make
+  at track start. Fix: the layout reordered (the DSH and dither outputs at
+  the axis, ene and eneb a track apart) and the enable drivers enlarged
+  (XME0, the ene NOR's pull-downs, XMEB, the ene5 NOR, XM5B); turn-off
+  719 ps at ff_hot extracted.
+- **Drivers' bench read no figure at ss_cold.** The plates floated from the
+  operating point, so BP_P4 started at 0.75 V and never crossed VREF/2.
+  Fix: every plate driven with the opposite code from the start. A
+  measure named `dth` had also replaced the node `dth` in later reads:
+  the measures now have names no node uses.
+- **Drivers' DRC.** A narrow PMOS's pSD reaches 0.3 um past its active: one
+  pSD over each PMOS row. An N and a P gate of one net 10 to 175 nm apart
+  made merged Via1s (V1.a) and notches: one via a pair, the overlap filled.
+- **The drawn plates doubled the input gates' load.** With every block
+  drawn, the bottom plates carry 1.8 (group 4) to 3.5 (dummy) times their
+  units' capacitance (the arrays' mesh and tracks, the P/N pairs'
+  coupling, the drivers' and sampler's wiring); the dummy plate's time
+  constant at ss_cold, 0.55 V input, was about 10 ns and the frontend
+  row's input settling read 2.7 mV (limit 1 mV; 0.25 mV with the blocks as
+  schematics). Fix: the smaller groups' input gates widened by their
+  plate's ratio to group 4's (5.4, 2.8, 1.6, 0.9 and 1.1 um for groups 3,
+  2, 1, 0 and the dummy): 0.47 mV. The sampler's slots grew and its VSSA
+  straps moved out 1.6 um (a first build put BP_P5 too close to them).
+- **The dummy plate 26 mV short 8 ns after EN at ss_cold** (frontend row
+  frontend_plate_settling, limit 2.8 mV) once the drawn drivers and arrays
+  met: its enable ene5 comes 1.3 ns after ene, and its 0.3u/0.15u leg
+  drove 3.4 units. Fix: the dummy legs 0.9u/0.45u: 0.11 mV.
+- **frontend.sp's sampled charge read 1.56 / 1.84 mV at tt / ff_hot** with
+  the drawn arrays (0.61 / 0.80 before). Cause: the bench's charge sums
+  took each TOP as 34.5 units to ground and had no term for the arrays'
+  21 fF from TOPP to TOPN. Fix: the extracted capacitances in the sums
+  (36.74 P, 36.89 N units to ground, 2.12 between): 0.078 / 0.31 mV.
+- **Row running_cm_ss_cold failed in the CI run of commit 7b6b4cc**: 8.37
+  mV against 3. The converter's running common modes at ss_cold moved with
+  the drawn blocks from 0.660 / 0.663 V to 0.667 / 0.671 V (tt and ff_hot
+  did not move); benches/running_cm.inc takes the new ones.
+- **The sine deck took 64.0 minutes at ss_cold** in that CI run against its
+  75-minute limit (34.7 in CI run e94f736): the limit is 130 minutes, and
+  CI's cost stands in signoff/pending (ci_time_two_cores).

@@ -9,7 +9,8 @@ One row a case, from four reviews by reading: the plan's review (R1 to R7,
 its serious findings), the plan's second review (its cases 1 and 2, here S1
 and S2), the plan review, drawn core and model (D1 to D5), and the review of
 the benches and of the modes plan (B1 to B4, M1 to M5), and the review of
-the repairs (C1 to C5). B5 to B9 are measurements of the same kind that
+the repairs (C1 to C5). L1 to L4 were found here while the arrays, the
+sampler and the drivers were drawn and put into every run. B5 to B9 are measurements of the same kind that
 a read of every deck and script for B1's fault found. Severity: R1 to R7 as
 graded by their review; the others graded none, so they are graded here:
 serious where a row could pass or fail on a wrong figure, moderate where the
@@ -494,3 +495,45 @@ is the first converter's, all schematic.
        5.7 / 4.2 / 7.4 input LSB at tt / ss_cold / ff_hot (a fit with the
        residue pairs linear, not the review's convention); the dithered rows met, so the comparator was not
        linearised
+   * - L1
+     - drawing the arrays: the interleaved columns' five P/N boundaries put
+       21 fF between TOPP and TOPN, which the differential share counts
+       twice: a rose from 0.484 to 0.511 at tt (share bench)
+     - moderate
+     - C_int trimmed by two units a side in the core's dummy-row places;
+       the share bench holds the drawn sampler in place of its estimate;
+       the decks that hold TOP from sources carry the 21 fF
+     - ``shaper`` bench (row shaper_pole, every corner), ``share`` (rows
+       share_pole, share_a_sigma)
+     - LATEST_L1
+   * - L2
+     - the drawn plates carry 1.8 (group 4) to 3.5 (dummy) times their
+       units' own capacitance: the dummy plate's input settling at
+       ss_cold, 0.55 V input, read 2.7 mV against 1 mV (frontend bench)
+     - serious
+     - the smaller groups' input gates widened by their plate's ratio to
+       group 4's (every group one RC again)
+     - ``frontend`` bench (row frontend_input_settling, every corner)
+     - CI run b19f2af: 0.120 / 0.472 / 0.125 mV at tt / ss_cold / ff_hot
+   * - L3
+     - the drawn drivers' enable nets carry about three times the
+       estimated wire, and the dummy plate 3.4 units: 8 ns after EN at
+       ss_cold the N dummy plate stood 26 mV short of VREF
+     - serious
+     - the enable drivers enlarged (refdrv helper), the dummy legs
+       0.9u/0.45u
+     - ``frontend`` bench (row frontend_plate_settling, every corner);
+       ``refdrv`` bench of signoff/refdrv.toml (row refdrv_settling)
+     - CI run b19f2af: 0.0001 / 0.109 / 0.019 mV at tt / ss_cold / ff_hot;
+       signoff/refdrv.toml at most 0.0139 mV
+   * - L4
+     - frontend.sp's sampled-charge figure took each TOP as 34.5 units to
+       ground: with the drawn arrays' 21 fF from TOPP to TOPN it read
+       1.56 / 1.84 mV at tt / ff_hot, mostly its own bookkeeping
+     - moderate
+     - each TOP's capacitance from the extraction (36.74 P, 36.89 N units
+       to ground, 2.12 to the other TOP) in the charge sums
+     - ``frontend`` bench (rows frontend_sampled_error,
+       frontend_linearity)
+     - CI run b19f2af: 0.078 / 0.397 / 0.313 mV, non-linearity 0.007 /
+       0.019 / 0.049 mV

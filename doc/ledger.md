@@ -54,7 +54,36 @@ drawn core extracted, the other blocks as schematics. The dstep bench
 | core | 3 | - | 0 | 38 | 13 (ff_hot) | CI run e94f736 |
 | all | 3 | | 0 | 38 | | CI run e94f736 |
 
-## 4. The modes: before and after (review M5)
+## 4. The drawn blocks: before and after
+
+| | CI run e94f736 (the core drawn) | CI run b19f2af (every analog block drawn) |
+|---|---|---|
+| converter microseconds | 191.1 | 191.1 |
+| CPU-s of runs (ledger) | 18,445 | CPU_B |
+| wall time of `.ci/run` | 41.1 minutes | WALL_B |
+| sine bench, CPU-s (ss_cold alone) | 5909 (2082) | SINE_B |
+| dc bench, CPU-s | 2900 | DC_B |
+| model bench, CPU-s (ss_cold alone) | 3489 (1208) | MODEL_B |
+
+Side by side on one machine at one time (this project's 8-core machine, 21
+December 2026, `signoff sim` with a copy of signoff/lumas.toml that leaves
+one block's [[cell]] out, so that block runs as its schematic):
+
+- The arrays (the issue's cost ratio): the sine deck (27.5 us of converter)
+  at tt on commit 7b56f81, the arrays as schematics against extracted,
+  both started at 13:22 beside three helpers' runs: 40.2 against 38.6
+  minutes of wall time, 2387 against 2292 CPU-s (user): a ratio of 0.96.
+  The extracted arrays (116 capacitors besides the 134 units) need no
+  shrinking; their err_rms_lsb read 0.0533 and 0.0525 LSB.
+- The drivers and the sampler: benches/demo.sp (3.35 us) at tt on commit
+  7b6b4cc, all three started at 15:50 beside the CI run of that commit:
+  every block extracted 438 CPU-s, the drivers as their schematic 400,
+  the sampler as its schematic 416: the drivers' extraction (1243
+  capacitors) costs about 10%, the sampler's (337) about 5%.
+
+SLOW_TEXT
+
+## 5. The modes: before and after (review M5)
 
 | | CI run d85a80f (before) | CI run e94f736 (after) |
 |---|---|---|
@@ -92,7 +121,7 @@ against its `minutes = 75` (2.2 times); the model bench at most 1208 CPU-s
 of runs and 9.8 minutes of wall time a corner against its 40 minutes; every
 other run at most 535 s against signoff's default 30 minutes.
 
-## 5. The review repairs: before and after (review M5)
+## 6. The review repairs: before and after (review M5)
 
 | | CI run 2969dbc (before) | CI run d85a80f (after) |
 |---|---|---|
@@ -127,7 +156,7 @@ signoff's default 30 minutes. On 8 cores the run met the 30-minute aim here;
 its 12,622 CPU-s would take about 105 minutes on a 2-core machine of this
 speed, inside CI's 120, and not on one twice as slow.
 
-## 6. Limits, the aim, and what was cut (CI runs 54fd3f1 to 19f315c)
+## 7. Limits, the aim, and what was cut (CI runs 54fd3f1 to 19f315c)
 
 - The longest run, the sine deck at ss_cold (27.5 us of converter), took
   1851 s; its `minutes = 75` is 2.4 times that. The model bench took at

@@ -505,7 +505,8 @@ is the first converter's, all schematic.
        the decks that hold TOP from sources carry the 21 fF
      - ``shaper`` bench (row shaper_pole, every corner), ``share`` (rows
        share_pole, share_a_sigma)
-     - LATEST_L1
+     - CI run b19f2af: a 0.4994 / 0.4983 / 0.5007, pole -0.498 / -0.495 /
+       -0.502 at tt / ss_cold / ff_hot
    * - L2
      - the drawn plates carry 1.8 (group 4) to 3.5 (dummy) times their
        units' own capacitance: the dummy plate's input settling at

@@ -188,10 +188,10 @@ estimated.
 |---|---|---|---|---|---|
 | DC error at code 8.3 / 23.7 (mean of 32 codes) | 0.0125 / 0.0125 LSB | 0.0125 / 0.0125 LSB | 0.0125 / 0.0125 LSB | 0.25 LSB | extracted |
 | -3 dBFS sine, rms error of 8-code averages | 0.0550 LSB | 0.0559 LSB | 0.0571 LSB | 0.15 LSB | extracted |
-| shaper a / pole 1 - 3a (row shaper_pole; two shares, both arrays with their dither plates, the sampler, share bench) | SHAPER_TT | SHAPER_SS | SHAPER_FF | pole -0.59 to -0.41 | extracted |
+| shaper a / pole 1 - 3a (row shaper_pole; two shares, both arrays with their dither plates, the sampler, share bench) | 0.4994 / -0.498 | 0.4983 / -0.495 | 0.5007 / -0.502 | pole -0.59 to -0.41 | extracted |
 | g at the running common modes (model bench) / loop pole 1 - a(1 + g) | 2.012 / -0.504 | 2.004 / -0.497 | 1.981 / -0.493 | g 2.0 +- 0.1 (row comparator_g) | extracted |
-| TOP / INT common mode at the decisions (model bench's DC runs) | 0.682 / 0.693 V | 0.667 / 0.671 V | 0.671 / 0.681 V | ss_cold's within 3 mV of the decks' (row running_cm_ss_cold: RCM) | extracted |
-| integrator step at zero residue | DELTA_TT LSB | DELTA_SS LSB | DELTA_FF LSB | budget 0.02 LSB | extracted |
+| TOP / INT common mode at the decisions (model bench's DC runs) | 0.682 / 0.693 V | 0.667 / 0.671 V | 0.671 / 0.681 V | ss_cold's within 3 mV of the decks' (row running_cm_ss_cold: 0.37 mV) | extracted |
+| integrator step at zero residue | 0.0008 LSB | 0.0006 LSB | 0.0008 LSB | budget 0.02 LSB | extracted |
 | ping-pong: share window against TOPSW, CLKC, CLEAR (16 shares) | 0 ns overlap, 12.11 ns gap | 0 / 11.89 ns | 0 / 12.22 ns | no overlap (row pingpong_overlap) | extracted |
 | comparator: slowest 1 mV decision (TOP and INT at 0.62 to 0.71 V) | 1.24 ns | 1.93 ns | 1.05 ns | 4 ns | extracted |
 | comparator energy a decision | 462 fJ | 338 fJ | 656 fJ | budget 100 fJ (missed) | extracted |
@@ -454,7 +454,7 @@ place of its 5 fF estimate:
 |---|---|---|
 | schematic arrays, 25 fF of estimated TOP wiring, no trim (commit 5850446) | 0.4839 / 0.4848 / 0.4829 | -0.452 / -0.454 / -0.449 |
 | drawn arrays, no trim (commit f0f08ee's core; share bench as commit f25927e) | 0.5108 / 0.5097 / 0.5119 | -0.532 / -0.529 / -0.536 |
-| drawn arrays and sampler, C_int trimmed (commit 47d37f3 onwards) | 0.4994 / 0.4980 / 0.5007 | -0.498 / -0.494 / -0.502 |
+| drawn arrays and sampler, C_int trimmed (CI run b19f2af, with ss_cold's new running common modes) | 0.4994 / 0.4983 / 0.5007 | -0.498 / -0.495 / -0.502 |
 
 ### 11.2 Sampler (lumas_sampler)
 

@@ -18,6 +18,10 @@ and the converter decks' numerics of reviews B3 and B4), 21 December 2026:
 | comparator, share, frontend, powerdown | `make crossings` (signoff run, commit e94f736's tree with this page's configuration), 09:33 UTC, beside CI run e94f736 at nice 19 | 12 of 13 rows at all nine crossings; powerdown_current had no value at four crossings: their runs, starved by CI's eight workers, passed signoff's 30 minutes |
 | powerdown | `signoff sim signoff/crossings/crossings.toml powerdown` on the same tree, alone, 10:21 UTC | met at all nine crossings |
 
+Not run again since the arrays, the sampler and the drivers were drawn
+(issue 14): signoff/crossings/crossings.toml now holds them drawn, and the
+tables below are those of the design of commit e94f736.
+
 The earlier tables (20 December 2026, schematic core, before reviews B3 and
 B4) are replaced by these; the comparator bench no longer measures g
 (review B2: g comes from the model bench at the running common modes).

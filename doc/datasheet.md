@@ -326,7 +326,9 @@ Each block's shortest bench at nine crossings of the specification's ranges
 (sf and fs at 1.08 V, -40 and 125 C; ss at 1.08 V, 125 C; ff at 1.08 V,
 125 C; ff at 1.32 V, -40 C; passives against transistors), the drawn core
 extracted, outside CI (`make crossings`): doc/crossings.md, run again whole
-on the design of commit e94f736 (review C2), 21 December 2026. Every row
+on the design of commit e94f736 (review C2), 21 December 2026, before the
+arrays, sampler and drivers were drawn, and not run since (the
+configuration now holds them drawn). Every row
 held at every crossing; no block was mended. Extremes: slowest 1 mV
 decision 2.01 ns (ss, 1.08 V, 125 C); fastest output reset 0.67 ns (ff,
 1.32 V, -40 C, the flow's fast library; the flow assumes 0.39); a 0.4826 to
@@ -584,14 +586,16 @@ simulated).
 ## 14. Cost of the checks
 
 doc/ledger.md: each bench's runs, simulated time, converter microseconds
-and CPU-seconds in the CI run. CI run e94f736 took 41.1 minutes on 8 cores
-(18,445 CPU-s of runs, 142 s of them the four planted faults) and 191.1
-microseconds of whole-converter simulation, against 197.6 before the modes
-(the wake and power-down decks shortened to pay for the modes' two short
-runs). CI run d85a80f took 28.0 minutes and 12,622 CPU-s on a faster day;
-the dither legs and plates cost 12% more CPU a converter microsecond
-(benches/demo.sp at tt side by side), and a 2-core machine would not finish
-this run within CI's 120 minutes (signoff/pending).
+and CPU-seconds in the CI run. CI run b19f2af took WALL_B on 8 cores
+(CPU_B CPU-s of runs) and 191.1 microseconds of whole-converter
+simulation, as many as CI run e94f736 (41.1 minutes, 18,445 CPU-s) with
+the core alone drawn. Side by side on one machine, the drawn arrays cost
+nothing (the sine deck at tt, 0.96 times the schematic arrays' CPU), the
+drivers' extraction about 10% and the sampler's about 5% (benches/demo.sp
+at tt); the rest of the rise is not yet explained (doc/ledger.md, section
+4). The sine deck's limit is 130 minutes. A 2-core machine would not
+finish this run within CI's 120 minutes (signoff/pending,
+ci_time_two_cores).
 
 ## 15. Modes: plain SAR and high-pass dither
 
@@ -703,9 +707,15 @@ error, with the sign of u[n-1] - u[n-2].
 
 ## 16. Not measured, and limits
 
-- The arrays, sampler and drivers are not drawn; their wire loads are
-  estimates, and a will move when the arrays are drawn (the dither
-  capacitors and legs included).
+- The macro is not assembled: the four drawn blocks and the routed
+  controller are not placed and wired together, and the routes between
+  them are estimates (cells/lumas_adc.spice). The crossed corners (section
+  9) were not run again with the arrays, sampler and drivers drawn.
+- The drawn blocks' own rows are nominal at three corners; mismatch on the
+  drawn arrays is judged by the dacratio rows (30 samples at ss_cold), and
+  the sampler's and drivers' mismatch not at all. Antenna and density
+  rules were not run. The refdrv block bench loads each plate with its
+  units alone; the drawn plates' wiring is in the frontend bench.
 - Noise is a .noise estimate (section 8); no transient noise.
 - The controller's own power on VDDD and the routed controller's delays in
   the converter runs (they co-simulate the RTL with 100 ps output delays).

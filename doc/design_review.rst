@@ -16,7 +16,10 @@ graded by their review; the others graded none, so they are graded here:
 serious where a row could pass or fail on a wrong figure, moderate where the
 check fails loudly.
 
-Latest results: "CI run e94f736" is ``.ci/run`` in a clean clone at commit
+Latest results: "CI run b19f2af" is ``.ci/run`` in a clean clone at commit
+b19f2af (all five configurations SIGNOFF PASS, 45 of 45 items in
+signoff/lumas.toml and each drawn block's own row, every planted fault
+caught; every analog block drawn and extracted). "CI run e94f736" is ``.ci/run`` in a clean clone at commit
 e94f736 (both configurations SIGNOFF PASS, 45 of 45 items, four planted
 faults caught; the mode pins, the dither plates and the comparator's
 larger tails in place). "CI run d85a80f" is ``.ci/run`` in a clean clone at commit

@@ -64,6 +64,20 @@ class Sheet:
             self.rect(a, x - 0.24, y - 0.24, x + 0.24, y + 0.24, net)
             self.rect(b, x - 0.24, y - 0.24, x + 0.24, y + 0.24, net)
 
+    def tap_rail(self, x1, x2, y, net, psd, metal2):
+        """A 0.4 um tap rail (ptap with its pSD where psd, else an n-well tap),
+        contacts every 0.36 um, Metal1 over it and Metal2 too where metal2."""
+        self.rect("activ", x1, y - 0.2, x2, y + 0.2)
+        if psd:
+            self.rect("psd", x1 - 0.12, y - 0.32, x2 + 0.12, y + 0.32)
+        cx = x1 + 0.12
+        while cx + 0.28 <= x2:
+            self.rect("cont", cx, y - 0.08, cx + 0.16, y + 0.08)
+            cx += 0.36
+        self.rect("m1", x1, y - 0.2, x2, y + 0.2, net)
+        if metal2:
+            self.rect("m2", x1, y - 0.2, x2, y + 0.2, net)
+
     def pcell(self, name, x, y, rot=0, **params):
         """A kit PCell, made static, its origin at (x, y); params as strings ('2u')."""
         cell = self.ly.create_cell(name, "SG13_dev", params)

@@ -487,15 +487,7 @@ for ya, gy in tails:
 # rails: substrate ties (VSSA) and n-well ties (VDDA), each to its spines
 for kind, ry, x1, x2, spines in rails:
     net = "VSSA" if kind == "ptap" else "VDDA"
-    rect("activ", x1, ry - 0.2, x2, ry + 0.2)
-    if kind == "ptap":
-        rect("psd", x1 - 0.12, ry - 0.32, x2 + 0.12, ry + 0.32)
-    cx = x1 + 0.12
-    while cx + 0.28 <= x2:
-        rect("cont", cx, ry - 0.08, cx + 0.16, ry + 0.08)
-        cx += 0.36
-    rect("m1", x1, ry - 0.2, x2, ry + 0.2, net)
-    rect("m2", x1, ry - 0.2, x2, ry + 0.2, net)     # a Metal2 shield between the channels either side
+    sheet.tap_rail(x1, x2, ry, net, psd=kind == "ptap", metal2=True)   # Metal2: a shield between the channels either side
     for key in spines:
         sx = SPINE_X[key]
         via12(sx, ry, net)

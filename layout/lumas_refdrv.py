@@ -505,15 +505,7 @@ rails = {(B1.name, "t"): "VREF", (B1.name, "b"): "VSSA", (B2.name, "b"): "VDDA",
 for key, net in rails.items():
     ry = rail_y[key]
     x1, x2 = -X_END, X_END
-    rect("activ", x1, ry - 0.2, x2, ry + 0.2)
-    if net == "VSSA":
-        rect("psd", x1 - 0.12, ry - 0.32, x2 + 0.12, ry + 0.32)
-    cx = x1 + 0.12
-    while cx + 0.28 <= x2:
-        rect("cont", cx, ry - 0.08, cx + 0.16, ry + 0.08)
-        cx += 0.36
-    rect("m1", x1, ry - 0.2, x2, ry + 0.2, net)
-    rect("m2", x1, ry - 0.2, x2, ry + 0.2, net)
+    S.tap_rail(x1, x2, ry, net, psd=net == "VSSA", metal2=True)
     vx = x1 + 0.5
     while vx < x2 - 0.4:                         # Metal1 and Metal2 of a rail joined every 2 um
         if all(abs(vx - sx) > 0.6 for sx in STACK_X):

@@ -311,14 +311,7 @@ X_RAIL_END = X_LOGIC_END + 1.2
 rect("nwell", XL - 0.8, Y_PBOT - 0.31, X_RAIL_END + 0.4, Y_VDD + 0.5)
 for kind, ry, x1 in (("ptap", Y_VSS, XL - 0.4), ("ntap", Y_VDD, XL - 0.4)):
     net = "VSSA" if kind == "ptap" else "VDDA"
-    rect("activ", x1, ry - 0.2, X_RAIL_END, ry + 0.2)
-    if kind == "ptap":
-        rect("psd", x1 - 0.12, ry - 0.32, X_RAIL_END + 0.12, ry + 0.32)
-    cx = x1 + 0.12
-    while cx + 0.28 <= X_RAIL_END:
-        rect("cont", cx, ry - 0.08, cx + 0.16, ry + 0.08)
-        cx += 0.36
-    rect("m1", x1, ry - 0.2, X_RAIL_END, ry + 0.2, net)
+    S.tap_rail(x1, X_RAIL_END, ry, net, psd=kind == "ptap", metal2=False)
 # VDDA rail left to the switch columns' n-well tap; VSSA down to the bottom strap
 rect("m1", 8.3, Y_VDD - 0.2, XL, Y_VDD + 0.2, "VDDA")
 rect("m1", X_RAIL_END - 0.4, -YS, X_RAIL_END, Y_VSS, "VSSA")

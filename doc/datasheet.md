@@ -480,7 +480,7 @@ ss_cold was about 10 ns, and the frontend row's input settling read
 
 | figure (sampler bench, full-scale step from 1 kohm) | schematic | extracted |
 |---|---|---|
-| bottom plate minus input at TOPSW's edge, worst group, tt / ss_cold / ff_hot | 0.014 / 0.039 / 0.049 mV (before the widening) | 0.176 to 0.286 mV, worst at ss_cold |
+| bottom plate minus input at TOPSW's edge, worst group, tt / ss_cold / ff_hot | 0.014 / 0.039 / 0.049 mV (`signoff sim ... --schematic`, commit 8966a54, before the widening) | 0.176 to 0.286 mV, worst at ss_cold (CI run b19f2af) |
 | TOP's wiring, P / N | - | 2.54 / 2.54 fF (2.08 of it to VCM) |
 
 ### 11.3 Reference drivers (lumas_refdrv)
@@ -504,8 +504,8 @@ to 0.11 mV (limit 2.8 mV).
 
 | figure (refdrv bench: group loads of kit units, VREF through 100 ohm) | schematic | extracted |
 |---|---|---|
-| worst plate error 8 ns after enable or a D flip | 0.0001 / 0.0001 / 0.0318 mV (before the dummy legs grew) | at most 0.0139 mV (ss_cold) |
-| VREF's dip after EN, tt / ss_cold / ff_hot | - | 42.9 / 33.1 / 52.6 mV, under 0.056 mV 8 ns later (before the dummy legs grew) |
+| worst plate error 8 ns after enable or a D flip | 0.0001 / 0.0001 / 0.0318 mV (`signoff sim ... --schematic`, commit 50698c6, before the dummy legs grew) | at most 0.0139 mV (ss_cold; CI run b19f2af) |
+| VREF's dip after EN, tt / ss_cold / ff_hot | - | 42.9 / 33.1 / 52.6 mV, under 0.056 mV 8 ns later (`signoff run signoff/refdrv.toml`, commit 50698c6, before the dummy legs grew) |
 
 ### 11.4 The core (lumas_core)
 

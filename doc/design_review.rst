@@ -10,7 +10,8 @@ its serious findings), the plan's second review (its cases 1 and 2, here S1
 and S2), the plan review, drawn core and model (D1 to D5), and the review of
 the benches and of the modes plan (B1 to B4, M1 to M5), and the review of
 the repairs (C1 to C5). L1 to L4 were found here while the arrays, the
-sampler and the drivers were drawn and put into every run. B5 to B9 are measurements of the same kind that
+sampler and the drivers were drawn and put into every run, P1 in a
+power-up run. B5 to B9 are measurements of the same kind that
 a read of every deck and script for B1's fault found. Severity: R1 to R7 as
 graded by their review; the others graded none, so they are graded here:
 serious where a row could pass or fail on a wrong figure, moderate where the
@@ -541,3 +542,10 @@ is the first converter's, all schematic.
        frontend_linearity)
      - CI run b19f2af: 0.078 / 0.397 / 0.313 mV, non-linearity 0.007 /
        0.019 / 0.049 mV
+   * - P1
+     - PD released 38 ns after power-up, ss_cold: VCM 83 mV, first code 0
+       for 8.3
+     - serious
+     - PD's first release 5 us after the supplies (datasheet)
+     - ``powerup`` deck, by hand
+     - ss_cold, 5.01 us: first codes 8 / 24

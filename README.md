@@ -4,10 +4,12 @@ LUMAS is a 5-bit differential SAR ADC with first-order, fully passive noise
 shaping, a hard macro on IHP SG13G2 (sg13_lv devices, the kit's MIM
 capacitors and poly resistors). It digitises a sensed supply rail for a
 supply-control loop: 5 MS/s from a 40 MHz clock (8 cycles a conversion),
-54 dB SNDR in a 40 kHz band, a 0.9 V reference and 1.8 V p-p differential
-full scale (one LSB is 56.25 mV), from 1.08 to 1.32 V and -40 to 125 C. It is
-powered down between bursts and wakes to a defined first code: the plain SAR
-code of its input, from a cleared integrator. The residue shares its charge
+54 dB SNDR in a 40 kHz band for a -3 dBFS tone at 9.995 kHz (without
+dither some other in-band tones give less: datasheet section 8), a 0.9 V
+reference and 1.8 V p-p differential full scale (one LSB is 56.25 mV), from
+1.08 to 1.32 V and -40 to 125 C. It is powered down between bursts and
+wakes to a defined first code: the plain SAR code of its input, from a
+cleared integrator. The residue shares its charge
 with an integrating capacitor equal to the array (a = 0.5), and the
 comparator's residue pair weighs that state by g = 2, which gives the noise
 transfer (1 - 0.5 z^-1)/(1 + 0.5 z^-1). Every analog block is drawn (the
@@ -116,11 +118,19 @@ by `tools/results_table.py` from the run named in its last column.
 | dither_step | at most 10 % | 3.25 % | tt (worst of tt) | configured | CI run b19f2af |
 | dither_cm | at most 1 mV | 0.205 mV | tt (worst of tt) | configured | CI run b19f2af |
 
+overrange_recovery counts the conversions after the input returns in range
+before the code stays within 1 LSB of it, after four conversions 1 LSB
+beyond full scale (benches/overrange.sp); after a longer overload recovery
+takes more than 2 conversions (datasheet section 7).
+
 Figures with no row, from the same run (doc/datasheet.md): the model's SNDR
-with NS = 0 (a plain SAR, same parameters) 46.5 to 46.6 dB; the worst of
-eight tones from 1 to 38 kHz 55.0 to 55.2 dB in the default mode (at 0.99
-kHz) and 56.07 to 56.11 dB with dither; the DC mean error over one LSB 0.15
-LSB without dither (the loop's dead band) and at most 0.0127 with it; g at
+with NS = 0 (a plain SAR, same parameters) 46.5 to 46.6 dB; at eight
+tones (the prime bins nearest 1.0, 6.3, 11.6, 16.9, 22.1, 27.4, 32.7 and
+38.0 kHz) the worst 55.0 to 55.2 dB in the default mode (at 0.99 kHz) and
+56.07 to 56.11 dB with dither, while in the default mode other tones
+between and below those eight fall under 54 dB (49.7 dB at 0.534 kHz;
+datasheet section 8); the DC mean error over one LSB 0.15 LSB without
+dither (the loop's dead band) and at most 0.0127 with it; g at
 the converter's own common modes 2.012 / 2.004 / 1.981 and the loop pole
 1 - a(1 + g) -0.504 / -0.497 / -0.493 at tt / ss_cold / ff_hot; the chord
 g at 2.2 LSB of filter output 2.093 / 2.155 / 2.032 (the main pair's tanh
@@ -224,7 +234,7 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy (matplotlib for
 | `layout/draw.py`, `layout/plot_layout.py`, `layout/plot_arrays.py` | the kit's layers and drawing primitives; a drawn block's picture; the arrays' placement (`make layout-png`) |
 | `rtl/lumas_ctrl.sv` | the controller: 16-slot frame, SAR register, power-down and wake, the mode pins NS and DITHER, the dither LFSR |
 | `rtl/lumas_cosim.sv`, `benches/ctrl_cosim.inc` | the controller in ngspice through d_cosim (Icarus), with XSEEN |
-| `benches/*.sp`, `benches/*.py` | the transistor benches and their post scripts; `benches/model.py` (with its steps `model_blocks.py`, `model_trip.py`, `model_modes.py`) and `benches/yield.py`, the model's command benches; `benches/ns.sp` and `benches/dither.sp`, the modes' short runs at tt; `benches/dstep.sp`, the dither plates' step for the model; `benches/demo.sp`, `make demo`'s short run (no row); `benches/dacratio.sp`, `benches/sampler.sp` and `benches/refdrv.sp`, the drawn blocks' own rows |
+| `benches/*.sp`, `benches/*.py` | the transistor benches and their post scripts; `benches/model.py` (with its steps `model_blocks.py`, `model_trip.py`, `model_modes.py`) and `benches/yield.py`, the model's command benches; `benches/ns.sp` and `benches/dither.sp`, the modes' short runs at tt; `benches/dstep.sp`, the dither plates' step for the model; `benches/demo.sp`, `make demo`'s short run (no row); `benches/dacratio.sp`, `benches/sampler.sp` and `benches/refdrv.sp`, the drawn blocks' own rows; `benches/powerup.sp`, the first wake after power-up (no row, datasheet section 5) |
 | `benches/converter.inc`, `benches/numerics.inc`, `benches/running_cm.inc` | what every converter deck includes; the converter decks' tolerances and the step held through each decision; ss_cold's running common modes for the decks that hold TOP and INT from sources |
 | `model/lumas_analog.sv`, `model/lumas_model_tb.sv` | the real-number model of the analog core, and the controller around it (doc/model.md) |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2, and its timing (doc/flow.md) |

@@ -8,9 +8,10 @@
 LUMAS is a 5-bit differential SAR ADC with first-order, fully passive noise
 shaping: a hard macro on IHP SG13G2 (sg13_lv devices, the kit's MIM
 capacitors and poly resistors) that digitises a sensed supply rail for a
-supply-control loop at 5 MS/s, with 54 dB SNDR in a 40 kHz band. It is
-powered down between bursts and wakes to a defined first code, the plain
-SAR code of its input. Two static mode pins go beyond the specification:
+supply-control loop at 5 MS/s, with 54 dB SNDR in a 40 kHz band for a
+-3 dBFS tone at 9.995 kHz; without dither some other in-band tones give
+less (section 8). It is powered down between bursts and wakes to a
+defined first code, the plain SAR code of its input. Two static mode pins go beyond the specification:
 NS = 0 runs it as a plain SAR, DITHER = 1 adds a high-pass dither that
 removes the loop's DC dead bands and keeps 54 dB at every tone (section
 15). Every figure below names the run that made it and
@@ -44,7 +45,7 @@ before them), "RTL" or "routed".
 | VDDD | supply | = VDDA | the controller |
 | CLK | in | CMOS, VDDD | 40 MHz |
 | RST_N | in | CMOS, VDDD | asynchronous reset, active low; hold low from power-up until VDDA and VDDD are up |
-| PD | in | CMOS, VDDD | power-down request, asynchronous (two-flop synchroniser) |
+| PD | in | CMOS, VDDD | power-down request, asynchronous (two-flop synchroniser); after power-up hold high until 5 us after VREF, VDDA and VDDD are up: an earlier first release can give a wrong first code (section 5) |
 | NS | in | CMOS, VDDD, static | 1: first-order shaping (the specified mode); 0: plain SAR (SHARE low, CLEAR high in every frame). Read while powered down, held through a burst (section 15) |
 | DITHER | in | CMOS, VDDD, static | 0: no dither (the specified mode); 1: high-pass dither in every frame's decisions but the first after wake. Read like NS |
 | DOUT[4:0] | out | CMOS, VDDD | code of the last complete frame |
@@ -116,6 +117,30 @@ first frame starts at the rising edge after the synchroniser, with the
 integrator cleared through its track; the first DVALID comes within 10
 cycles of the release and carries the plain SAR code of the input (wake
 row: at most 16).
+
+First wake after power-up: PD may first fall 5 us after VREF, VDDA and
+VDDD are up; an earlier release can give a wrong first code. VCM charges
+from VREF through its divider into its MIM, the top plates and the
+integrators, with about 0.83 us at ss_cold (the runs below, VCM at 3 and
+4 us), where the divider is slowest (its power-down current 0.63 uA
+against 0.91 and 1.53 uA at tt and ff_hot, section 7). The wake row's
+runs start with VCM settled.
+
+Power-up runs at ss_cold (benches/powerup.sp, no row; `signoff sim
+signoff/lumas.toml powerup --corner ss_cold`, and with `--at
+code_in=23.7`, `--at t_wait=30n`, 22 December 2026): every analog block
+extracted, the controller co-simulated; VDDA and VREF from zero over 50
+ns, the controller's outputs at VDDD from the start, RST_N released 10 ns
+after; VREF through 100 ohm, the input at DC through 1 kohm a side; PD
+released 0.3 ns after a rising edge.
+
+| PD released after the supplies are up | VCM then (its level 650 mV) | first code, input 8.3 / 23.7 (plain SAR code 8 / 24) | cycles to it |
+|---|---|---|---|
+| 5.01 us | 648.6 mV | 8 / 24 | 10.0 |
+| 38 ns | 83 / 86 mV | 0 / 15 | 10.0 |
+
+VCM came within 10 mV of its level (13/18 of VREF) 3.37 us after the
+supplies.
 
 ## 6. Specification table
 
@@ -200,12 +225,23 @@ estimated.
 | VDDA current in power-down | 0.0046 uA | 0.0010 uA | 0.556 uA | 1 uA | extracted |
 | VREF current in power-down (VCM divider) | 0.91 uA | 0.63 uA | 1.53 uA | budget 2 uA | extracted |
 | power from VDDA + VREF, -3 dBFS, 5 MS/s | 19.44 + 4.71 = 24.1 uW | | | 30 uW (tt) | extracted |
-| input 1 LSB beyond full scale: codes / recovery | 0 and 31 / 2 conversions | same | same | 2 conversions | extracted |
+| input 1 LSB beyond full scale for four conversions: codes / recovery (conversions after the input returns in range before the code stays within 1 LSB of it) | 0 and 31 / 2 conversions | same | same | 2 conversions (row overrange_recovery) | extracted |
 | input settling at the sampling instant (0.55 / 0.35 V input) | 0.120 mV | 0.472 mV | 0.125 mV | 1 mV | extracted |
 | sampled-charge error, input-referred (0.2 V differential) | 0.078 mV | 0.397 mV | 0.313 mV | 2.8 mV (0.05 LSB) | extracted |
 | sampler over the full scale: error after best-fit gain and offset / gain error | 0.007 mV / -0.002% | 0.019 mV / -0.059% | 0.049 mV / 0.090% | 2.8 mV | extracted |
 | bottom-plate error 8 ns after enable | 0.0001 mV | 0.109 mV | 0.019 mV | 2.8 mV | extracted |
 | break-before-make on the switches' own gates: sample / enable / track | 634 / 1441 / 834 ps | 994 / 2411 / 1387 ps | 468 / 978 / 570 ps | > 0 | extracted |
+
+Over-range (benches/overrange.sp): the input stands 1 LSB below code 0
+for four conversions, the first from a cleared integrator, then at 23.7,
+then 1 LSB above code 31 for four conversions, then at 8.3; recovery is
+counted after each return. The row's 2 conversions are for that
+overload. A longer overload leaves more of the residue in the integrator (v
+tends to the residue, 1.5 LSB, so g v to 3 LSB: section 4), and recovery
+takes more than 2 conversions. The model (doc/params_tt.txt, noise off,
+four conversions at mid-scale first; run by hand, 22 December 2026) gives
+2 after four or six conversions beyond full scale and 3 or 4 after ten or
+twenty, above or below and back to either 8.3 or 23.7.
 
 With every block drawn the power rose from 18.4 to 24.1 uW (VDDA 15.74 to
 19.44, VREF 2.70 to 4.71 uW): the drawn bottom plates carry 1.8 to 3.5
@@ -263,7 +299,7 @@ Gaussians). CI run bfa6c82, model, the specified mode (the modes: section
 |---|---|---|---|---|
 | SNDR, -3 dBFS, 9.995 kHz, 40 kHz band | 59.08 dB | 59.18 dB | 58.97 dB | sndr_model, 54 dB |
 | mean code against the transistors' at 8.3 / 23.7 | 0 / 0 LSB | 0 / 0 LSB | 0 / 0 LSB | model_agreement, 0.1 LSB |
-| worst of eight tones, 1 to 38 kHz (at 0.992 kHz) | 55.08 dB | 55.22 dB | 55.01 dB | (R3) |
+| worst of eight tones, the prime bins nearest 1.0, 6.3, 11.6, 16.9, 22.1, 27.4, 32.7 and 38.0 kHz (at 0.992 kHz); other tones give less | 55.08 dB | 55.22 dB | 55.01 dB | (R3) |
 | 0.534 kHz tone | 49.72 dB | 49.65 dB | 49.66 dB | (R3) |
 | NS = 0 (a plain SAR, same parameters) | 46.55 dB | 46.51 dB | 46.56 dB | |
 | a / g / loop pole 1 - a(1 + g) | 0.4995 / 2.012 / -0.504 | 0.4983 / 2.004 / -0.497 | 0.5007 / 1.981 / -0.493 | comparator_g (g), 1.9 to 2.1 |
@@ -286,6 +322,16 @@ to 524 counted (40 kHz). The agreement runs both sides noise-free from a
 cleared integrator over conversions 3 to 8 (two periods of the loop's
 three-code pattern); the model's codes equal the transistors' code for code
 at every corner (8 9 8 8 9 8 8 9 at 8.3, 24 23 24 24 23 24 24 23 at 23.7).
+
+The eight tones are a sample, not the band. Every odd bin from 7 to 523
+(0.53 to 39.9 kHz, 259 tones), the default mode, -3 dBFS, the same
+records (model with doc/params_tt.txt, run by hand through
+benches/model.py's model_run and sndr_db, 22 December 2026): 12 tones fall
+under 54 dB, at 0.53 to 0.84 kHz (49.72 dB at 0.534 kHz), 12.9 to 13.2 kHz
+(53.29 dB at 13.199 kHz) and 34.7 to 36.7 kHz (52.00 dB at 36.240 kHz);
+the row's tone gives 59.08 dB and 0.992 kHz 55.08 dB, as in the table.
+These are the undithered loop's tones (review R3). With DITHER = 1 the
+same 259 tones give at least 56.03 dB (at 7.248 kHz).
 
 The model against the transistor sine run (review B4; tools/model_vs_sine.py,
 run by `make test` after `signoff run`): the model is fed the sampled input
@@ -636,7 +682,7 @@ after 64):
 
 | figure (model) | tt | ss_cold | ff_hot | limit (own row) |
 |---|---|---|---|---|
-| default: SNDR at 9.995 kHz / worst of eight tones | 59.08 / 55.08 dB | 59.18 / 55.22 dB | 58.97 / 55.01 dB | sndr_model 54 dB (9.995 kHz) |
+| default: SNDR at 9.995 kHz / worst of the eight tones (other tones fall under 54 dB: section 8) | 59.08 / 55.08 dB | 59.18 / 55.22 dB | 58.97 / 55.01 dB | sndr_model 54 dB (9.995 kHz) |
 | NS = 0 (plain SAR): SNDR at 9.995 kHz | 46.55 dB | 46.51 dB | 46.56 dB | printed |
 | DITHER = 1: SNDR at 9.995 kHz | 56.54 dB | 56.51 dB | 56.42 dB | sndr_dither_db, 54 dB |
 | DITHER = 1: worst of eight tones (at) | 56.08 dB (32.9 kHz) | 56.11 dB (32.9 kHz) | 56.07 dB (0.99 kHz) | sndr_dither_worst8_db, 54 dB |
@@ -731,6 +777,8 @@ error, with the sign of u[n-1] - u[n-2].
   frames of every deck see it; the dc and sine rows discard their first
   conversions, and the wake and dither runs' first releases meet it with
   the first code still the plain one.
+- The first wake after power-up (section 5) was run at ss_cold alone,
+  for two inputs and two waits.
 - The sine deck at ff_hot stopped once with 'timestep too small' at an LSB
   decision (CI run of 2a98f0e), deterministic for that netlist, not seen
   since the comparator's tails changed (notes/failures.md).

@@ -21,7 +21,9 @@ microseconds: the simulated time of every run whose deck instantiates the
 controller's co-simulation (the whole converter, clock running), the model
 bench's agreement and levels runs included. Every run simulates every
 analog block from its drawn layout's extracted netlist. The dstep bench
-(benches/dstep.sp) has no row of its own: the model bench runs it.
+(benches/dstep.sp) has no row of its own: the model bench runs it. The
+power-up deck (benches/powerup.sp) has no row, and `signoff run` leaves it
+out.
 29,534 CPU-s of runs in all five configurations.
 
 ## 2. signoff/lumas.toml

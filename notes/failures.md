@@ -572,3 +572,14 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
 - **The sine deck took 64.0 minutes at ss_cold** in that CI run against its
   75-minute limit (34.7 in CI run e94f736): the limit is 130 minutes, and
   CI's cost stands in signoff/pending (ci_time_two_cores).
+
+## The first wake after power-up
+
+- **A release 38 ns after power-up gave a wrong first code** (benches/
+  powerup.sp at ss_cold, every block extracted): 0 for 8.3 and 15 for
+  23.7, with VCM at 83 mV; every first code still came within 10 cycles,
+  so the wake row, whose runs start with VCM settled, could not see it.
+  Cause: VCM charges from VREF through its divider into its MIM, the top
+  plates and the integrators, with about 0.83 us at ss_cold. Fix: the
+  datasheet's wait, PD first released 5 us after VREF and the supplies
+  are up (at 5.01 us VCM 1.4 mV short, first codes 8 and 24).

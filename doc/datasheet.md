@@ -124,7 +124,8 @@ from VREF through its divider into its MIM, the top plates and the
 integrators, with about 0.83 us at ss_cold (the runs below, VCM at 3 and
 4 us), where the divider is slowest (its power-down current 0.63 uA
 against 0.91 and 1.53 uA at tt and ff_hot, section 7). The wake row's
-runs start with VCM settled.
+runs start with VCM at or above its level (section 16), so they do not
+meet this.
 
 Power-up runs at ss_cold (benches/powerup.sp, no row; `signoff sim
 signoff/lumas.toml powerup --corner ss_cold`, and with `--at

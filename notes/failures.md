@@ -578,7 +578,8 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
 - **A release 38 ns after power-up gave a wrong first code** (benches/
   powerup.sp at ss_cold, every block extracted): 0 for 8.3 and 15 for
   23.7, with VCM at 83 mV; every first code still came within 10 cycles,
-  so the wake row, whose runs start with VCM settled, could not see it.
+  and the wake row's runs, which start with VCM at or above its level,
+  could not see it.
   Cause: VCM charges from VREF through its divider into its MIM, the top
   plates and the integrators, with about 0.83 us at ss_cold. Fix: the
   datasheet's wait, PD first released 5 us after VREF and the supplies

@@ -2,14 +2,7 @@
 * powerup.sp: first wake after power-up
 * ============================================================================
 * no row (`signoff run` leaves it out): the wait after power-up before PD may
-* first fall (datasheet sections 3 and 5). VDDA and VREF rise from zero over
-* t_up; VCM then charges from VREF through the divider (200 kohm at tt) into
-* its MIM, the top plates and the integrators, held at VCM in power-down.
-* The controller's outputs stand at VDDD from the start (d_cosim's bridges),
-* held in reset by RST_N, which rises 10 ns after the supplies are up.
-* PD high from power-up, released 0.3 ns after the first rising CLK edge
-* t_wait after the supplies are up (the wake row's slower release); input at
-* code 8.3 (plain SAR code 8).
+* first fall (datasheet sections 3 and 5)
 .param t_up=50n t_rst=60n t_wait=5u code_in=8.3
 * no spaces: signoff's check that a deck uses a swept parameter reads an
 * expression after '=' only up to its first space
@@ -19,17 +12,23 @@
 .include ../cells/lumas_adc.spice
 .include ctrl_cosim.inc
 
-* supplies and reference from zero; VREF through the user's buffer, 100 ohm
+* supplies and reference from zero over t_up; VREF through the user's
+* buffer, 100 ohm; VCM then charges from VREF through its divider (200 kohm
+* at tt) into its MIM, the top plates and the integrators
 VDDA vdda 0 pwl(0 0 {t_up} {vdd})
 VREFS vrefs 0 pwl(0 0 {t_up} {vref})
 RREF vrefs vref 100
 VCLK clk 0 pulse(0 {vddd} 12.5n 100p 100p 12.4n 25n)
+* RST_N 10 ns after the supplies are up; PD high from power-up, released
+* 0.3 ns after the first rising CLK edge t_wait after the supplies (the wake
+* row's slower release)
 VRST rst_n 0 pwl(0 0 {t_rst} 0 {t_rst + 100p} {vddd})
 VPD pd 0 pwl(0 {vddd} {t_rel} {vddd} {t_rel + 100p} 0)
 * mode pins: the specified mode (NS = 1, DITHER = 0)
 VNS ns 0 {vddd}
 VDITHER dither 0 0
-* input at code_in through 1 kohm a side, there from the start
+* input at code_in (8.3: plain SAR code 8) through 1 kohm a side, there from
+* the start
 VINPS vinps 0 {vref/2 + (code_in - 15.5)*vref/32}
 VINNS vinns 0 {vref/2 - (code_in - 15.5)*vref/32}
 RINP vinps vinp 1k
@@ -37,6 +36,7 @@ RINN vinns vinn 1k
 
 XADC vinp vinn vref track topsw share clear clkc en dsh dth
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 outp outn vdda 0 lumas_adc
+* the controller's outputs at VDDD from the start (d_cosim's bridges)
 XCTL clk rst_n pd ns dither outp outn track topsw share clear clkc en dsh dth
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0
 + dout4 dout3 dout2 dout1 dout0 dvalid xseen lumas_ctrl_cosim
@@ -90,10 +90,14 @@ if t1 < t_rel
   let t1_us = (t1 - t_up) * 1e6
   echo "vcm_within_1mv_us = $&t1_us"
 end
-* the first code after the release and the cycles to it
+* the first code after the release and the cycles to it; none where the
+* controller saw an unknown input (XSEEN) or gave a DVALID before the release
+meas tran xseen_max max v(xseen)
 let tdv = 1
 meas tran tdv when v(dvalid)=$&vdh rise=1
-if tdv < t_rel + 300e-9
+* (lt and gt: '<' and '>' inside a let are redirections)
+let ok = (xseen_max lt vdh) * (tdv gt t_rel) * (tdv lt t_rel + 300e-9)
+if ok
   let tcode = tdv + 5e-9
   meas tran first_code find v(code) at=$&tcode
   let cycles = (tdv - t_rel) / 25e-9
@@ -102,6 +106,6 @@ if tdv < t_rel + 300e-9
   echo "first_code = $&first_code"
   echo "first_code_cycles = $&cycles"
 else
-  echo "powerup: no DVALID after the release; no figure"
+  echo "powerup: XSEEN rose, or no DVALID within 300 ns after the release alone; no figure"
 end
 .endc

@@ -140,8 +140,8 @@ released 0.3 ns after a rising edge.
 | 5.01 us | 648.6 mV | 8 / 24 | 10.0 |
 | 38 ns | 83 / 86 mV | 0 / 15 | 10.0 |
 
-VCM came within 10 mV of its level (13/18 of VREF) 3.37 us after the
-supplies.
+VCM came within 10 mV of its level (13/18 of VREF) 3.37 to 3.38 us after
+the supplies.
 
 ## 6. Specification table
 

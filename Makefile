@@ -14,7 +14,7 @@
 #   model       the real-number model around the controller: build/model/
 #               lumas_model (Verilator, long records) and lumas_model.vvp
 #               (Icarus), for benches/model.py
-#   post-test   tests of the post scripts and tools
+#   post-test   tests of the post scripts, tools and layout/draw.py's kit import
 #   layout      build/layout/lumas_*.gds, one a drawn block (never committed)
 #   layout-png  doc/img/CELL_layout.png from each block's GDS, and the
 #               arrays' placement (doc/img/lumas_cdac_placement.png)
@@ -88,6 +88,7 @@ post-test: deps
 	python3 tests/test_model.py
 	python3 tests/test_demo.py
 	python3 tests/test_vs_sine.py
+	python3 tests/test_layout.py
 
 # one script a drawn block (layout/lumas_*.py), layout/draw.py's primitives
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/lumas_*.py))

@@ -7,12 +7,24 @@
 # spacing check between nets on the routing metals. Placement and wiring are
 # each block's own script.
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT, os.path.join(KLAYOUT, "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+# The kit's library writes each preprocessed PCell module to one fixed name in
+# the temporary folder, loads it and deletes it: two scripts at once (a fault's
+# build beside another) delete each other's file. Each script gets its own.
+_PCELL_TMP = tempfile.mkdtemp(prefix="lumas-pcell-")
+tempfile.tempdir = _PCELL_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TMP, ignore_errors=True)
 
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
      "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),

@@ -584,3 +584,14 @@ Each failure met while designing LUMAS, with its cause and fix. Newest last.
   plates and the integrators, with about 0.83 us at ss_cold. Fix: the
   datasheet's wait, PD first released 5 us after VREF and the supplies
   are up (at 5.01 us VCM 1.4 mV short, first codes 8 and 24).
+
+## Layout builds side by side
+
+- **The fault circuit_dac_unit_on_wrong_group failed to build in the
+  project's CI run of commit ca40cfb** (FileNotFoundError on
+  /tmp/via_stack_code_pre.py); two clean-clone CI runs here passed.
+  Cause: the kit's PCell library writes each preprocessed module to one
+  fixed name in the temporary folder, loads it and deletes it, so a
+  layout script running beside another can lose its file. Fix:
+  layout/draw.py gives the kit's import a temporary folder of its own;
+  tests/test_layout.py blocks the shared name and imports draw.py.

@@ -43,7 +43,7 @@ XCTL clk rst_n pd ns dither outp outn track topsw share clear clkc en dsh dth
 * measurement only: the output code as a number (not part of the IP)
 BCODE code 0 V = 16*(v(dout4) > {vddd/2}) + 8*(v(dout3) > {vddd/2}) + 4*(v(dout2) > {vddd/2}) + 2*(v(dout1) > {vddd/2}) + (v(dout0) > {vddd/2})
 
-* the first DVALID within 10 cycles of the release
+* to 300 ns (12 cycles) past the release: time for the first DVALID
 .csparam t_up={t_up} t_rel={t_rel}
 .tran 1n {t_rel + 300n}
 .control

@@ -129,8 +129,9 @@ tones (the prime bins nearest 1.0, 6.3, 11.6, 16.9, 22.1, 27.4, 32.7 and
 38.0 kHz) the worst 55.0 to 55.2 dB in the default mode (at 0.99 kHz) and
 56.07 to 56.11 dB with dither, while in the default mode other tones
 between and below those eight fall under 54 dB (49.7 dB at 0.534 kHz in
-CI run bfa6c82's model bench; datasheet section 8); the DC mean error over one LSB 0.15 LSB without
-dither (the loop's dead band) and at most 0.0127 with it; g at
+CI run bfa6c82's model bench; datasheet section 8); the DC mean error
+over one LSB 0.15 LSB without dither (the loop's dead band) and at most
+0.0127 with it; g at
 the converter's own common modes 2.012 / 2.004 / 1.981 and the loop pole
 1 - a(1 + g) -0.504 / -0.497 / -0.493 at tt / ss_cold / ff_hot; the chord
 g at 2.2 LSB of filter output 2.093 / 2.155 / 2.032 (the main pair's tanh

@@ -11,7 +11,8 @@ capacitors and poly resistors) that digitises a sensed supply rail for a
 supply-control loop at 5 MS/s, with 54 dB SNDR in a 40 kHz band for a
 -3 dBFS tone at 9.995 kHz; without dither some other in-band tones give
 less (section 8). It is powered down between bursts and wakes to a
-defined first code, the plain SAR code of its input. Two static mode pins go beyond the specification:
+defined first code, the plain SAR code of its input. Two static mode pins
+go beyond the specification:
 NS = 0 runs it as a plain SAR, DITHER = 1 adds a high-pass dither that
 removes the loop's DC dead bands and keeps 54 dB at every tone (section
 15). Every figure below names the run that made it and
@@ -121,8 +122,8 @@ row: at most 16).
 First wake after power-up: PD may first fall 5 us after VREF, VDDA and
 VDDD are up; an earlier release can give a wrong first code. VCM charges
 from VREF through its divider into its MIM, the top plates and the
-integrators, with about 0.83 us at ss_cold (the runs below, VCM at 3 and
-4 us), where the divider is slowest (its power-down current 0.63 uA
+integrators, with a time constant of about 0.83 us at ss_cold (the runs
+below, VCM at 3 and 4 us), where the divider is slowest (its power-down current 0.63 uA
 against 0.91 and 1.53 uA at tt and ff_hot, section 7). The wake row's
 runs start with VCM at or above its level (section 16), so they do not
 meet this.
@@ -237,9 +238,9 @@ Over-range (benches/overrange.sp): the input stands 1 LSB below code 0
 for four conversions, the first from a cleared integrator, then at 23.7,
 then 1 LSB above code 31 for four conversions, then at 8.3; recovery is
 counted after each return. The row's 2 conversions are for that
-overload. A longer overload leaves more of the residue in the integrator (v
-tends to the residue, 1.5 LSB, so g v to 3 LSB: section 4), and recovery
-takes more than 2 conversions. The model (doc/params_tt.txt, noise off,
+overload. A longer overload leaves more of the residue in the integrator
+(v tends to the residue, 1.5 LSB, so g v to 3 LSB: section 4), and
+recovery takes more than 2 conversions. The model (doc/params_tt.txt, noise off,
 four conversions at mid-scale first; run by hand, 22 December 2026) gives
 2 after four or six conversions beyond full scale and 3 or 4 after ten or
 twenty, above or below and back to either 8.3 or 23.7.
